@@ -36,19 +36,21 @@ option method=gear reltol=1e-4
 alterparam dv=20m
 reset
 tran 10p 40n
+meas tran vsup     find v(vdd)     at=1n
 meas tran x_reset  find v(xdut.x)  at=24n
 meas tran xb_reset find v(xdut.xb) at=24n
 meas tran y_reset  find v(y)  at=24n
 meas tran yb_reset find v(yb) at=24n
-echo "x_reset = $&x_reset"
-echo "xb_reset = $&xb_reset"
-echo "y_reset = $&y_reset"
-echo "yb_reset = $&yb_reset"
+
+* levels as a share of the supply, X and XB at most 0.1, Y and YB at least 0.9
+let x_share  = max(x_reset, xb_reset) / vsup
+let y_share  = min(y_reset, yb_reset) / vsup
+echo "reset_x_share = $&x_share"
+echo "reset_y_share = $&y_share"
+set vs = "$&vsup"
 
 * resolution: smallest split decided right within 3 ns of CKL falling, both signs
 * Control vectors live in one plot each, so loop state is kept in shell variables.
-meas tran vsup find v(vdd) at=1n
-set vs = "$&vsup"
 set failed = 0
 set smallest = 1
 foreach d 0.05 0.02 0.01 0.005 0.002 0.001 0.0005 0.0002 0.0001

@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile : TARCOL build, benches and tests
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/tarcol.toml
+TT      := tt_27C_1v20
+SS      := ss_n40C_1v14
+FF      := ff_85C_1v26
+CORNER  ?= $(TT)
+PYTHON  ?= python3
+BUILD   := build
+
+BENCHES := srlatch cell mirror ladder slice clkgen resolve pattern thresholds
+
+.PHONY: all build generated test signoff pending $(BENCHES) clean
+
+all: build
+
+# ----------------------------------------------------------------------------
+# Build from source
+# ----------------------------------------------------------------------------
+
+build: $(BUILD)/rtl/tarcol_trim.vvp
+
+$(BUILD)/rtl/tarcol_trim.vvp: rtl/tarcol_trim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# Typed-out netlists and decks; the tests check that they match their scripts.
+generated:
+	$(PYTHON) tools/gen_column.py netlist/tarcol_column.spice
+	$(PYTHON) tools/pattern.py .
+	$(PYTHON) tests/cases/make_pattern_cases.py
+
+# ----------------------------------------------------------------------------
+# Tests of the project's own code
+# ----------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	sh tests/trim/run.sh
+
+# ----------------------------------------------------------------------------
+# Benches, one corner each (CORNER=ss_n40C_1v14 and so on)
+# ----------------------------------------------------------------------------
+
+$(BENCHES): build
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

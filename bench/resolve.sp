@@ -1,0 +1,190 @@
+* resolve.sp : comparator decision time at 0.1 LSB overdrive
+* ----------------------------------------------------------------------------
+
+.param vdd=1.2
+.param tper=50n
+.param ipad=52u
+
+* supplies, the column's and the host drivers'
+vdd    vdd    0      {vdd}
+vdrv   vdrv   0      {vdd}
+
+* bias current through 10 MOhm of source resistance
+ibias  vdd    ibias  8u
+ribias vdd    ibias  10meg
+xbias  ibias  vbn    vbp    vdd    0      tarcol_bias
+
+* column: input mirror, the tester's source behind the pad capacitance, and
+* the always-on sink, whose current the zero-volt source reads
+xmir   col    pad    vdrv   vdd    0      tarcol_mirror
+ipad   pad    0      {ipad}
+cpad   pad    0      2p
+vaon   col    aon    0
+xaon   aon    vbn    vdd    0      tarcol_aon
+
+* ladder at code 8, HALF off
+xlad   vbp    vdd    0      0      0      0      vbr    vdd    0      tarcol_ladder
+
+* clocks, low for settle and reset, high for evaluation
+vclk   clk_src 0     pulse(0 {vdd} {tper/2} 100p 100p {tper/2-100p} {tper})
+xbclk  clk    clk_src vdrv  0      sg13g2_buf_4
+xclk   clk    ckc    ckl    vdd    0      tarcol_clkgen
+
+* slice 7 (half-units 1 + 16)
+* It trips at the highest column current, so S sits lowest (0.43 V at ss and
+* -40 C) and both followers and the clamp run with the least headroom. With
+* slice 1's groups in its place this bench gave 3.16 ns against 3.19 ns.
+vr7a   d7a    s7     0
+vr7b   d7b    s7     0
+xs7    col vbr vbr 0 0 0 vbr d7a 0 0 0 d7b s7 ckc ckl y7 yb7 vbn vbp vdd 0 tarcol_slice
+
+* stand-in for the six other slices: copy legs on COL, clock load estimates
+xcp1   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
+xcp2   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
+xcp3   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
+xcp4   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
+xcp5   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
+xcp6   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
+cckc   ckc    0      65f
+cckl   ckl    0      95f
+
+* next stage, output latch started in a defined state
+xo7    y7     yb7    t7     vdd    0      tarcol_outlatch
+.ic v(t7)=0 v(xo7.tb)={vdd}
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(vdd) v(ckc) v(y7) v(yb7) i(vr7a) i(vr7b) i(vaon)
+
+* ---------------------------------------------------------------------------
+* Trip point
+* ---------------------------------------------------------------------------
+* Every step is one conversion started from the operating point at a steady
+* pad current, so COL has settled. The decision is read 1 ns before the end of
+* the evaluation. The bench fails when the bracket does not hold the trip
+* point or a step leaves Y and YB undecided.
+
+* reference unit from the 17 half-units at the nominal threshold
+reset
+tran 100p 50n
+meas tran vsup find v(vdd) at=1n
+meas tran ir7a avg i(vr7a) from=10n to=24n
+meas tran ir7b avg i(vr7b) from=10n to=24n
+meas tran iaon avg i(vaon) from=10n to=24n
+let iref = -(ir7a + ir7b)
+let unit = 2 * iref / 17
+let half = vsup / 2
+set vs = "$&vsup"
+set vhalf = "$&half"
+set iref = "$&iref"
+set unit = "$&unit"
+set iaon = "$&iaon"
+
+* bracket of half a unit either side, in pad current
+set failed = 0
+let edge = $iref - $iaon - 0.5 * $unit
+set lo = "$&edge"
+let edge = $iref - $iaon + 0.5 * $unit
+set hi = "$&edge"
+alterparam ipad = $lo
+reset
+tran 100p 50n
+meas tran ya find v(y7) at=49n
+meas tran yba find v(yb7) at=49n
+let refw = (yba lt 0.5*$vs) and (ya gt 0.5*$vs)
+if refw = 0
+  set failed = 1
+end
+alterparam ipad = $hi
+reset
+tran 100p 50n
+meas tran ya find v(y7) at=49n
+meas tran yba find v(yb7) at=49n
+let copy = (ya lt 0.5*$vs) and (yba gt 0.5*$vs)
+if copy = 0
+  set failed = 1
+end
+
+* bisection, 7 steps to 1/128 of a unit
+foreach step 1 2 3 4 5 6 7
+  let mid = ($lo + $hi) / 2
+  set mid = "$&mid"
+  alterparam ipad = $mid
+  reset
+  tran 100p 50n
+  meas tran ya find v(y7) at=49n
+  meas tran yba find v(yb7) at=49n
+  let copy = (ya lt 0.5*$vs) and (yba gt 0.5*$vs)
+  let refw = (yba lt 0.5*$vs) and (ya gt 0.5*$vs)
+  if copy = 1
+    set hi = "$mid"
+  else
+    if refw = 1
+      set lo = "$mid"
+    else
+      set failed = 1
+    end
+  end
+end
+let trip = ($lo + $hi) / 2
+set trip = "$&trip"
+
+* ---------------------------------------------------------------------------
+* Decision time at 0.8 uA (0.1 LSB of 8 uA) either side of the trip point
+* ---------------------------------------------------------------------------
+* Time runs from CKC rising through VDD/2 to Y (copy above) or YB (copy
+* below) falling through VDD/2. It is measured only once the decision read
+* at the end of the evaluation is right, so every crossing exists. Checked on
+* copies of this deck: the overdrive's sign reversed printed resolve_wrong,
+* Y and YB swapped printed trip_failed, and neither printed time_ns.
+set wrong = 0
+set slowest = 0
+foreach sign 1 -1
+  let drive = $trip + $sign * 0.8e-6
+  set drive = "$&drive"
+  alterparam ipad = $drive
+  reset
+  tran 20p 50n
+  meas tran ya find v(y7) at=49n
+  meas tran yba find v(yb7) at=49n
+  if $sign gt 0
+    let right = (ya lt 0.1*$vs) and (yba gt 0.9*$vs)
+  else
+    let right = (yba lt 0.1*$vs) and (ya gt 0.9*$vs)
+  end
+  if right = 0
+    set wrong = 1
+  else
+    meas tran tck when v(ckc)=$vhalf rise=1
+    if $sign gt 0
+      meas tran tdec when v(y7)=$vhalf fall=1
+    else
+      meas tran tdec when v(yb7)=$vhalf fall=1
+    end
+    let delay = (tdec - tck) * 1e9
+    if delay gt $slowest
+      set slowest = "$&delay"
+    end
+  end
+end
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+let ua = $unit * 1e6
+echo "reference_unit_ua = $&ua"
+if $failed eq 1
+  echo "trip_failed = 1"
+else
+  if $wrong eq 1
+    echo "resolve_wrong = 1"
+  else
+    echo "time_ns = $slowest"
+  end
+end
+.endc
+
+.end

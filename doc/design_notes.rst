@@ -1,0 +1,139 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst : design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+====================
+TARCOL design notes
+====================
+
+1 Failures and fixes
+====================
+
+Each entry records a failure met in simulation, its cause and the fix taken.
+Figures name the bench and corner of the run that showed them. All runs are
+on the schematic.
+
+1.1 Weight cell
+---------------
+
+Switching the sink off kicked VBN
+   Turning the unit sink fully off moved VBN by about 1 mV through the sink's
+   gate charge, and VBN took about 150 ns to recover. The mirror bench at tt
+   read -0.24 LSB after a 9 to 2 step and +1.26 LSB after a 2 to 9 step.
+   The cell now steers its sink current to a VDD dump when it is off, so the
+   sink always conducts.
+
+A smaller kick remained through the sink's overlap capacitance
+   About 2.4 fF of gate-drain overlap per cell coupled a 0.16 V drain swing
+   into VBN, a 0.35 % reference shift 180 ns later. A 0.5u/0.5u dump device
+   now parks the sink drain near COL's trim-point voltage, and the VBN
+   filter capacitance was raised from 1.35 pF to 9.6 pF. The kick is now
+   0.2 mV.
+
+Cells ran 3.7 % high at the trim point
+   The bias diode sits at a VDS of 0.42 V and the sinks near 0.58 V, and the
+   long sink's output conductance is 0.22 of its current per volt. The bias
+   diode was widened to 4.13u, giving 8.02 uA per cell at tt (cell bench).
+
+The series switch dropped too much
+   A 1u switch dropped 33 to 39 mV. It was widened to 2u, which drops 15 to
+   17 mV over the corners.
+
+1.2 Ladder
+----------
+
+The 25 pF MIM capacitor on VBR slowed trim settling
+   With 25 pF of cap_cmim added, VBR was still 0.12 LSB off 200 ns after an
+   MSB step (ladder bench, tt). The plan had not counted the reference gates,
+   which already put about 22 pF on VBR (77 half-units and the diode). The
+   MIM capacitor was left out, and VBR settles to 0.012 LSB at tt. This
+   departs from the plan's 25 pF; the plan's settling target is kept.
+
+1.3 Comparator slice
+--------------------
+
+Wide single fingers
+   The kit's model gives per-width currents that depend on finger width: an
+   8u single-finger NMOS carries 13 % more than two 4u fingers at the same
+   bias. Every wide device of the slice, and the reference groups and ladder
+   diode, is split into fingers of at most 4 um, so ratios hold.
+
+Unequal sink-node capacitance gave a 0.45 LSB offset
+   The latch integrates the sink currents while both nodes fall, so the two
+   sink nodes must carry equal capacitance. A dummy device matches the clamp
+   mirror's output on the other side.
+
+Mirror gates collapsed after large steps
+   When a branch cut off, its mirror gate collapsed and took longer than the
+   settle phase to recover, so one conversion after a large step decided
+   wrongly even at 0.5 LSB overdrive. Small keep-alive currents now flow
+   through every mirror diode, the mirrors are smaller and the followers run
+   at 3 uA.
+
+The clamp leaked at the trip point
+   An early clamp design leaked 7 to 12 uA at the trip point, which with a
+   12 % mirror gain error gave -0.46 LSB at ff. The clamp's onset was moved
+   later, and its drain current is mirrored into OUTP so that its leakage
+   reaches both latch nodes.
+
+S follows COL only to about 40 mV at ss
+   S - COL at the slice's own trip point is 26 mV at tt, 41 mV at ss and
+   8 mV at ff (slice bench), against the plan's 30 mV. The PMOS follower
+   that shifts COL up and the NMOS common-gate device drift apart over the
+   corners, and width changes only move the whole window. A shift made from
+   a device of the common-gate device's type is the next attempt. This is
+   the first attempt at this figure.
+
+Long-channel output conductance
+   The 4u/8u half-unit gains about 16 % per volt of drain voltage. The
+   reference legs sit at S, near COL, and the ladder diode at VBR, so a
+   code-dependent error of about -0.1 LSB at threshold 7 after trim is
+   expected. It is not yet measured by the thresholds bench with samples.
+
+1.4 Measurement
+---------------
+
+Bisection brackets must be checked
+   A bisection whose range missed the trip reported a wrong trip point. The
+   slice and resolve benches check both ends of the range and fail
+   otherwise; the thresholds bench reports a threshold whose search ended in
+   the window's last step.
+
+The pad's capacitance needs the two-conversion hold
+   Without the pad capacitance, the trip measured at the first conversion
+   after a 3-unit step moved by less than 0.09 uA. With 2 pF on PAD it moved
+   by 1.3 uA (0.16 LSB), which is COL settling through the pad. Each
+   bisection step is therefore held for two conversions.
+
+1.5 Trim controller and co-simulation
+-------------------------------------
+
+ngspice lowercases the controller's path
+   A path with capitals in the d_cosim model line is lowercased, the
+   controller never loads, ngspice prints two warnings and exits 0. The
+   thresholds bench names the compiled controller relative to the run folder
+   and fails the run on either warning.
+
+The synchroniser test was not sensitive at first
+   With the column clock at a fixed phase to the code changes, reading after
+   one conversion edge gave right answers in steady state. The controller's
+   testbench now sweeps the column clock's period, so that an early read
+   gives wrong codes.
+
+1.6 Simulation time
+-------------------
+
+The first pattern run took 13 CPU-minutes
+   A pattern run at tt took about 11 CPU-s per conversion with 31 separate
+   reference half-units per slice, a 0.1 ns maximum step and reltol 1e-4.
+   The reference groups and the ladder diode are now one multi-finger device
+   each, the column benches step at most 1 ns, and the column decks run at
+   reltol 1e-3 where their measurements were shown to agree with 1e-4.
+
+Logic events restart the analog step
+   Each event of the co-simulated controller restarts the analog time step.
+   At 100 MHz the trim search cost about 9.5 CPU-s per conversion. The
+   thresholds bench runs the controller at 50 MHz with SETTLE = 10 (the same
+   200 ns wait) and applies the searched code through kit buffers for the
+   sweeps, as the host's load does, so the sweeps run without the
+   co-simulation.

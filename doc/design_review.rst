@@ -1,0 +1,165 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : findings of the plan's review and their cover
+.. ---------------------------------------------------------------------------
+
+=========================
+TARCOL plan design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan, and again later by a second reading of both.
+Each finding was worked through as a concrete failing case. The table below
+gives every finding, its severity, the fix taken into the design and the
+test, row or run of this project that covers it. A cover that is not built
+yet is named as such and its part is listed in signoff/pending.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The LSB read by forcing PAD at COL's voltage comes out 40 to 50 % low,
+       because the input diode supplies gm x R of each cell's current.
+     - serious
+     - The thresholds bench reads the seven sink devices' drain currents
+       directly, with COL at comparator four's trip current (5.5 units).
+     - thresholds bench (lsb_ua, method in its source and the README);
+       tests/test_thresholds.py (LSB parse with a known answer); row
+       cell_current (within 3 % of 8 uA at tt).
+   * - 2
+     - A latch equalised at mid-rail fails at ss, 1.14 V, -40 C and never
+       forces the SR latch unstable.
+     - serious
+     - Both latch nodes are precharged to VDD and equalised by a PMOS switch.
+     - srlatch bench and slice bench (reset levels, rows srlatch_reset and
+       slice_reset at every corner); resolve; pattern_corners.
+   * - 3
+     - A one-sided input cuts off, S swings about 0.5 V and the reference
+       legs kick VBR by 7 to 14 %.
+     - serious
+     - Open-loop input stage, a common-gate NMOS for one direction and a
+       COL-referenced PMOS clamp for the other; 8-unit ladder diode with
+       25 pF of MIM capacitor on VBR.
+     - slice bench (largest abs(S - COL), row slice_s_col); ladder bench
+       (VBR deviation after code steps, row ladder_kick); pattern_typical
+       and pattern_corners.
+   * - 4
+     - A strong latch trades offset for speed, and a weak one released too
+       early decides on its own NAND mismatch.
+     - serious
+     - Weak latch, CKL falls at least four latch time constants after CKC
+       rises (t_d about 4 ns at ss).
+     - slice bench with samples (offset sigma, row slice_offset); resolve;
+       threshold rows.
+   * - 5
+     - With 10 samples the 3-sigma statistic needs a true sigma of at most
+       0.09 LSB.
+     - serious
+     - Design targets of 0.09 LSB sigma and 0.05 LSB mean.
+     - threshold1 to threshold7 (not yet run with samples, pending).
+   * - 6
+     - COL settling counted with square-law gm is 30 % optimistic.
+     - serious
+     - Copy legs of 16 um2; the time constant is taken from simulation.
+     - mirror bench (rows mirror_tau, mirror_residue at every corner);
+       pattern_corners.
+   * - 7
+     - A constant half-step offset in the base does not centre the trim
+       residue.
+     - margin
+     - HALF source, off during the search and on after it.
+     - tests/trim (target between two codes, expected code and HALF);
+       trim_comparator4.
+   * - 8
+     - T[4] sampled before VBR settled decides a trial code wrongly.
+     - serious
+     - After each code change the controller waits SETTLE cycles, then two
+       rising edges of the column clock, then reads T[4] through two flops.
+     - tests/trim (comparator that updates only at conversions and settles
+       with a time constant; an early read gives wrong codes);
+       trim_converges.
+   * - 9
+     - Unused reference half-units leak about 0.04 LSB at ff, 85 C.
+     - margin
+     - Each group has its own gate and drain port; the column ties unused
+       groups' gates and drains to VSS.
+     - netlist/tarcol_column.spice (generator and its test); threshold rows
+       at ff_85C_1v26 (pending).
+   * - 10
+     - The pad's capacitance slows COL during a sweep and a bisection step
+       judged too early cannot be recovered.
+     - serious
+     - 2 pF on PAD in every bench that uses it; each bisection step is held
+       for two conversions; the datasheet gives the tester's hold.
+     - thresholds bench; the run with twice the hold (make target
+       thresholds-hold, result in the README).
+   * - 11
+     - Cycles judged on weights not yet written are undefined.
+     - serious
+     - Seven write cycles with IN = 0 before the 64 scored cycles; .ic on
+       every storage latch.
+     - pattern_typical, pattern_corners; tests/test_pattern.py (every scored
+       cycle depends only on written rows).
+   * - 12
+     - The CPU time of the thresholds bench was undercounted.
+     - serious
+     - Pre-trim sweep in nominal runs only; post-trim window of 0.75 LSB;
+       rate measured on the thresholds bench itself.
+     - README section on run times; CI wall time in every closing note.
+   * - 13
+     - The trim controller and the host both drive IN, TEST and REP.
+     - minor
+     - The controller takes the host's lines as inputs and selects.
+     - tests/trim (pass-through while idle, reset test with no unknown
+       output); logic_reset.
+   * - 14
+     - The DAC span was not tied to the pre-trim spread.
+     - minor
+     - Step of 1.75 % of the unit, so codes 1 to 14 span -12.3 % to +10.5 %;
+       the spread is to be measured with samples.
+     - thresholds bench prints the trim code of every run; row trim_code
+       (mean +/- 3 sigma within 1 to 14, pending until samples run).
+
+The second reading found the three cases below.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The trim code is lost at every reset or power-up, and the host has no
+       way to restore the production result, so threshold 7 moves by about
+       0.7 LSB in the product.
+     - serious
+     - tarcol_trim has host_trim[3:0], host_half and load; load copies them
+       into the registers while idle.
+     - tests/trim (search, reset, load, unchanged threshold).
+   * - 16
+     - The final check repeats the last code, so a code whose threshold lies
+       within noise of the input fails about 11 % of good parts.
+     - serious
+     - The check reads code c - 1 and code c + 1 with HALF on, half a step
+       clear of the threshold on each side.
+     - tests/trim (failing and passing checks with known answers).
+   * - 17
+     - A mismatch sample whose search ends at 0 or 15 passes the threshold
+       rows, and no row holds the trim codes inside the DAC's span.
+     - serious
+     - A sampled thresholds run whose search does not converge fails as a
+       run. Row trim_code holds mean +/- 3 sigma of the trim code within 1
+       to 14 at every corner.
+     - thresholds bench (exit status); row trim_code (pending until the
+       sampled runs are made).

@@ -1,0 +1,107 @@
+* ----------------------------------------------------------------------------
+* tarcol_slice.spice : current comparator slice with SR latch
+* ----------------------------------------------------------------------------
+* The input stage is open loop. A common-gate NMOS (xmcg) supplies the summing
+* node S, its gate a PMOS follower's shift above COL, so S sits near COL while
+* it carries the small sink I0 at the trip point. Copy current beyond the
+* reference and I0 cuts it off, and a wide PMOS clamp (xmcl) takes the excess,
+* its gate an NMOS follower's shift below COL. A common-gate PMOS at S would
+* need its gate below VSS at ss with 9 units in the column. The clamp current
+* is mirrored into OUTP, so its weak-inversion leakage at the trip point reaches
+* both latch nodes and cancels. VBN is not used inside the slice.
+
+.subckt tarcol_slice COL VBR G1 G2 G4 G8 G16 D1 D2 D4 D8 D16 S CKC CKL Y YB VBN VBP VDD VSS
+
+* copy leg
+xmcopy S      COL    VDD    VDD sg13_lv_pmos w=16u   l=1u ng=4
+
+* reference groups of 1, 2, 4, 8 and 16 half-units (4u/8u fingers)
+* Each group is one device of n fingers. Its mismatch draw then has the
+* statistics of the group's total, which is all the summing node sees, and the
+* simulation carries 5 devices instead of 31.
+xr1    D1     G1     VSS    VSS sg13_lv_nmos w=4u    l=8u
+xr2    D2     G2     VSS    VSS sg13_lv_nmos w=8u    l=8u ng=2
+xr4    D4     G4     VSS    VSS sg13_lv_nmos w=16u   l=8u ng=4
+xr8    D8     G8     VSS    VSS sg13_lv_nmos w=32u   l=8u ng=8
+xr16   D16    G16    VSS    VSS sg13_lv_nmos w=64u   l=8u ng=16
+
+* input-side bias, half a unit
+xmpb   bias   VBP    VDD    VDD sg13_lv_pmos w=4u    l=2u ng=2
+xmnb   bias   bias   VSS    VSS sg13_lv_nmos w=4u    l=8u
+
+* I0 sink at S
+xmi0   S      bias   VSS    VSS sg13_lv_nmos w=4u    l=8u
+
+* shift up, 3 uA
+* Source and bulk are tied, so the shift does not move with COL. The current
+* sets how fast S follows a step of COL.
+xmfb   up     VBP    VDD    VDD sg13_lv_pmos w=3u    l=2u
+xmf    VSS    COL    up     up  sg13_lv_pmos w=48u   l=1u ng=12
+
+* common gate
+* Wide devices are split into fingers of 4 um at most, because the model
+* gives nonphysical currents for single fingers much wider than that.
+xmcg   cgd    up     S      VSS sg13_lv_nmos w=16u   l=1u ng=4
+
+* shift down, 3 uA
+xmdf   VDD    COL    down   VSS sg13_lv_nmos w=20u   l=2u ng=5
+xmdfb  down   bias   VSS    VSS sg13_lv_nmos w=3u    l=8u
+
+* clamp and its mirror
+* Kept in weak inversion up to 52 uA, so its current rises steeply with S.
+xmcl   clamp  down   S      S   sg13_lv_pmos w=100u  l=0.2u ng=25
+xmcd   clamp  clamp  VSS    VSS sg13_lv_nmos w=8u    l=2u ng=2
+xmcc   sinkp  clamp  VSS    VSS sg13_lv_nmos w=8u    l=2u ng=2
+
+* common-gate mirror, PMOS then NMOS, unity gain
+* The wide diode keeps xmcg saturated with 60 uA at ff and 85 C.
+xmd    cgd    cgd    VDD    VDD sg13_lv_pmos w=24u   l=0.75u ng=6
+xmpc   nd     cgd    VDD    VDD sg13_lv_pmos w=24u   l=0.75u ng=6
+xmnd   nd     nd     VSS    VSS sg13_lv_nmos w=2u    l=4u
+xmnl   sinkn  nd     VSS    VSS sg13_lv_nmos w=2u    l=4u
+
+* keep-alive currents, 2 uA through xmd and 1 uA through each NMOS diode
+* No mirror gate may collapse when its branch cuts off, or it takes longer
+* than the settle phase to recover after a large step. xmkn and xmkc are a
+* matched pair, one on each latch side; xmk is matched by the reference sink.
+xmk    cgd    bias   VSS    VSS sg13_lv_nmos w=4u    l=16u
+xmkn   nd     VBP    VDD    VDD sg13_lv_pmos w=1u    l=2u
+xmkc   clamp  VBP    VDD    VDD sg13_lv_pmos w=1u    l=2u
+
+* reference sink of OUTP, I0 plus the keep-alive of xmd
+* It has its own diode, the same as xmnd, so the latch kicks both sides' sink
+* gates alike and never reaches the bias of I0.
+xmpr   refp   VBP    VDD    VDD sg13_lv_pmos w=6u    l=2u ng=3
+xmnr   refp   refp   VSS    VSS sg13_lv_nmos w=2u    l=4u
+xmrp   sinkp  refp   VSS    VSS sg13_lv_nmos w=2u    l=4u
+
+* sink node balance
+* The latch integrates the sink currents while both nodes fall, so sinkp and
+* sinkn must carry equal capacitance. This dummy matches xmcc on sinkn.
+xmdum  sinkn  VSS    VSS    VSS sg13_lv_nmos w=8u    l=2u ng=2
+
+* latch
+* The NMOS pair also cascodes the sinks. Both nodes start at VDD, so the PMOS
+* pair stays off until the sink currents have pulled the nodes down by a
+* threshold, and the input difference is integrated before regeneration.
+xmp3   OUTP   OUTN   VDD    VDD sg13_lv_pmos w=2u    l=0.5u
+xmp4   OUTN   OUTP   VDD    VDD sg13_lv_pmos w=2u    l=0.5u
+xmn1   OUTP   OUTN   sinkp  VSS sg13_lv_nmos w=1u    l=0.5u
+xmn2   OUTN   OUTP   sinkn  VSS sg13_lv_nmos w=1u    l=0.5u
+
+* precharge and equaliser, on while CKC is low
+xmpre1 OUTP   CKC    VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+xmpre2 OUTN   CKC    VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+xmeq   OUTP   CKC    OUTN   VDD sg13_lv_pmos w=1u    l=0.13u
+
+* SR latch
+xsr    OUTP   OUTN   CKL    Y      YB     VDD VSS tarcol_srlatch
+
+* wire load estimates
+cws    S      VSS    15f
+cwc    COL    VSS    5f
+cwd    cgd    VSS    5f
+cwp    OUTP   VSS    2f
+cwn    OUTN   VSS    2f
+
+.ends tarcol_slice

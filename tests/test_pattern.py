@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# test_pattern.py : pattern generator and checker
+# ----------------------------------------------------------------------------
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import pattern  # noqa: E402
+import pattern_check  # noqa: E402
+
+
+def run_check(waves, vectors="pattern_small.vec"):
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "pattern_check.py"),
+                             str(CASES / waves), str(CASES / vectors)],
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return result.returncode, figures
+
+
+class Generator(unittest.TestCase):
+
+    def test_committed_pattern_is_the_generated_one(self):
+        cycles = pattern.generate()
+        self.assertEqual(pattern.read_vectors(ROOT / "bench" / "pattern.vec"), cycles)
+        self.assertEqual((ROOT / "bench" / "pattern.sp").read_text(), pattern.deck(cycles))
+
+    def test_properties_hold(self):
+        pattern.check_properties(pattern.generate())
+
+    def test_every_scored_cycle_depends_only_on_written_rows(self):
+        cycles = pattern.generate()
+        first = next(i for i, c in enumerate(cycles) if c["scored"])
+        self.assertEqual(first, pattern.WRITE_CYCLES)
+        self.assertEqual({c["row"] for c in cycles[:first]}, set(range(1, 8)))
+
+    def test_unwritten_row_is_refused(self):
+        cycles = pattern.generate()
+        cycles[3] = dict(cycles[3], row=1)
+        with self.assertRaises(ValueError):
+            pattern.check_properties(cycles)
+
+    def test_wrong_expected_code_is_refused(self):
+        cycles = pattern.generate()
+        cycles[20] = dict(cycles[20], code=(cycles[20]["code"] + 1) % 8)
+        with self.assertRaises(ValueError):
+            pattern.check_properties(cycles)
+
+    def test_missing_full_scale_step_is_refused(self):
+        cycles = [c for c in pattern.generate()]
+        scored = [c for c in cycles if c["scored"]]
+        codes = [c["code"] for c in scored]
+        for index in range(len(codes) - 1):
+            if codes[index] == 7 and codes[index + 1] == 0:
+                with self.assertRaises(ValueError):
+                    pattern.check_properties(cycles[:pattern.WRITE_CYCLES + index + 1]
+                                             + cycles[pattern.WRITE_CYCLES + index + 2:])
+                return
+        self.fail("pattern has no 7 to 0 step")
+
+
+class Checker(unittest.TestCase):
+
+    def test_all_right(self):
+        code, figures = run_check("pattern_right.out")
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["codes_right"], 4)
+
+    def test_power_over_scored_cycles_only(self):
+        # 1 mA from 1.2 V while scored, 5 mA during the writes
+        code, figures = run_check("pattern_right.out")
+        self.assertAlmostEqual(figures["power_mw"], 1.2, places=3)
+
+    def test_one_wrong_code(self):
+        code, figures = run_check("pattern_one_wrong.out")
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["codes_right"], 3)
+
+    def test_bubble_is_wrong(self):
+        code, figures = run_check("pattern_bubble.out")
+        self.assertEqual(figures["codes_right"], 3)
+
+    def test_sampling_before_the_evaluation_reads_the_previous_code(self):
+        waves = pattern_check.read_waves(CASES / "pattern_right.out")
+        cycles = pattern.read_vectors(CASES / "pattern_small.vec")
+        saved = pattern_check.SAMPLE_BEFORE_NS
+        try:
+            pattern_check.SAMPLE_BEFORE_NS = 26.0
+            right, _, _ = pattern_check.score(waves, cycles)
+        finally:
+            pattern_check.SAMPLE_BEFORE_NS = saved
+        self.assertEqual(right, 0)
+
+    def test_garbled_line_fails(self):
+        code, figures = run_check("pattern_garbled.out")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("codes_right", figures)
+
+    def test_missing_column_fails(self):
+        code, figures = run_check("pattern_no_tref.out")
+        self.assertNotEqual(code, 0)
+
+    def test_missing_file_fails(self):
+        code, figures = run_check("no_such_run.out")
+        self.assertNotEqual(code, 0)
+
+    def test_short_run_fails(self):
+        lines = (CASES / "pattern_right.out").read_text().splitlines()
+        waves = pattern_check.read_waves(CASES / "pattern_right.out")
+        cycles = pattern.read_vectors(CASES / "pattern_small.vec") + \
+            [dict(pattern.read_vectors(CASES / "pattern_small.vec")[-1])]
+        self.assertTrue(len(lines) > 10)
+        with self.assertRaises(pattern_check.CheckError):
+            pattern_check.score(waves, cycles)
+
+
+if __name__ == "__main__":
+    unittest.main()

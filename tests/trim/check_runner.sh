@@ -1,0 +1,75 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# check_runner.sh : known answers for the testbench log judge
+# ----------------------------------------------------------------------------
+
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+work=$(mktemp -d) || exit 2
+trap 'rm -rf "$work"' EXIT
+
+failed=0
+
+expect() {
+  local name=$1 wanted=$2 log=$3
+  "$here/run.sh" --parse "$log" > /dev/null
+  local got=$?
+  if [ "$got" -eq "$wanted" ]; then
+    echo "PASS $name"
+  else
+    echo "FAIL $name: exit $got, expected $wanted"
+    failed=$((failed + 1))
+  fi
+}
+
+summary() {
+  printf 'checks = %s\nfailures = %s\nunknown_outputs = %s\nbench complete\n' "$1" "$2" "$3"
+}
+
+# ----------------------------------------------------------------------------
+# Logs
+# ----------------------------------------------------------------------------
+
+{ echo "PASS a"; echo "PASS b"; echo "PASS c"; summary 3 0 0; } > "$work/clean.log"
+{ echo "PASS a"; echo "FAIL b detail"; echo "PASS c"; summary 3 1 0; } > "$work/one_failure.log"
+{ echo "PASS a"; echo "PASS b"; echo "PASS c"; summary 3 0 2; } > "$work/unknown.log"
+{ echo "PASS a"; echo "PASS b"; } > "$work/truncated.log"
+{ echo "PASS a"; echo "PASS b"; summary 3 0 0; } > "$work/short.log"
+{ echo "PASS a"; echo "FAIL b"; summary 2 0 0; } > "$work/hidden_failure.log"
+{ echo "PASS a"; summary 1 0 0; summary 1 0 0; } > "$work/repeated.log"
+{ echo "PASS a"; summary one 0 0; } > "$work/garbled.log"
+summary 0 0 0 > "$work/empty.log"
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+expect "clean log passes"            0 "$work/clean.log"
+expect "failed check fails"          1 "$work/one_failure.log"
+expect "unknown output fails"        1 "$work/unknown.log"
+expect "truncated log is an error"   2 "$work/truncated.log"
+expect "missing check is an error"   2 "$work/short.log"
+expect "uncounted failure is an error" 2 "$work/hidden_failure.log"
+expect "repeated summary is an error" 2 "$work/repeated.log"
+expect "garbled count is an error"   2 "$work/garbled.log"
+expect "no checks is an error"       2 "$work/empty.log"
+expect "missing log is an error"     2 "$work/absent.log"
+
+# The simulator is hidden by a PATH that holds only the tools the script
+# needs besides it.
+mkdir -p "$work/bin"
+for tool in awk bash cat dirname mkdir mktemp rm; do
+  ln -s "$(command -v "$tool")" "$work/bin/$tool"
+done
+PATH="$work/bin" "$here/run.sh" "$work/build" > /dev/null
+got=$?
+if [ "$got" -eq 2 ]; then
+  echo "PASS missing simulator is an error"
+else
+  echo "FAIL missing simulator is an error: exit $got, expected 2"
+  failed=$((failed + 1))
+fi
+
+echo "failures = $failed"
+[ "$failed" -eq 0 ]

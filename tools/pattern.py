@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pattern.py : write-and-MAC pattern, its vectors and its deck
+# ----------------------------------------------------------------------------
+import random
+import sys
+from pathlib import Path
+
+ROWS = 7
+WRITE_CYCLES = 7
+SCORED_CYCLES = 64
+MIN_HITS = 4
+SEED = 20261223
+
+# host timing inside one cycle, from the falling edge of CLK
+LAUNCH_NS = 0.2
+WWL_ON_NS = 0.5
+WWL_OFF_NS = 4.5
+EDGE_NS = 0.1
+START_NS = 20.0
+
+
+def expected_code(weights, inputs):
+    return sum(w & x for w, x in zip(weights, inputs))
+
+
+def target_codes(rng):
+    codes = [code for code in range(8) for _ in range(SCORED_CYCLES // 8)]
+    rng.shuffle(codes)
+    # Force both full-scale steps, which stress COL and VBR the most.
+    position = rng.randrange(1, SCORED_CYCLES - 3)
+    for offset, code in enumerate((0, 7, 0)):
+        swap = codes.index(code, position + offset) if code in codes[position + offset:] \
+            else codes.index(code)
+        codes[position + offset], codes[swap] = codes[swap], codes[position + offset]
+    return codes
+
+
+def generate(seed=SEED):
+    rng = random.Random(seed)
+    cycles = []
+    weights = [0] * ROWS
+
+    # initial writes, all inputs low, one row cleared
+    cleared = rng.randrange(ROWS)
+    for row in range(ROWS):
+        value = 0 if row == cleared else 1
+        weights[row] = value
+        cycles.append({"row": row + 1, "wd": value, "inputs": [0] * ROWS,
+                       "code": 0, "scored": False})
+
+    # Weights stay at six or seven ones, so any code is one write away.
+    for target in target_codes(rng):
+        ones = sum(weights)
+        zero_rows = [row for row in range(ROWS) if not weights[row]]
+        if ones < target:
+            row = rng.choice(zero_rows)
+            value = 1
+        else:
+            row = rng.randrange(ROWS)
+            value = rng.randrange(2)
+            if weights[row] and (ones - 1 < max(target, 6)):
+                value = 1
+        weights[row] = value
+        set_rows = [r for r in range(ROWS) if weights[r]]
+        chosen = set(rng.sample(set_rows, min(target, len(set_rows))))
+        inputs = [1 if r in chosen else (rng.randrange(2) if not weights[r] else 0)
+                  for r in range(ROWS)]
+        cycles.append({"row": row + 1, "wd": value, "inputs": inputs,
+                       "code": expected_code(weights, inputs), "scored": True})
+    return cycles
+
+
+def check_properties(cycles):
+    """Raise ValueError where the pattern misses a property the pattern rows rely on."""
+    written = set()
+    weights = [None] * ROWS
+    scored = [c for c in cycles if c["scored"]]
+    if len(scored) != SCORED_CYCLES:
+        raise ValueError(f"{len(scored)} scored cycles, not {SCORED_CYCLES}")
+    for index, cycle in enumerate(cycles):
+        weights[cycle["row"] - 1] = cycle["wd"]
+        written.add(cycle["row"])
+        if not cycle["scored"]:
+            if any(cycle["inputs"]):
+                raise ValueError(f"write cycle {index} has an input high")
+            continue
+        if len(written) != ROWS:
+            raise ValueError(f"scored cycle {index} depends on a row not yet written")
+        if expected_code(weights, cycle["inputs"]) != cycle["code"]:
+            raise ValueError(f"cycle {index} expects a code its rows do not give")
+    codes = [c["code"] for c in scored]
+    for code in range(8):
+        if codes.count(code) < MIN_HITS:
+            raise ValueError(f"code {code} reached {codes.count(code)} times")
+    steps = set(zip(codes, codes[1:]))
+    if (7, 0) not in steps or (0, 7) not in steps:
+        raise ValueError("the steps 7 to 0 and 0 to 7 are not both present")
+
+
+def write_vectors(cycles, path):
+    with open(path, "w") as handle:
+        handle.write("# cycle row wd scored code in1..in7, typed out by tools/pattern.py\n")
+        for index, c in enumerate(cycles):
+            bits = " ".join(str(b) for b in c["inputs"])
+            handle.write(f"{index} {c['row']} {c['wd']} {int(c['scored'])} {c['code']} {bits}\n")
+
+
+def read_vectors(path):
+    cycles = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 5 + ROWS:
+            raise ValueError(f"{path}:{number}: expected {5 + ROWS} fields")
+        values = [int(f) for f in fields]
+        cycles.append({"row": values[1], "wd": values[2], "scored": bool(values[3]),
+                       "code": values[4], "inputs": values[5:]})
+    if not cycles:
+        raise ValueError(f"{path}: no cycles")
+    return cycles
+
+
+def point(cycle, time_ns, high):
+    return f"{{tstart+{cycle}*tper+{time_ns:g}n}} {{{high}*vdd}}"
+
+
+def wrap(points):
+    """PWL text, four points to a continuation line."""
+    rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def pwl(levels, on_ns=LAUNCH_NS):
+    """PWL for a line that takes levels[c] from cycle c's falling edge on."""
+    points = [f"0 {{{levels[0]}*vdd}}"]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            points.append(point(cycle, on_ns, levels[cycle - 1]))
+            points.append(point(cycle, on_ns + EDGE_NS, levels[cycle]))
+    return wrap(points)
+
+
+def pulses(cycles_high):
+    points = ["0 0"]
+    for cycle in cycles_high:
+        for time_ns, high in ((WWL_ON_NS, 0), (WWL_ON_NS + EDGE_NS, 1),
+                              (WWL_OFF_NS, 1), (WWL_OFF_NS + EDGE_NS, 0)):
+            points.append(point(cycle, time_ns, high))
+    return wrap(points)
+
+
+STATIC = [("test", 0), ("rep", 0), ("paden", 0), ("trim3", 1), ("trim2", 0),
+          ("trim1", 0), ("trim0", 0), ("half", 0)]
+
+
+def static_lines():
+    lines = []
+    for name, level in STATIC:
+        lines.append(f"v{name}_src {name}_src 0 {{{{{level}*vdd}}}}".replace("{{", "{").replace("}}", "}"))
+        lines.append(f"xb{name} {name} {name}_src vdrv 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def initial_conditions():
+    nodes = [f"v(xcol.xcell{row}.q)=0 v(xcol.xcell{row}.qb)={{vdd}}" for row in range(1, 8)]
+    nodes += [f"v(t{index})=0 v(xcol.xout{index}.tb)={{vdd}}" for index in range(1, 8)]
+    return "\n+ ".join(nodes)
+
+
+def deck(cycles):
+    total = len(cycles)
+    text = [f"""* pattern.sp : {SCORED_CYCLES}-cycle write-and-MAC pattern on the whole column
+* ----------------------------------------------------------------------------
+* Typed out by tools/pattern.py from seed {SEED}; edit the script, not this file.
+
+.param vdd=1.2
+.param fclk=20e6
+.param tper={{1/fclk}}
+.param tstart={START_NS}n
+.param tstop={{tstart+{total}*tper}}
+
+* supplies, the column's and the host drivers'
+vdd   vdd  0 {{vdd}}
+vdrv  vdrv 0 {{vdd}}
+
+* bias current through 10 MOhm of source resistance, drawn from the column supply
+ibias vdd ibias 8u
+ribias vdd ibias 10meg
+
+* conversion clock, low for settle and reset, high for evaluation
+vclk  clk_src 0 pulse(0 {{vdd}} {{tstart+tper/2}} 100p 100p {{tper/2-100p}} {{tper}})
+xbclk clk clk_src vdrv 0 sg13g2_buf_4
+
+* host lines through kit buffers"""]
+    for row in range(ROWS):
+        levels = [c["inputs"][row] for c in cycles]
+        text.append(f"vin{row + 1}  in{row + 1}_src 0 {pwl(levels)}")
+        text.append(f"xbin{row + 1} in{row + 1} in{row + 1}_src vdrv 0 sg13g2_buf_1")
+    for row in range(ROWS):
+        high = [index for index, c in enumerate(cycles) if c["row"] == row + 1]
+        text.append(f"vwwl{row + 1} wwl{row + 1}_src 0 {pulses(high)}")
+        text.append(f"xbwwl{row + 1} wwl{row + 1} wwl{row + 1}_src vdrv 0 sg13g2_buf_1")
+    text.append(f"vwd   wd_src 0 {pwl([c['wd'] for c in cycles], on_ns=0.1)}")
+    text.append("xbwd  wd wd_src vdrv 0 sg13g2_buf_1")
+    text.append(f"""
+* test lines idle, trim at the nominal code 8 with HALF off
+{static_lines()}
+* pad and ESD capacitance
+cpad  pad 0 2p
+
+xcol vdd 0 ibias clk pad paden in1 in2 in3 in4 in5 in6 in7
++ wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wd test rep trim3 trim2 trim1 trim0 half
++ t1 t2 t3 t4 t5 t6 t7 tarcol_column
+
+* host capture load
+ct1 t1 0 5f
+ct2 t2 0 5f
+ct3 t3 0 5f
+ct4 t4 0 5f
+ct5 t5 0 5f
+ct6 t6 0 5f
+ct7 t7 0 5f
+
+* defined start for the storage and output latches
+.ic {initial_conditions()}
+
+* reference levels for the checker
+vfref fref 0 {{fclk/1e6}}
+vtref tref 0 {{tstart/1n}}
+
+.include $ROOT/netlist/tarcol_column.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.tran 1n {{tstop}}
+
+.control
+set num_threads=1
+option method=gear reltol=1e-3
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd) i(vdd) v(fref) v(tref) v(clk)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pattern.out v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd) i(vdd) v(fref) v(tref)
+.endc
+
+.end
+""")
+    return "\n".join(text)
+
+
+def main(argv):
+    cycles = generate()
+    check_properties(cycles)
+    root = Path(argv[1]) if len(argv) > 1 else Path(".")
+    write_vectors(cycles, root / "bench/pattern.vec")
+    (root / "bench/pattern.sp").write_text(deck(cycles))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

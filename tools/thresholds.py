@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# thresholds.py : LSB, trim search and threshold sweeps of the column
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+UNIT_A = 8e-6
+PERIOD_NS = 50.0
+START_NS = 20.0
+RESET_NS = 30.0
+WINDOW_LSB = 0.75
+STEPS = 5
+HOLD = 2
+SEARCH_POLLS = 120
+SETTLE_CONVERSIONS = 6
+# The co-simulated controller runs at 50 MHz, so SETTLE = 10 gives the same
+# 200 ns wait as SETTLE = 20 at 100 MHz. Each logic event costs the analog
+# solver a restart, and 50 MHz still samples the 20 MHz column clock twice in
+# each phase.
+LOGIC_PERIOD_NS = 20.0
+SETTLE_CYCLES = 10
+
+# LSB groups: every group sets 5.5 units, so COL sits at comparator four's trip
+LSB_GROUPS = [(1, 2, 3), (4, 5, 6), (7, 1, 2)]
+
+
+class RunError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------------
+
+def column_instance():
+    return """xcol vdd 0 ibias clk pad paden in1 in2 in3 in4 in5 in6 in7
++ wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wd test rep trim3 trim2 trim1 trim0 half
++ t1 t2 t3 t4 t5 t6 t7 tarcol_column
+ct1 t1 0 5f
+ct2 t2 0 5f
+ct3 t3 0 5f
+ct4 t4 0 5f
+ct5 t5 0 5f
+ct6 t6 0 5f
+ct7 t7 0 5f
+"""
+
+
+def common(header, netlist, column):
+    return f"""* thresholds run
+.include {header}
+.include {netlist}
+.include {column}
+
+.param tper={PERIOD_NS}n
+.param tstart={START_NS}n
+
+vdd   vdd  0 {{vdd}}
+vdrv  vdrv 0 {{vdd}}
+ibias vdd ibias 8u
+ribias vdd ibias 10meg
+
+* tester's pad current and the pad's and ESD's capacitance
+ipad  pad 0 dc 0
+cpad  pad 0 2p
+
+.ic {initial_conditions()}
+"""
+
+
+def initial_conditions():
+    nodes = []
+    for row in range(1, 8):
+        nodes.append(f"v(xcol.xcell{row}.q)=0 v(xcol.xcell{row}.qb)={{vdd}}")
+    for slice_index in range(1, 8):
+        nodes.append(f"v(t{slice_index})=0 v(xcol.xout{slice_index}.tb)={{vdd}}")
+    return "\n+ ".join(nodes)
+
+
+def static_line(name, level):
+    return (f"v{name}_src {name}_src 0 dc {{{level}*vdd}}\n"
+            f"xb{name} {name} {name}_src vdrv 0 sg13g2_buf_1\n")
+
+
+def lsb_deck(header, netlist, column):
+    text = [common(header, netlist, column)]
+    text.append("vclk clk 0 0\n")
+    for name, level in [("paden", 0), ("test", 1), ("rep", 1), ("trim3", 1), ("trim2", 0),
+                        ("trim1", 0), ("trim0", 0), ("half", 0), ("wd", 0)]:
+        text.append(static_line(name, level))
+    for row in range(1, 8):
+        text.append(static_line(f"in{row}", 0))
+        text.append(static_line(f"wwl{row}", 0))
+    text.append(column_instance())
+    control = ["", ".control", "set num_threads=1", "option method=gear reltol=1e-3"]
+    # Source levels are set in volts, so read the supply once.
+    control.append("op")
+    control.append("let vddv = v(vdd)")
+    control.append('set vddnum = "$&vddv"')
+    for number, group in enumerate(LSB_GROUPS):
+        for row in range(1, 8):
+            level = "$vddnum" if row in group else "0"
+            control.append(f"alter vin{row}_src dc = {level}")
+        control.append("op")
+        for row in group:
+            if number == 2 and row != 7:
+                continue
+            device = f"@n.xcol.xcell{row}.xmsink.nsg13_lv_nmos[ids]"
+            control.append(f"let ids{row} = {device}")
+            control.append(f'echo "cell_ids{row} = $&ids{row}"')
+        control.append("let vcol = v(xcol.col)")
+        control.append(f'echo "col_v{number} = $&vcol"')
+    control += [".endc", ".end", ""]
+    return "".join(text) + "\n".join(control)
+
+
+CLOCK = """* conversion clock, low for settle and reset, high for evaluation
+vclk  clk_src 0 pulse(0 {vdd} {tstart+tper/2} 100p 100p {tper/2-100p} {tper})
+xbclk clk clk_src vdrv 0 sg13g2_buf_4
+"""
+
+
+def search_deck(header, netlist, column, cosim):
+    text = [common(header, netlist, column), CLOCK]
+    text.append(f"""
+* trim logic clock, 50 MHz
+vtclk tclk 0 pulse(0 {{vdd}} 2n 200p 200p {LOGIC_PERIOD_NS / 2 - 0.2}n {LOGIC_PERIOD_NS}n)
+vrstn rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})
+vstart start 0 dc 0
+vload load 0 dc 0
+vhtest host_test 0 dc 0
+vhrep host_rep 0 dc 0
+vhhalf host_half 0 dc 0
+""")
+    for row in range(1, 8):
+        text.append(f"vhin{row} host_in{row} 0 dc 0\n")
+    for bit in range(4):
+        text.append(f"vhtr{bit} host_trim{bit} 0 dc 0\n")
+    for name in ["paden", "wd"] + [f"wwl{row}" for row in range(1, 8)]:
+        text.append(static_line(name, 0))
+    text.append(f"""
+* trim controller, co-simulated, its outputs through kit buffers
+{cosim}
+xtrim tclk rst_n start t4 clk
++ host_in7 host_in6 host_in5 host_in4 host_in3 host_in2 host_in1
++ host_test host_rep host_trim3 host_trim2 host_trim1 host_trim0 host_half load
++ in7 in6 in5 in4 in3 in2 in1 test rep half trim3 trim2 trim1 trim0 busy ok
++ vdrv 0 tarcol_trim_cosim
+
+""")
+    text.append(column_instance())
+    text.append("\n.tran 1n 1\n")
+    return "".join(text) + "\n".join(search_script()) + "\n"
+
+
+def sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold=HOLD):
+    """Sweeps with the searched code applied through kit buffers, as after a load."""
+    start = (8, 0) if nominal else (code, half)
+    levels = {"trim3": start[0] >> 3 & 1, "trim2": start[0] >> 2 & 1,
+              "trim1": start[0] >> 1 & 1, "trim0": start[0] & 1, "half": start[1]}
+    text = [common(header, netlist, column), CLOCK]
+    for name in ["paden", "wd", "test", "rep"] + [f"in{row}" for row in range(1, 8)] \
+            + [f"wwl{row}" for row in range(1, 8)]:
+        text.append(static_line(name, 0))
+    for name, level in levels.items():
+        text.append(static_line(name, level))
+    text.append(column_instance())
+    text.append("\n.tran 1n 1\n")
+    return "".join(text) + "\n".join(sweep_script(lsb_a, code, half, nominal, hold)) + "\n"
+
+
+def opening():
+    return ["", ".control", "set num_threads=1", "option method=gear reltol=1e-3",
+            "save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd)",
+            # first read: just before the falling edge that ends conversion 1
+            f"let tread = {START_NS + PERIOD_NS - 1.0}e-9",
+            f"let tper = {PERIOD_NS}e-9",
+            "stop when time = $&tread",
+            "run",
+            "let vddv = v(vdd)[length(v(vdd))-1]",
+            "let vmid = vddv / 2",
+            'set vddnum = "$&vddv"']
+
+
+def wait(conversions):
+    """Run on to just before the falling edge that ends the conversions given."""
+    return [f"let tread = tread + {conversions}*tper",
+            "delete all",
+            "stop when time = $&tread",
+            "resume"]
+
+
+def search_script():
+    lines = opening()
+    lines[4] += " v(busy) v(ok) v(half) v(trim3) v(trim2) v(trim1) v(trim0)"
+    lines.append("alter vstart dc = $vddnum")
+    lines += wait(1)
+    lines.append("alter vstart dc = 0")
+    lines.append("let polls = 0")
+    lines.append(f"while polls lt {SEARCH_POLLS}")
+    lines += ["  " + line for line in wait(1)]
+    lines.append("  let busyv = v(busy)[length(v(busy))-1]")
+    lines.append("  if busyv lt vmid")
+    lines.append("    break")
+    lines.append("  end")
+    lines.append("  let polls = polls + 1")
+    lines.append("end")
+    lines.append('echo "search_polls = $&polls"')
+    for name in ["busy", "ok", "half", "trim3", "trim2", "trim1", "trim0"]:
+        lines.append(f"let level_{name} = v({name})[length(v({name}))-1] gt vmid")
+        lines.append(f'echo "level_{name} = $&level_{name}"')
+    lines += [".endc", ".end"]
+    return lines
+
+
+def sweep(lsb_a, prefix, hold):
+    out = ["alter vpaden_src dc = $vddnum"]
+    for index in range(1, 8):
+        nominal_a = (index - 0.5) * lsb_a
+        out.append(f"let lo = {nominal_a - WINDOW_LSB * lsb_a:.6e}")
+        out.append(f"let hi = {nominal_a + WINDOW_LSB * lsb_a:.6e}")
+        out.append(f"repeat {STEPS}")
+        out.append("  let mid = (lo + hi) / 2")
+        out.append("  alter ipad dc = $&mid")
+        out += ["  " + line for line in wait(hold)]
+        out.append(f"  let tj = v(t{index})[length(v(t{index}))-1]")
+        # T high means the pad's current already exceeds the threshold
+        out.append("  if tj gt vmid")
+        out.append("    let hi = mid")
+        out.append("  else")
+        out.append("    let lo = mid")
+        out.append("  end")
+        out.append("end")
+        out.append("let trip = (lo + hi) / 2")
+        out.append(f'echo "{prefix}trip{index} = $&trip"')
+    out.append("alter ipad dc = 0")
+    out.append("alter vpaden_src dc = 0")
+    return out
+
+
+def sweep_script(lsb_a, code, half, nominal, hold):
+    lines = opening()
+    if nominal:
+        lines += sweep(lsb_a, "pre_", hold)
+        for bit, name in enumerate(["trim0", "trim1", "trim2", "trim3"]):
+            lines.append(f"alter v{name}_src dc = {'$vddnum' if code >> bit & 1 else '0'}")
+        lines.append(f"alter vhalf_src dc = {'$vddnum' if half else '0'}")
+        lines += wait(SETTLE_CONVERSIONS)
+    lines += sweep(lsb_a, "", hold)
+    lines += [".endc", ".end"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Output parsing and figures
+# ----------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
+
+
+def parse_figures(text, expected):
+    """Name = value lines of an ngspice log; every expected name must be there once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        if name not in expected:
+            continue
+        if name in found:
+            raise RunError(f"{name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise RunError(f"{name}: unparsed value {value!r}") from None
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise RunError("missing " + " ".join(missing))
+    return found
+
+
+def lsb_from(figures):
+    currents = [figures[f"cell_ids{row}"] for row in range(1, 8)]
+    if any(current <= 0 for current in currents):
+        raise RunError("a sink current is not positive")
+    return sum(currents) / len(currents)
+
+
+def errors_from(figures, lsb_a, prefix=""):
+    return {f"{prefix}error{index}": figures[f"{prefix}trip{index}"] / lsb_a - (index - 0.5)
+            for index in range(1, 8)}
+
+
+def window_edges(figures, lsb_a, prefix=""):
+    """Thresholds whose bisection ended in a window's last step, so lie outside it."""
+    resolution = 2 * WINDOW_LSB / 2 ** STEPS
+    edges = []
+    for index in range(1, 8):
+        offset = abs(figures[f"{prefix}trip{index}"] / lsb_a - (index - 0.5))
+        if offset > WINDOW_LSB - resolution:
+            edges.append(index)
+    return edges
+
+
+def trim_from(figures):
+    for name in ["busy", "ok", "half", "trim3", "trim2", "trim1", "trim0"]:
+        if figures[f"level_{name}"] not in (0.0, 1.0):
+            raise RunError(f"level of {name} is not a logic value")
+    if figures["level_busy"]:
+        raise RunError("the trim search did not end")
+    code = int(8 * figures["level_trim3"] + 4 * figures["level_trim2"]
+               + 2 * figures["level_trim1"] + figures["level_trim0"])
+    return code, int(figures["level_ok"]), int(figures["level_half"])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def ngspice(deck_path, log_path):
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice not found")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT, text=True)
+    output = log_path.read_text()
+    fatal = [line for line in output.splitlines()
+             if re.search(r"\berror\b|aborted|singular|too small|unable to open"
+                          r"|mismatched xspice", line, re.I)]
+    if result.returncode != 0 or fatal:
+        raise RunError(f"ngspice failed on {deck_path.name}: "
+                       + (fatal[0] if fatal else f"exit {result.returncode}"))
+    return output
+
+
+def build_logic(run_dir):
+    if shutil.which("iverilog") is None:
+        raise RunError("iverilog not found")
+    target = run_dir / "tarcol_trim.vvp"
+    result = subprocess.run(["iverilog", "-g2012", f"-Ptarcol_trim.SETTLE={SETTLE_CYCLES}",
+                             "-s", "tarcol_trim", "-o", str(target),
+                             str(ROOT / "rtl" / "tarcol_trim.sv")],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError("iverilog failed: " + result.stderr.strip())
+    return target
+
+
+def cosim_text(vvp):
+    # ngspice lowercases the model's path, and run folders carry corner names in
+    # capitals, so the controller is named relative to the deck's own folder.
+    text = (ROOT / "bench" / "trim_cosim.spice").read_text()
+    if "@VVP@" not in text:
+        raise RunError("trim_cosim.spice has no @VVP@ token")
+    if vvp.name != vvp.name.lower():
+        raise RunError(f"{vvp.name}: the controller's file name must be lower case")
+    return text.replace("@VVP@", vvp.name)
+
+
+def run(run_dir, header, netlist, column, nominal, hold=HOLD):
+    lsb_path = run_dir / "lsb.sp"
+    lsb_path.write_text(lsb_deck(header, netlist, column))
+    lsb_names = [f"cell_ids{row}" for row in range(1, 8)] + [f"col_v{n}" for n in range(3)]
+    lsb_a = lsb_from(parse_figures(ngspice(lsb_path, run_dir / "lsb.log"), lsb_names))
+
+    vvp = build_logic(run_dir)
+    search_path = run_dir / "search.sp"
+    search_path.write_text(search_deck(header, netlist, column, cosim_text(vvp)))
+    search_names = ["search_polls"] + \
+        [f"level_{n}" for n in ["busy", "ok", "half", "trim3", "trim2", "trim1", "trim0"]]
+    code, ok, half = trim_from(parse_figures(ngspice(search_path, run_dir / "search.log"),
+                                             search_names))
+
+    sweep_path = run_dir / "sweep.sp"
+    sweep_path.write_text(sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold))
+    names = [f"trip{i}" for i in range(1, 8)]
+    if nominal:
+        names += [f"pre_trip{i}" for i in range(1, 8)]
+    figures = parse_figures(ngspice(sweep_path, run_dir / "sweep.log"), names)
+
+    result = {"lsb_ua": lsb_a * 1e6, "trim_code": code, "trim_converged": ok,
+              "trim_half": half}
+    result.update(errors_from(figures, lsb_a))
+    notes = [f"threshold {i} outside the sweep window" for i in window_edges(figures, lsb_a)]
+    if nominal:
+        result.update(errors_from(figures, lsb_a, "pre_"))
+    return result, notes
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="thresholds bench of the column")
+    parser.add_argument("--hold", type=int, default=HOLD,
+                        help="conversions held at each bisection step")
+    args = parser.parse_args(argv[1:])
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"thresholds: {missing} is not set", file=sys.stderr)
+        return 2
+    nominal = os.environ.get("SIGNOFF_SEED", "") == ""
+    column = ROOT / "netlist" / "tarcol_column.spice"
+    try:
+        result, notes = run(run_dir, header, netlist, column, nominal, args.hold)
+    except (RunError, OSError) as error:
+        print(f"thresholds: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"note {note}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # A sample whose search did not converge fails the run, not just its own row.
+    if not nominal and not result["trim_converged"]:
+        print("thresholds: the trim search did not converge in a mismatch sample",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
