@@ -328,11 +328,13 @@ def trim_from(figures):
 def ngspice(deck_path, log_path):
     if shutil.which("ngspice") is None:
         raise RunError("ngspice not found")
-    with open(log_path, "w") as log:
+    # ngspice writes its progress to stderr, which would split echoed lines
+    err_path = log_path.with_suffix(".err")
+    with open(log_path, "w") as log, open(err_path, "w") as err:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT, text=True)
+                                stdout=log, stderr=err, text=True)
     output = log_path.read_text()
-    fatal = [line for line in output.splitlines()
+    fatal = [line for line in (output + err_path.read_text()).splitlines()
              if re.search(r"\berror\b|aborted|singular|too small|unable to open"
                           r"|mismatched xspice", line, re.I)]
     if result.returncode != 0 or fatal:

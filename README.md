@@ -1,0 +1,85 @@
+# TARCOL
+
+TARCOL is a trimmed current-mode readout column for the compute-in-memory accelerator of an IHP SG13G2 microcontroller. Seven weight cells each sink one unit (8 uA) from the column node when their input line and stored weight are both high, and an always-on sink adds two units, so the column carries 2 + k units for a multiply-accumulate result k of 0 to 7. A PMOS input diode copies the column current into seven comparator slices. Slice j compares its copy with a reference of 1.5 + j units from a trimmed ladder, and ends in the unstable-state NAND SR latch of "A 3mW, 250 MSamples/sec, 4-bit Current-Mode FLASH Analog-to-Digital Converter" (Bonan, Aboushady, Louërat), section 4, followed by a NAND output latch. The outputs T[7:1] are a thermometer code at 20 MS/s. A synthesisable trim controller searches the ladder's 4-bit DAC code in production test.
+
+All circuits are hand-written sg13_lv transistor netlists for ngspice (one block a file in `netlist/`), the trim controller is SystemVerilog (`rtl/`), and the benches are ngspice decks or short Python drivers (`bench/`, `tools/`).
+
+## 1 Block diagram
+
+```
+ host IN[7:1] TEST REP ----> [ tarcol_trim ] ----> IN[7:1] TEST REP HALF TRIM[3:0]
+ clk rst_n start load ------>       ^ T[4]
+ host WWL[7:1] WD -----------------------------------> cells
+ [ tarcol_wcell x7 ] [ tarcol_replica ] [ tarcol_aon ]   sinks on COL
+        |___________________|_________________|______ COL ___ [ tarcol_mirror ] -- PAD (PADEN)
+ IBIAS -> [ tarcol_bias ] -VBN-> cells      -VBP-> [ tarcol_ladder ] -VBR->
+ CLK ---> [ tarcol_clkgen ] -CKC, CKL->
+          [ tarcol_slice x7: copy leg, reference groups, comparator, tarcol_srlatch ] -Y, YB->
+          [ tarcol_outlatch x7 ] -> T[7:1]
+```
+
+`netlist/tarcol_column.spice` only connects the blocks. It is typed out by `tools/gen_column.py`.
+
+## 2 Results
+
+The figures below come from `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the committed design. Every figure is from the schematic with estimated wire loads; no block is drawn or extracted yet, and the real-number model is not built yet. The full list of rows not yet met, with their figures, is `signoff/pending`.
+
+| Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
+|---|---|---|---|---|---|
+| Pattern codes right (20 MS/s) | 64 of 64 | 64 | see CI | see CI | pattern |
+| Power over the pattern | at most 2.4 mW | 1.155 mW | | | pattern |
+| Pattern codes right (40 MS/s, stretch) | 64 of 64 | 21 | | | pattern |
+| LSB (mean sink current) | | 8.024 uA | | | thresholds |
+| Trim code after search | 1 to 14 | 7 with HALF | | | thresholds |
+| Threshold 4 error after trim | +/-0.15 LSB | +0.023 LSB | | | thresholds |
+| Thresholds 1 to 7 after trim, nominal | +/-0.5 LSB at 3 sigma | -0.023 to +0.023 LSB | | | thresholds |
+| Thresholds 1 to 7 before trim (code 8) | printed | +0.023 to +0.070 LSB | | | thresholds |
+| Resolve 0.1 LSB from CKC rising | at most 8 ns | 2.97 ns | 3.19 ns | | resolve |
+| COL time constant at 2 units | at most 7 ns | 7.25 ns | 6.40 ns | 7.85 ns | mirror |
+| VBR kick after a 0 to 7 step | at most 0.03 LSB | 0.030 LSB | 0.048 LSB | 0.013 LSB | ladder |
+| S - COL at the trip point | at most 30 mV | 26 mV | 41 mV | 8 mV | slice |
+
+Threshold errors from the bisection are quantised to 0.047 LSB (five steps over a 1.5 LSB window), so a printed error of +/-0.023 LSB means the threshold lies within 0.047 LSB of its nominal value. Mismatch-sample figures are made by the whole `signoff run` in CI and are not yet recorded here.
+
+## 3 Setting up and running
+
+The main job runs the 64-cycle pattern on the whole column at typical, with the installed kit:
+
+```
+make pattern CORNER=tt_27C_1v20
+```
+
+The tests of the project's own code (pattern generator and checker, threshold and LSB measurement, trim controller testbench):
+
+```
+make test
+```
+
+`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`.
+
+## 4 Tools
+
+The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog 13, Python 3 with NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/tarcol.toml` judges every row of the specification and of the project's own configuration. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## 5 Measurement methods
+
+The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected in five steps over +/-0.75 LSB about its nominal value with 2 pF on PAD, each step held for two conversions so that COL settles. Its error is that current over the LSB less (j - 0.5).
+
+The trim search runs the SystemVerilog controller in ngspice through d_cosim, its outputs driven into the column through kit buffers. The controller runs at 50 MHz with SETTLE = 10, which gives the same 200 ns wait for VBR as SETTLE = 20 at 100 MHz. After the search the searched code and HALF are applied through kit buffers for the sweeps, as the host's load restores them, so the sweeps run without the co-simulation. Nominal runs also sweep the thresholds at code 8 before the search.
+
+## 6 Run times
+
+CPU times are user CPU of one ngspice process (`set num_threads=1`) on this machine, measured on the committed design.
+
+| Run | CPU time | Conversions | CPU-s per conversion |
+|---|---|---|---|
+| pattern, tt, 20 MS/s | see below | 71 | see below |
+| thresholds, tt, nominal (LSB, pre-trim sweep, search, post-trim sweep) | 656 s | about 186 | 3.5 |
+| thresholds, tt, search alone (co-simulated) | 204 s | about 40 | 5.1 |
+| thresholds, tt, sweeps without co-simulation | about 2.8 s per conversion | 146 | 2.8 |
+
+The thresholds bench was cut as the plan allows: five bisection steps instead of six, the pre-trim sweep in nominal runs only, and the sweeps run without the co-simulated controller. Samples, hold and limits are unchanged. The wall time of the whole of CI is given in section 7.
+
+## 7 CI
+
+The whole of `.ci/run` was run once on a clean clone; its wall time is recorded here after that run.
