@@ -38,7 +38,8 @@ generated:
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
-	sh tests/trim/run.sh
+	bash tests/trim/check_runner.sh
+	bash tests/trim/run.sh
 
 # ----------------------------------------------------------------------------
 # Benches, one corner each (CORNER=ss_n40C_1v14 and so on)

@@ -251,21 +251,21 @@ vwd   wd_src 0 pwl(0 {1*vdd} {tstart+5*tper+0.1n} {1*vdd} {tstart+5*tper+0.2n} {
 xbwd  wd wd_src vdrv 0 sg13g2_buf_1
 
 * test lines idle, trim at the nominal code 8 with HALF off
-vtest_src test_src 0 {0*vdd}
+vtest_src test_src 0 dc {0*vdd}
 xbtest test test_src vdrv 0 sg13g2_buf_1
-vrep_src rep_src 0 {0*vdd}
+vrep_src rep_src 0 dc {0*vdd}
 xbrep rep rep_src vdrv 0 sg13g2_buf_1
-vpaden_src paden_src 0 {0*vdd}
+vpaden_src paden_src 0 dc {0*vdd}
 xbpaden paden paden_src vdrv 0 sg13g2_buf_1
-vtrim3_src trim3_src 0 {1*vdd}
+vtrim3_src trim3_src 0 dc {1*vdd}
 xbtrim3 trim3 trim3_src vdrv 0 sg13g2_buf_1
-vtrim2_src trim2_src 0 {0*vdd}
+vtrim2_src trim2_src 0 dc {0*vdd}
 xbtrim2 trim2 trim2_src vdrv 0 sg13g2_buf_1
-vtrim1_src trim1_src 0 {0*vdd}
+vtrim1_src trim1_src 0 dc {0*vdd}
 xbtrim1 trim1 trim1_src vdrv 0 sg13g2_buf_1
-vtrim0_src trim0_src 0 {0*vdd}
+vtrim0_src trim0_src 0 dc {0*vdd}
 xbtrim0 trim0 trim0_src vdrv 0 sg13g2_buf_1
-vhalf_src half_src 0 {0*vdd}
+vhalf_src half_src 0 dc {0*vdd}
 xbhalf half half_src vdrv 0 sg13g2_buf_1
 * pad and ESD capacitance
 cpad  pad 0 2p
@@ -273,7 +273,6 @@ cpad  pad 0 2p
 xcol vdd 0 ibias clk pad paden in1 in2 in3 in4 in5 in6 in7
 + wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wd test rep trim3 trim2 trim1 trim0 half
 + t1 t2 t3 t4 t5 t6 t7 tarcol_column
-
 * host capture load
 ct1 t1 0 5f
 ct2 t2 0 5f

@@ -88,7 +88,12 @@ Long-channel output conductance
    The 4u/8u half-unit gains about 16 % per volt of drain voltage. The
    reference legs sit at S, near COL, and the ladder diode at VBR, so a
    code-dependent error of about -0.1 LSB at threshold 7 after trim is
-   expected. It is not yet measured by the thresholds bench with samples.
+   expected. The thresholds bench at ss, 1.14 V, -40 C reads -0.12 LSB at
+   threshold 6 and -0.16 LSB at threshold 7 after trim; with 10 mismatch
+   samples at ss, mean - 3 sigma is -0.58 LSB and -0.74 LSB against the
+   specification's 0.5 LSB (whole signoff run of the committed design).
+   No change has been tried yet; a cascode on the reference legs, or a
+   ladder diode biased at S's voltage, is the first attempt.
 
 1.4 Measurement
 ---------------
@@ -104,6 +109,27 @@ The pad's capacitance needs the two-conversion hold
    after a 3-unit step moved by less than 0.09 uA. With 2 pF on PAD it moved
    by 1.3 uA (0.16 LSB), which is COL settling through the pad. Each
    bisection step is therefore held for two conversions.
+
+A planted controller fault gave no value instead of a failed row
+   The logic bench exited 1 when a check failed, so signoff read the planted
+   one-edge synchroniser fault as a bench that could not run, not as a row
+   that went from pass to fail. The bench now runs as
+   ``tests/trim/run.sh --figures`` under signoff: a complete log exits 0 and
+   its counts of failed checks and unknown outputs are the rows' figures; a
+   log that can't be read still exits 2. ``make test`` keeps the exit 1.
+
+A pad current stepped in one time step stopped two runs at PAD
+   In two whole signoff runs, one post-trim sweep stopped with "timestep too
+   small" at PAD: ff, 1.26 V, 85 C, sample 5, during threshold 7's
+   bisection, and then ss, 1.14 V, -40 C, nominal, during threshold 6's,
+   each about 2 to 4 ns after a rising clock edge. The bench altered the
+   pad's current source between two time points. A 1 Tohm shunt on every
+   node let the ff deck finish but not the ss deck. The pad current now
+   follows a control voltage through a 2 ns RC, as a source meter's output
+   slews; the ss deck then finishes. Against a run of the old deck with
+   trapezoidal integration, 13 of its 14 thresholds agree to the printed
+   digit and the pre-trim threshold 1 lies one bisection step (0.047 LSB)
+   higher.
 
 1.5 Trim controller and co-simulation
 -------------------------------------

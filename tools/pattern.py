@@ -6,6 +6,9 @@ import random
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from column_deck import column_instance, initial_conditions, static_line  # noqa: E402
+
 ROWS = 7
 WRITE_CYCLES = 7
 SCORED_CYCLES = 64
@@ -156,17 +159,7 @@ STATIC = [("test", 0), ("rep", 0), ("paden", 0), ("trim3", 1), ("trim2", 0),
 
 
 def static_lines():
-    lines = []
-    for name, level in STATIC:
-        lines.append(f"v{name}_src {name}_src 0 {{{{{level}*vdd}}}}".replace("{{", "{").replace("}}", "}"))
-        lines.append(f"xb{name} {name} {name}_src vdrv 0 sg13g2_buf_1")
-    return "\n".join(lines)
-
-
-def initial_conditions():
-    nodes = [f"v(xcol.xcell{row}.q)=0 v(xcol.xcell{row}.qb)={{vdd}}" for row in range(1, 8)]
-    nodes += [f"v(t{index})=0 v(xcol.xout{index}.tb)={{vdd}}" for index in range(1, 8)]
-    return "\n+ ".join(nodes)
+    return "".join(static_line(name, level) for name, level in STATIC).rstrip("\n")
 
 
 def deck(cycles):
@@ -210,19 +203,7 @@ xbclk clk clk_src vdrv 0 sg13g2_buf_4
 * pad and ESD capacitance
 cpad  pad 0 2p
 
-xcol vdd 0 ibias clk pad paden in1 in2 in3 in4 in5 in6 in7
-+ wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wd test rep trim3 trim2 trim1 trim0 half
-+ t1 t2 t3 t4 t5 t6 t7 tarcol_column
-
-* host capture load
-ct1 t1 0 5f
-ct2 t2 0 5f
-ct3 t3 0 5f
-ct4 t4 0 5f
-ct5 t5 0 5f
-ct6 t6 0 5f
-ct7 t7 0 5f
-
+{column_instance()}
 * defined start for the storage and output latches
 .ic {initial_conditions()}
 

@@ -10,6 +10,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from column_deck import column_instance, initial_conditions, static_line  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 UNIT_A = 8e-6
 PERIOD_NS = 50.0
@@ -27,6 +30,13 @@ SETTLE_CONVERSIONS = 6
 LOGIC_PERIOD_NS = 20.0
 SETTLE_CYCLES = 10
 
+SIM_OPTIONS = "option method=gear reltol=1e-3"
+# The tester's pad current follows a control voltage through a 2 ns RC, as a
+# source meter's output has a finite slew: a current stepped in one time step
+# stopped two runs with "timestep too small" at PAD. 1 V of control is
+# 100 uA, so a bisection step sets the control to the current times 1e4.
+PAD_A_PER_V = 1e-4
+
 # LSB groups: every group sets 5.5 units, so COL sits at comparator four's trip
 LSB_GROUPS = [(1, 2, 3), (4, 5, 6), (7, 1, 2)]
 
@@ -38,20 +48,6 @@ class RunError(Exception):
 # ----------------------------------------------------------------------------
 # Deck text
 # ----------------------------------------------------------------------------
-
-def column_instance():
-    return """xcol vdd 0 ibias clk pad paden in1 in2 in3 in4 in5 in6 in7
-+ wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wd test rep trim3 trim2 trim1 trim0 half
-+ t1 t2 t3 t4 t5 t6 t7 tarcol_column
-ct1 t1 0 5f
-ct2 t2 0 5f
-ct3 t3 0 5f
-ct4 t4 0 5f
-ct5 t5 0 5f
-ct6 t6 0 5f
-ct7 t7 0 5f
-"""
-
 
 def common(header, netlist, column):
     return f"""* thresholds run
@@ -67,26 +63,16 @@ vdrv  vdrv 0 {{vdd}}
 ibias vdd ibias 8u
 ribias vdd ibias 10meg
 
-* tester's pad current and the pad's and ESD's capacitance
-ipad  pad 0 dc 0
+* tester's pad current, ramped through a 2 ns RC, and the pad's and ESD's
+* capacitance
+vpadctl padctl_src 0 dc 0
+rpadctl padctl_src padctl 1k
+cpadctl padctl 0 2p
+gpad  pad 0 padctl 0 {PAD_A_PER_V:g}
 cpad  pad 0 2p
 
 .ic {initial_conditions()}
 """
-
-
-def initial_conditions():
-    nodes = []
-    for row in range(1, 8):
-        nodes.append(f"v(xcol.xcell{row}.q)=0 v(xcol.xcell{row}.qb)={{vdd}}")
-    for slice_index in range(1, 8):
-        nodes.append(f"v(t{slice_index})=0 v(xcol.xout{slice_index}.tb)={{vdd}}")
-    return "\n+ ".join(nodes)
-
-
-def static_line(name, level):
-    return (f"v{name}_src {name}_src 0 dc {{{level}*vdd}}\n"
-            f"xb{name} {name} {name}_src vdrv 0 sg13g2_buf_1\n")
 
 
 def lsb_deck(header, netlist, column):
@@ -99,7 +85,7 @@ def lsb_deck(header, netlist, column):
         text.append(static_line(f"in{row}", 0))
         text.append(static_line(f"wwl{row}", 0))
     text.append(column_instance())
-    control = ["", ".control", "set num_threads=1", "option method=gear reltol=1e-3"]
+    control = ["", ".control", "set num_threads=1", SIM_OPTIONS]
     # Source levels are set in volts, so read the supply once.
     control.append("op")
     control.append("let vddv = v(vdd)")
@@ -177,7 +163,7 @@ def sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold=HOLD):
 
 
 def opening():
-    return ["", ".control", "set num_threads=1", "option method=gear reltol=1e-3",
+    return ["", ".control", "set num_threads=1", SIM_OPTIONS,
             "save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd)",
             # first read: just before the falling edge that ends conversion 1
             f"let tread = {START_NS + PERIOD_NS - 1.0}e-9",
@@ -228,7 +214,8 @@ def sweep(lsb_a, prefix, hold):
         out.append(f"let hi = {nominal_a + WINDOW_LSB * lsb_a:.6e}")
         out.append(f"repeat {STEPS}")
         out.append("  let mid = (lo + hi) / 2")
-        out.append("  alter ipad dc = $&mid")
+        out.append(f"  let control = mid / {PAD_A_PER_V:g}")
+        out.append("  alter vpadctl dc = $&control")
         out += ["  " + line for line in wait(hold)]
         out.append(f"  let tj = v(t{index})[length(v(t{index}))-1]")
         # T high means the pad's current already exceeds the threshold
@@ -240,7 +227,7 @@ def sweep(lsb_a, prefix, hold):
         out.append("end")
         out.append("let trip = (lo + hi) / 2")
         out.append(f'echo "{prefix}trip{index} = $&trip"')
-    out.append("alter ipad dc = 0")
+    out.append("alter vpadctl dc = 0")
     out.append("alter vpaden_src dc = 0")
     return out
 

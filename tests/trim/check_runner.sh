@@ -13,7 +13,8 @@ failed=0
 
 expect() {
   local name=$1 wanted=$2 log=$3
-  "$here/run.sh" --parse "$log" > /dev/null
+  shift 3
+  "$here/run.sh" "$@" --parse "$log" > /dev/null
   local got=$?
   if [ "$got" -eq "$wanted" ]; then
     echo "PASS $name"
@@ -55,6 +56,15 @@ expect "repeated summary is an error" 2 "$work/repeated.log"
 expect "garbled count is an error"   2 "$work/garbled.log"
 expect "no checks is an error"       2 "$work/empty.log"
 expect "missing log is an error"     2 "$work/absent.log"
+
+# With --figures a failed check is a figure for signoff, and a log that can't
+# be read is still an error.
+expect "figures: clean log passes"        0 "$work/clean.log" --figures
+expect "figures: failed check is a count" 0 "$work/one_failure.log" --figures
+expect "figures: unknown output is a count" 0 "$work/unknown.log" --figures
+expect "figures: truncated log is an error" 2 "$work/truncated.log" --figures
+expect "figures: garbled count is an error" 2 "$work/garbled.log" --figures
+expect "figures: missing log is an error"   2 "$work/absent.log" --figures
 
 # The simulator is hidden by a PATH that holds only the tools the script
 # needs besides it.

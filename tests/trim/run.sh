@@ -13,7 +13,24 @@ root=$(cd "$here/../.." && pwd)
 # ----------------------------------------------------------------------------
 
 # Exit 1 for a failed check or an unknown output, 2 for a log whose summary
-# is missing or disagrees with its PASS and FAIL lines.
+# is missing or disagrees with its PASS and FAIL lines. With --figures first
+# on the command line, a sound log whose checks failed exits 0: the counts
+# are then figures that signoff's rows judge, and only a log that can't be
+# read is an error.
+figures=0
+if [ "${1:-}" = "--figures" ]; then
+  figures=1
+  shift
+fi
+
+finish() {
+  if [ "$1" -eq 1 ] && [ "$figures" -eq 1 ]; then
+    echo "note: failed checks and unknown outputs are left to the rows that read the counts"
+    exit 0
+  fi
+  exit "$1"
+}
+
 judge() {
   awk '
     /^PASS /                 { passed++ }
@@ -47,7 +64,7 @@ judge() {
 if [ "${1:-}" = "--parse" ]; then
   [ -r "${2:-}" ] || { echo "error: no log to read"; exit 2; }
   judge "$2"
-  exit $?
+  finish $?
 fi
 
 # ----------------------------------------------------------------------------
@@ -85,3 +102,4 @@ if [ $status -ne 0 ]; then
 fi
 
 judge "$work/sim.log"
+finish $?

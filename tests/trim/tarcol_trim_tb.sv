@@ -265,14 +265,19 @@ module tarcol_trim_tb;
     @(negedge clk) rst_n = 1'b1;
   endtask
 
+  // Clear the record of codes driven: it then holds the present code alone.
+  task automatic clear_record();
+    predict({half, trim});
+    codes_count   = 1;
+    codes_seen[0] = {half, trim};
+    busy_rises    = 0;
+  endtask
+
   // Start a search and wait for busy to fall. The record is cleared first,
   // so it holds the starting code and every code driven while busy.
   task automatic run_search(output logic finished);
     realtime began;
-    predict({half, trim});
-    codes_count = 1;
-    codes_seen[0] = {half, trim};
-    busy_rises  = 0;
+    clear_record();
     lines_wrong   = 1'b0;
     ok_while_busy = 1'b0;
     @(negedge clk) start = 1'b1;
@@ -453,10 +458,7 @@ module tarcol_trim_tb;
     // start and load ignored while busy; start held past the end
     target_code = 6.4;
     settle_model();
-    predict({half, trim});
-    codes_count   = 1;
-    codes_seen[0] = {half, trim};
-    busy_rises    = 0;
+    clear_record();
     host_trim     = 4'd3;
     host_half     = 1'b0;
     pulse_start();

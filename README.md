@@ -22,24 +22,38 @@ All circuits are hand-written sg13_lv transistor netlists for ngspice (one block
 
 ## 2 Results
 
-The figures below come from `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the committed design. Every figure is from the schematic with estimated wire loads; no block is drawn or extracted yet, and the real-number model is not built yet. The full list of rows not yet met, with their figures, is `signoff/pending`.
+Every figure is from the schematic with estimated wire loads; no block is drawn or extracted yet, and the real-number model is not built yet. Figures marked W come from the whole `signoff run signoff/tarcol.toml` of the committed design (its `build/signoff/tarcol/spec/table.md`); figures marked S come from `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
 
 | Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
 |---|---|---|---|---|---|
-| Pattern codes right (20 MS/s) | 64 of 64 | 64 | see CI | see CI | pattern |
-| Power over the pattern | at most 2.4 mW | 1.155 mW | | | pattern |
-| Pattern codes right (40 MS/s, stretch) | 64 of 64 | 21 | | | pattern |
-| LSB (mean sink current) | | 8.024 uA | | | thresholds |
-| Trim code after search | 1 to 14 | 7 with HALF | | | thresholds |
-| Threshold 4 error after trim | +/-0.15 LSB | +0.023 LSB | | | thresholds |
-| Thresholds 1 to 7 after trim, nominal | +/-0.5 LSB at 3 sigma | -0.023 to +0.023 LSB | | | thresholds |
-| Thresholds 1 to 7 before trim (code 8) | printed | +0.023 to +0.070 LSB | | | thresholds |
-| Resolve 0.1 LSB from CKC rising | at most 8 ns | 2.97 ns | 3.19 ns | | resolve |
-| COL time constant at 2 units | at most 7 ns | 7.25 ns | 6.40 ns | 7.85 ns | mirror |
-| VBR kick after a 0 to 7 step | at most 0.03 LSB | 0.030 LSB | 0.048 LSB | 0.013 LSB | ladder |
-| S - COL at the trip point | at most 30 mV | 26 mV | 41 mV | 8 mV | slice |
+| Pattern codes right (20 MS/s) | 64 of 64 | 64 W | 64 W | 64 W | pattern |
+| Power over the pattern | at most 2.4 mW | 1.155 mW W | 1.027 mW S | 1.301 mW S | pattern |
+| Pattern codes right (40 MS/s, stretch) | 64 of 64 | 21 W | 22 S | 20 S | pattern |
+| LSB (mean sink current) | | 8.024 uA W | 7.751 uA S | 8.240 uA W | thresholds |
+| Trim code after search | 1 to 14 | 7 with HALF W | 7 S | 7 with HALF W | thresholds |
+| Threshold 4 error after trim | +/-0.15 LSB | +0.023 LSB W | -0.023 LSB S | +0.023 LSB W | thresholds |
+| Thresholds 1 to 7 after trim, nominal | | -0.023 to +0.023 LSB W | -0.164 to +0.023 LSB S | -0.023 to +0.023 LSB W | thresholds |
+| Thresholds 1 to 7 before trim (code 8) | printed | -0.023 to +0.070 LSB W | | +0.023 to +0.117 LSB W | thresholds |
+| Resolve 0.1 LSB from CKC rising | at most 8 ns | 2.97 ns S | 3.19 ns W | | resolve |
+| Unit cell current at the trim point | 7.76 to 8.24 uA at tt | 8.019 uA W | 7.746 uA W | 8.235 uA W | cell |
+| COL time constant at 2 units | at most 7 ns | 7.25 ns S | 6.43 ns W | 7.85 ns W | mirror |
+| COL residue 23 ns after a 9 to 2 step | +/-0.2 LSB | 0.099 LSB W | 0.047 LSB W | 0.136 LSB W | mirror |
+| VBR 200 ns after an MSB trim step | +/-0.02 LSB | | | 0.023 LSB W (worst) | ladder |
+| VBR kick after a 0 to 7 step | +/-0.03 LSB | | 0.042 LSB W (worst) | | ladder |
+| S - COL at the trip point | at most 30 mV | 26 mV S | 41 mV W | 8 mV W | slice |
+| CKL falls after CKC rises | 3 to 5 ns | 3.51 ns W | 4.06 ns W | 3.11 ns W | clkgen |
 
-Threshold errors from the bisection are quantised to 0.047 LSB (five steps over a 1.5 LSB window), so a printed error of +/-0.023 LSB means the threshold lies within 0.047 LSB of its nominal value. Mismatch-sample figures are made by the whole `signoff run` in CI and are not yet recorded here.
+Mismatch samples, 10 at each corner (W):
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| Thresholds 1 to 5 after trim, mean +/- 3 sigma | +/-0.5 LSB | -0.493 LSB (threshold 5) | ss |
+| Threshold 6 after trim, mean +/- 3 sigma | +/-0.5 LSB | -0.585 LSB, missed | ss |
+| Threshold 7 after trim, mean +/- 3 sigma | +/-0.5 LSB | -0.736 LSB, missed | ss |
+| Trim code, mean +/- 3 sigma | 1 to 14 | 4.30 to 10.15 | ff (codes 5 to 9 over all 30 samples) |
+| Slice trip spread, sigma | at most 0.09 LSB | 0.056 LSB | tt |
+
+Threshold errors from the bisection are quantised to 0.047 LSB (five steps over a 1.5 LSB window), so a printed error of +/-0.023 LSB means the threshold lies within 0.047 LSB of its nominal value. The ss nominal thresholds run of the whole run stopped on a numerical fault that is now fixed (design notes, section 1.4), so its figures are from the earlier `signoff sim` run.
 
 ## 3 Setting up and running
 
@@ -73,7 +87,7 @@ CPU times are user CPU of one ngspice process (`set num_threads=1`) on this mach
 
 | Run | CPU time | Conversions | CPU-s per conversion |
 |---|---|---|---|
-| pattern, tt, 20 MS/s | see below | 71 | see below |
+| pattern, tt, 20 MS/s | 216 s | 71 | 3.0 |
 | thresholds, tt, nominal (LSB, pre-trim sweep, search, post-trim sweep) | 656 s | about 186 | 3.5 |
 | thresholds, tt, search alone (co-simulated) | 204 s | about 40 | 5.1 |
 | thresholds, tt, sweeps without co-simulation | about 2.8 s per conversion | 146 | 2.8 |
