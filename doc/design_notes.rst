@@ -118,18 +118,24 @@ A planted controller fault gave no value instead of a failed row
    its counts of failed checks and unknown outputs are the rows' figures; a
    log that can't be read still exits 2. ``make test`` keeps the exit 1.
 
-A pad current stepped in one time step stopped two runs at PAD
-   In two whole signoff runs, one post-trim sweep stopped with "timestep too
-   small" at PAD: ff, 1.26 V, 85 C, sample 5, during threshold 7's
-   bisection, and then ss, 1.14 V, -40 C, nominal, during threshold 6's,
-   each about 2 to 4 ns after a rising clock edge. The bench altered the
-   pad's current source between two time points. A 1 Tohm shunt on every
-   node let the ff deck finish but not the ss deck. The pad current now
-   follows a control voltage through a 2 ns RC, as a source meter's output
-   slews; the ss deck then finishes. Against a run of the old deck with
-   trapezoidal integration, 13 of its 14 thresholds agree to the printed
-   digit and the pre-trim threshold 1 lies one bisection step (0.047 LSB)
-   higher.
+Post-trim sweeps stopped on a time step too small at PAD
+   In three whole signoff runs, one post-trim sweep stopped with "timestep
+   too small" at PAD: ff, 1.26 V, 85 C, sample 5, in threshold 7's
+   bisection, and ss, 1.14 V, -40 C, nominal, in threshold 6's, twice. Each
+   stop came 2 to 4 ns after a rising clock edge, with a time step of
+   1.25e-21 s, which is the resolution of the time axis at 3 to 6.5 us.
+   First fix: a 1 Tohm shunt on every node; the ff deck then finished, the
+   ss deck did not. Second fix: the pad current follows a control voltage
+   through a 2 ns RC instead of stepping between two time points; the ss
+   deck of the second run then finished in a repeat, but the third run
+   stopped at ss again, 0.2 us later. Both stopped decks finished with
+   trapezoidal integration, and on the ff deck and on the ss deck of the
+   second run the trapezoidal run gave the same seven post-trim thresholds
+   as the gear runs that finished. The ramp stays, as a source meter
+   slews. The bench now runs a deck that stops so again with trapezoidal
+   integration, then with gear and the shunt, prints a note naming the
+   retry, and fails when every retry stops. The cause inside ngspice is not
+   found yet.
 
 1.5 Trim controller and co-simulation
 -------------------------------------

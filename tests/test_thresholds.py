@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -92,6 +93,74 @@ class Figures(unittest.TestCase):
         levels["level_busy"] = 1.0
         with self.assertRaises(thresholds.RunError):
             thresholds.trim_from(levels)
+
+
+class Retry(unittest.TestCase):
+    """simulate() reruns a deck only after a time step too small."""
+
+    TEXT = f"* deck\n.control\n{thresholds.SIM_OPTIONS}\n.endc\n"
+
+    def fake(self, outcomes):
+        # outcomes: one entry a call, an output string or an error message
+        calls = []
+
+        def run_deck(deck_path, log_path):
+            calls.append(deck_path.read_text())
+            outcome = outcomes[len(calls) - 1]
+            if outcome.startswith("ngspice failed"):
+                raise thresholds.RunError(outcome)
+            return outcome
+        return run_deck, calls
+
+    def simulate(self, outcomes, text=None):
+        run_deck, calls = self.fake(outcomes)
+        notes = []
+        with tempfile.TemporaryDirectory() as folder:
+            output = thresholds.simulate(Path(folder), "sweep", text or self.TEXT, notes,
+                                         run_deck)
+        return output, notes, calls
+
+    def test_clean_run_is_not_repeated(self):
+        output, notes, calls = self.simulate(["trip1 = 1"])
+        self.assertEqual(output, "trip1 = 1")
+        self.assertEqual((notes, len(calls)), ([], 1))
+
+    def test_stop_is_run_again_with_the_first_retry(self):
+        output, notes, calls = self.simulate(
+            ["ngspice failed on sweep.sp: Timestep too small; time = 3e-06", "trip1 = 2"])
+        self.assertEqual(output, "trip1 = 2")
+        self.assertEqual(len(calls), 2)
+        self.assertIn(thresholds.RETRY_OPTIONS[0], calls[1])
+        self.assertNotIn(thresholds.SIM_OPTIONS, calls[1])
+        self.assertEqual(len(notes), 1)
+        self.assertIn("sweep_retry1.sp", notes[0])
+        self.assertNotIn("=", notes[0])
+
+    def test_second_retry_after_two_stops(self):
+        output, notes, calls = self.simulate(
+            ["ngspice failed on sweep.sp: Timestep too small",
+             "ngspice failed on sweep_retry1.sp: timestep too small", "trip1 = 3"])
+        self.assertEqual(output, "trip1 = 3")
+        self.assertIn(thresholds.RETRY_OPTIONS[1], calls[2])
+        self.assertIn("sweep_retry2.sp", notes[0])
+
+    def test_other_failure_is_not_retried(self):
+        with self.assertRaises(thresholds.RunError):
+            self.simulate(["ngspice failed on sweep.sp: singular matrix", "trip1 = 4"])
+
+    def test_other_failure_in_a_retry_is_an_error(self):
+        with self.assertRaises(thresholds.RunError):
+            self.simulate(["ngspice failed on sweep.sp: Timestep too small",
+                           "ngspice failed on sweep_retry1.sp: singular matrix", "trip1 = 5"])
+
+    def test_stop_in_every_retry_is_an_error(self):
+        stop = "ngspice failed: Timestep too small"
+        with self.assertRaises(thresholds.RunError):
+            self.simulate([stop] * (1 + len(thresholds.RETRY_OPTIONS)))
+
+    def test_deck_without_the_options_fails(self):
+        with self.assertRaises(thresholds.RunError):
+            self.simulate(["trip1 = 6"], text="* deck\n.control\n.endc\n")
 
 
 class Command(unittest.TestCase):

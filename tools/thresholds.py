@@ -31,6 +31,12 @@ LOGIC_PERIOD_NS = 20.0
 SETTLE_CYCLES = 10
 
 SIM_OPTIONS = "option method=gear reltol=1e-3"
+# A deck that stops with "timestep too small" is run again with these, in
+# turn. Such a stop comes a few ns after a clock edge at a time step near the
+# resolution of the time axis, and moves from run to run; where both finish,
+# the trapezoidal run gave the same thresholds as the gear run.
+RETRY_OPTIONS = ["option method=trap reltol=1e-3",
+                 "option method=gear reltol=1e-3 rshunt=1e12"]
 # The tester's pad current follows a control voltage through a 2 ns RC, as a
 # source meter's output has a finite slew: a current stepped in one time step
 # stopped two runs with "timestep too small" at PAD. 1 V of control is
@@ -354,31 +360,62 @@ def cosim_text(vvp):
     return text.replace("@VVP@", vvp.name)
 
 
+def simulate(run_dir, name, text, notes, run_deck=None):
+    """Run NAME.sp; after a "timestep too small" stop, run it again with each
+    of RETRY_OPTIONS in turn and say so in a note. Any other failure, or a
+    stop in every retry, is an error."""
+    run_deck = run_deck or ngspice
+    if SIM_OPTIONS not in text:
+        raise RunError(f"{name}.sp does not set the simulator options")
+    deck_path = run_dir / f"{name}.sp"
+    deck_path.write_text(text)
+    try:
+        return run_deck(deck_path, run_dir / f"{name}.log")
+    except RunError as error:
+        if "too small" not in str(error).lower():
+            raise
+        first = error
+    for index, options in enumerate(RETRY_OPTIONS, start=1):
+        retry_path = run_dir / f"{name}_retry{index}.sp"
+        retry_path.write_text(text.replace(SIM_OPTIONS, options))
+        try:
+            output = run_deck(retry_path, run_dir / f"{name}_retry{index}.log")
+        except RunError as error:
+            if "too small" not in str(error).lower():
+                raise
+            continue
+        # no '=' in a note, so that no reader takes it for a figure
+        notes.append(f"{name}.sp stopped on a time step too small ({name}.err) and was run "
+                     f"again as {retry_path.name} with {options.replace('=', ' ')}")
+        return output
+    raise RunError(f"{first}; the {len(RETRY_OPTIONS)} retries also stopped on a time step"
+                   " too small")
+
+
 def run(run_dir, header, netlist, column, nominal, hold=HOLD):
-    lsb_path = run_dir / "lsb.sp"
-    lsb_path.write_text(lsb_deck(header, netlist, column))
+    notes = []
     lsb_names = [f"cell_ids{row}" for row in range(1, 8)] + [f"col_v{n}" for n in range(3)]
-    lsb_a = lsb_from(parse_figures(ngspice(lsb_path, run_dir / "lsb.log"), lsb_names))
+    lsb_a = lsb_from(parse_figures(
+        simulate(run_dir, "lsb", lsb_deck(header, netlist, column), notes), lsb_names))
 
     vvp = build_logic(run_dir)
-    search_path = run_dir / "search.sp"
-    search_path.write_text(search_deck(header, netlist, column, cosim_text(vvp)))
     search_names = ["search_polls"] + \
         [f"level_{n}" for n in ["busy", "ok", "half", "trim3", "trim2", "trim1", "trim0"]]
-    code, ok, half = trim_from(parse_figures(ngspice(search_path, run_dir / "search.log"),
-                                             search_names))
+    code, ok, half = trim_from(parse_figures(
+        simulate(run_dir, "search", search_deck(header, netlist, column, cosim_text(vvp)),
+                 notes), search_names))
 
-    sweep_path = run_dir / "sweep.sp"
-    sweep_path.write_text(sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold))
     names = [f"trip{i}" for i in range(1, 8)]
     if nominal:
         names += [f"pre_trip{i}" for i in range(1, 8)]
-    figures = parse_figures(ngspice(sweep_path, run_dir / "sweep.log"), names)
+    figures = parse_figures(simulate(
+        run_dir, "sweep",
+        sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold), notes), names)
 
     result = {"lsb_ua": lsb_a * 1e6, "trim_code": code, "trim_converged": ok,
               "trim_half": half}
     result.update(errors_from(figures, lsb_a))
-    notes = [f"threshold {i} outside the sweep window" for i in window_edges(figures, lsb_a)]
+    notes += [f"threshold {i} outside the sweep window" for i in window_edges(figures, lsb_a)]
     if nominal:
         result.update(errors_from(figures, lsb_a, "pre_"))
     return result, notes
