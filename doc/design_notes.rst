@@ -128,11 +128,12 @@ Post-trim sweeps stopped on a time step too small at PAD
    ss deck did not. Second fix: the pad current follows a control voltage
    through a 2 ns RC instead of stepping between two time points; the ss
    deck of the second run then finished in a repeat, but the third run
-   stopped at ss again, 0.2 us later. Both stopped decks finished with
-   trapezoidal integration, and on the ff deck and on the ss deck of the
-   second run the trapezoidal run gave the same seven post-trim thresholds
-   as the gear runs that finished. The ramp stays, as a source meter
-   slews. The bench now runs a deck that stops so again with trapezoidal
+   stopped at ss again, 0.2 us later. All three stopped decks finished
+   with trapezoidal integration. The trapezoidal runs gave the same
+   post-trim thresholds as gear to the printed digit: all seven against
+   the shunt run of the ff deck and against the ramped runs of the second
+   ss deck, and the five that the third run's gear sweep reached before
+   it stopped. The ramp stays, as a source meter slews. The bench now runs a deck that stops so again with trapezoidal
    integration, then with gear and the shunt, prints a note naming the
    retry, and fails when every retry stops. The cause inside ngspice is not
    found yet.

@@ -123,10 +123,11 @@ yet is named as such and its part is listed in signoff/pending.
    * - 14
      - The DAC span was not tied to the pre-trim spread.
      - minor
-     - Step of 1.75 % of the unit, so codes 1 to 14 span -12.3 % to +10.5 %;
-       the spread is to be measured with samples.
+     - Step of 1.75 % of the unit, so codes 1 to 14 span -12.3 % to +10.5 %.
+       The 30 mismatch samples of the whole signoff run landed on codes 5
+       to 9.
      - thresholds bench prints the trim code of every run; row trim_code
-       (mean +/- 3 sigma within 1 to 14, pending until samples run).
+       (mean +/- 3 sigma within 1 to 14), met: 4.30 to 10.15 at ff.
 
 The second reading found the three cases below.
 
@@ -161,5 +162,5 @@ The second reading found the three cases below.
      - A sampled thresholds run whose search does not converge fails as a
        run. Row trim_code holds mean +/- 3 sigma of the trim code within 1
        to 14 at every corner.
-     - thresholds bench (exit status); row trim_code (pending until the
-       sampled runs are made).
+     - thresholds bench (exit status); row trim_code, met in the whole
+       signoff run (worst 4.30 to 10.15, ff, 10 samples).

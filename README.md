@@ -22,25 +22,25 @@ All circuits are hand-written sg13_lv transistor netlists for ngspice (one block
 
 ## 2 Results
 
-Every figure is from the schematic with estimated wire loads; no block is drawn or extracted yet, and the real-number model is not built yet. Figures marked W come from the whole `signoff run signoff/tarcol.toml` of the committed design (its `build/signoff/tarcol/spec/table.md`); figures marked S come from `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
+Every figure is from the schematic with estimated wire loads; no block is drawn or extracted yet, and the real-number model is not built yet. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of the committed design (its `build/signoff/tarcol/spec/table.md` and the benches' logs); that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
 
 | Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
 |---|---|---|---|---|---|
 | Pattern codes right (20 MS/s) | 64 of 64 | 64 W | 64 W | 64 W | pattern |
 | Power over the pattern | at most 2.4 mW | 1.155 mW W | 1.027 mW S | 1.301 mW S | pattern |
 | Pattern codes right (40 MS/s, stretch) | 64 of 64 | 21 W | 22 S | 20 S | pattern |
-| LSB (mean sink current) | | 8.024 uA W | 7.751 uA S | 8.240 uA W | thresholds |
-| Trim code after search | 1 to 14 | 7 with HALF W | 7 S | 7 with HALF W | thresholds |
-| Threshold 4 error after trim | +/-0.15 LSB | +0.023 LSB W | -0.023 LSB S | +0.023 LSB W | thresholds |
-| Thresholds 1 to 7 after trim, nominal | | -0.023 to +0.023 LSB W | -0.164 to +0.023 LSB S | -0.023 to +0.023 LSB W | thresholds |
-| Thresholds 1 to 7 before trim (code 8) | printed | -0.023 to +0.070 LSB W | | +0.023 to +0.117 LSB W | thresholds |
+| LSB (mean sink current) | | 8.024 uA W | 7.751 uA W | 8.240 uA W | thresholds |
+| Trim code after search | 1 to 14 | 7 with HALF W | 7 with HALF W | 7 with HALF W | thresholds |
+| Threshold 4 error after trim | +/-0.15 LSB | +0.023 LSB W | -0.023 LSB W | +0.023 LSB W | thresholds |
+| Thresholds 1 to 7 after trim, nominal | | -0.023 to +0.023 LSB W | -0.164 to +0.023 LSB W | -0.023 to +0.023 LSB W | thresholds |
+| Thresholds 1 to 7 before trim (code 8) | printed | +0.023 to +0.070 LSB W | -0.070 to +0.023 LSB W | +0.023 to +0.117 LSB W | thresholds |
 | Resolve 0.1 LSB from CKC rising | at most 8 ns | 2.97 ns S | 3.19 ns W | | resolve |
 | Unit cell current at the trim point | 7.76 to 8.24 uA at tt | 8.019 uA W | 7.746 uA W | 8.235 uA W | cell |
-| COL time constant at 2 units | at most 7 ns | 7.25 ns S | 6.43 ns W | 7.85 ns W | mirror |
+| COL time constant at 2 units | at most 7 ns | 7.25 ns W, missed | 6.43 ns W | 7.85 ns W, missed | mirror |
 | COL residue 23 ns after a 9 to 2 step | +/-0.2 LSB | 0.099 LSB W | 0.047 LSB W | 0.136 LSB W | mirror |
-| VBR 200 ns after an MSB trim step | +/-0.02 LSB | | | 0.023 LSB W (worst) | ladder |
-| VBR kick after a 0 to 7 step | +/-0.03 LSB | | 0.042 LSB W (worst) | | ladder |
-| S - COL at the trip point | at most 30 mV | 26 mV S | 41 mV W | 8 mV W | slice |
+| VBR 200 ns after an MSB trim step | +/-0.02 LSB | 0.012 LSB W | 0.005 LSB W | 0.023 LSB W, missed | ladder |
+| VBR after a 0 to 7 code step | +/-0.03 LSB | 0.028 LSB W | 0.042 LSB W, missed | 0.014 LSB W | ladder |
+| S - COL at the trip point | at most 30 mV | 26 mV W | 41 mV W, missed | 8 mV W | slice |
 | CKL falls after CKC rises | 3 to 5 ns | 3.51 ns W | 4.06 ns W | 3.11 ns W | clkgen |
 
 Mismatch samples, 10 at each corner (W):
@@ -53,7 +53,7 @@ Mismatch samples, 10 at each corner (W):
 | Trim code, mean +/- 3 sigma | 1 to 14 | 4.30 to 10.15 | ff (codes 5 to 9 over all 30 samples) |
 | Slice trip spread, sigma | at most 0.09 LSB | 0.056 LSB | tt |
 
-Threshold errors from the bisection are quantised to 0.047 LSB (five steps over a 1.5 LSB window), so a printed error of +/-0.023 LSB means the threshold lies within 0.047 LSB of its nominal value. The ss nominal thresholds run of the whole run stopped on a numerical fault that is now fixed (design notes, section 1.4), so its figures are from the earlier `signoff sim` run.
+Threshold errors from the bisection are quantised to 0.047 LSB (five steps over a 1.5 LSB window), so a printed error of +/-0.023 LSB means the threshold lies within 0.047 LSB of its nominal value. In that run the ss nominal post-trim sweep stopped on a time step too small and was run again with trapezoidal integration, as section 5 describes; its log names the retry.
 
 ## 3 Setting up and running
 
@@ -77,13 +77,13 @@ The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus 
 
 ## 5 Measurement methods
 
-The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected in five steps over +/-0.75 LSB about its nominal value with 2 pF on PAD, each step held for two conversions so that COL settles. Its error is that current over the LSB less (j - 0.5).
+The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected in five steps over +/-0.75 LSB about its nominal value with 2 pF on PAD, each step held for two conversions so that COL settles. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. A deck that stops with "timestep too small" is run again with trapezoidal integration, then with gear and a 1 Tohm shunt on every node, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run (design notes, section 1.4).
 
 The trim search runs the SystemVerilog controller in ngspice through d_cosim, its outputs driven into the column through kit buffers. The controller runs at 50 MHz with SETTLE = 10, which gives the same 200 ns wait for VBR as SETTLE = 20 at 100 MHz. After the search the searched code and HALF are applied through kit buffers for the sweeps, as the host's load restores them, so the sweeps run without the co-simulation. Nominal runs also sweep the thresholds at code 8 before the search.
 
 ## 6 Run times
 
-CPU times are user CPU of one ngspice process (`set num_threads=1`) on this machine, measured on the committed design.
+CPU times are user CPU of one ngspice process (`set num_threads=1`) on this machine, measured in `signoff sim` runs at tt of the same netlists, before the pad-current ramp and the retry of section 5 were added to the thresholds bench; neither changes the number of conversions.
 
 | Run | CPU time | Conversions | CPU-s per conversion |
 |---|---|---|---|
@@ -96,4 +96,4 @@ The thresholds bench was cut as the plan allows: five bisection steps instead of
 
 ## 7 CI
 
-The whole of `.ci/run` was run once on a clean clone; its wall time is recorded here after that run.
+The whole of `.ci/run` was run on a clean clone of the committed design with an empty HOME on this machine's 8 cores: 3077 s of wall time (51 min), of which the whole `signoff run` took 3052 s. The thresholds bench's 33 runs (3 nominal, 30 samples) are most of it. It ended SIGNOFF OPEN with pattern_typical met on the schematic, and exit 0.
