@@ -36,8 +36,8 @@ PADEN        input      connects PAD to COL
 PAD          analog     tester's current sink in test mode
 TRIM[3:0]    input      ladder DAC code, 8 nominal
 HALF         input      adds half a DAC step
-T[7:1]       output     thermometer code, valid from 10 ns after CLK rises
-                        until the next rising edge
+T[7:1]       output     thermometer code, taken when CKL falls after CLK
+                        rises and held until the next such edge
 ===========  =========  ======================================================
 
 3 Operation
@@ -47,9 +47,10 @@ A conversion takes one CLK period. The host launches IN, WWL and WD on the
 falling edge of CLK, and COL settles while CLK is low. During that phase both
 nodes of every comparator latch are precharged to VDD and equalised, and CKL
 holds the SR latches in their unstable state (Y = YB = 1), so the output
-latches hold T. When CLK rises the comparators regenerate, CKL falls about
-4 ns later and the output latches take the new code. The host captures T on
-the next falling edge. A weight written in a cycle takes part in that cycle's
+latches hold T. When CLK rises the comparators regenerate, CKL falls 3.1 to
+4.1 ns later (clkgen bench at ff and ss, schematic, whole signoff run in CI)
+and the output latches take the new code. The host captures T on the next
+falling edge, as the pattern bench does. A weight written in a cycle takes part in that cycle's
 conversion.
 
 4 Trim procedure
@@ -86,7 +87,8 @@ The tester runs the following steps.
 
 For threshold sweeps through PAD, each bisection step must be held until COL
 has settled to 0.01 LSB. With the pad's and ESD's 2 pF this takes two
-conversions. A tester channel adds its own capacitance C, and the hold must
+conversions: one conversion after a 3-unit step the trip read 0.16 LSB off
+(thresholds bench at tt, schematic; design notes, section 1.4). A tester channel adds its own capacitance C, and the hold must
 then be at least 2 (2 pF + C) / 2 pF conversions.
 
 5 Results

@@ -7,9 +7,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from column_deck import column_instance, initial_conditions, static_line  # noqa: E402
+from column_deck import ROWS, column_instance, initial_conditions, static_line  # noqa: E402
 
-ROWS = 7
 WRITE_CYCLES = 7
 SCORED_CYCLES = 64
 MIN_HITS = 4

@@ -38,9 +38,10 @@ SIM_OPTIONS = "option method=gear reltol=1e-3"
 RETRY_OPTIONS = ["option method=trap reltol=1e-3",
                  "option method=gear reltol=1e-3 rshunt=1e12"]
 # The tester's pad current follows a control voltage through a 2 ns RC, as a
-# source meter's output has a finite slew: a current stepped in one time step
-# stopped two runs with "timestep too small" at PAD. 1 V of control is
-# 100 uA, so a bisection step sets the control to the current times 1e4.
+# source meter's output has a finite slew. It was first tried against the
+# "timestep too small" stops and did not remove them; RETRY_OPTIONS does.
+# 1 V of control is 100 uA, so a bisection step sets the control to the
+# current times 1e4.
 PAD_A_PER_V = 1e-4
 
 # LSB groups: every group sets 5.5 units, so COL sits at comparator four's trip

@@ -72,14 +72,16 @@ mkdir -p "$work/bin"
 for tool in awk bash cat dirname mkdir mktemp rm; do
   ln -s "$(command -v "$tool")" "$work/bin/$tool"
 done
-PATH="$work/bin" "$here/run.sh" "$work/build" > /dev/null
-got=$?
-if [ "$got" -eq 2 ]; then
-  echo "PASS missing simulator is an error"
-else
-  echo "FAIL missing simulator is an error: exit $got, expected 2"
-  failed=$((failed + 1))
-fi
+for mode in "" --figures; do
+  PATH="$work/bin" "$here/run.sh" $mode "$work/build" > /dev/null
+  got=$?
+  if [ "$got" -eq 2 ]; then
+    echo "PASS missing simulator is an error ${mode}"
+  else
+    echo "FAIL missing simulator is an error ${mode}: exit $got, expected 2"
+    failed=$((failed + 1))
+  fi
+done
 
 echo "failures = $failed"
 [ "$failed" -eq 0 ]
