@@ -17,7 +17,7 @@ import thresholds  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LSB = 8e-6
 TRIPS = [0.61, 1.43, 2.52, 3.47, 4.56, 5.38, 6.59]
-RESOLUTION = 2 * thresholds.WINDOW_LSB / 2 ** thresholds.STEPS
+RESOLUTION = 2 * thresholds.WINDOW_LSB / 2 ** thresholds.NOMINAL_STEPS
 
 
 def scale(code, half):
@@ -44,7 +44,8 @@ class Sweep(unittest.TestCase):
                                               cls.folder / "cells.spice",
                                               CASES / "column_standin.spice",
                                               LSB, 14, 1, True))
-        names = [f"trip{i}" for i in range(1, 8)] + [f"pre_trip{i}" for i in range(1, 8)]
+        names = [f"trip{i}" for i in range(1, 8)] + [f"pre_trip{i}" for i in range(1, 8)] \
+            + list(thresholds.BIAS_PROBES)
         cls.figures = thresholds.parse_figures(
             thresholds.ngspice(deck, cls.folder / "sweep.log"), names)
 
@@ -71,8 +72,16 @@ class Sweep(unittest.TestCase):
         self.assertAlmostEqual(errors["pre_error4"], -0.03, delta=RESOLUTION)
         self.assertAlmostEqual(errors["pre_error7"], 0.09, delta=RESOLUTION)
 
+    def test_bias_fingerprint_reads_the_column(self):
+        self.assertAlmostEqual(self.figures["bias_vbn"], 0.45, delta=1e-6)
+        self.assertAlmostEqual(self.figures["bias_vbp"], 0.52, delta=1e-6)
+        for row in range(1, 8):
+            self.assertGreater(self.figures[f"bias_ids{row}"], 1e-6)
+            self.assertLess(self.figures[f"bias_ids{row}"], 1e-3)
+
     def test_trips_outside_the_window_are_flagged(self):
-        edges = thresholds.window_edges(self.figures, LSB)
+        edges = thresholds.window_edges(self.figures, LSB,
+                                        steps=thresholds.NOMINAL_STEPS)
         # 1.13 scaling moves threshold 7 (6.59 to 7.45 units) past its window
         self.assertIn(7, edges)
         self.assertNotIn(1, edges)

@@ -95,6 +95,100 @@ class Figures(unittest.TestCase):
             thresholds.trim_from(levels)
 
 
+def fingerprint(vbn=0.458913, vbp=0.524595, scale=1.0):
+    reading = {"bias_vbn": vbn, "bias_vbp": vbp}
+    reading.update({f"bias_ids{row}": (7.8e-6 + 0.02e-6 * row) * scale for row in range(1, 8)})
+    return reading
+
+
+class SameDraw(unittest.TestCase):
+
+    def test_equal_decks_pass_with_known_differences(self):
+        readings = {"lsb": fingerprint(), "search": fingerprint(vbn=0.458918),
+                    "sweep": fingerprint(scale=1 + 2e-5)}
+        volt, current = thresholds.check_same_draw(readings)
+        self.assertAlmostEqual(volt, 5e-6, delta=1e-9)
+        self.assertAlmostEqual(current, 2e-5, delta=1e-8)
+
+    def test_moved_vbp_in_either_deck_fails(self):
+        # 1.35 mV of VBP, one mismatch draw against another
+        for deck in ["search", "sweep"]:
+            readings = {"lsb": fingerprint(), "search": fingerprint(), "sweep": fingerprint()}
+            readings[deck]["bias_vbp"] += 1.35e-3
+            with self.assertRaisesRegex(thresholds.RunError, f"bias_vbp in lsb and {deck}"):
+                thresholds.check_same_draw(readings)
+
+    def test_moved_sink_current_fails_in_either_order(self):
+        for first, second in [(1.0, 1.01), (1.01, 1.0)]:
+            readings = {"lsb": fingerprint(scale=first), "sweep": fingerprint(scale=second)}
+            (_, _), (current, where) = thresholds.bias_difference(readings)
+            self.assertAlmostEqual(current, 0.01 / 1.01, delta=1e-9)
+            with self.assertRaisesRegex(thresholds.RunError, "bias_ids"):
+                thresholds.check_same_draw(readings)
+
+    def test_worst_is_picked_whatever_its_place(self):
+        readings = {"lsb": fingerprint(), "search": fingerprint(vbn=0.458923),
+                    "sweep": fingerprint(vbn=0.458903, vbp=0.524597)}
+        (volt, where), _ = thresholds.bias_difference(readings)
+        self.assertAlmostEqual(volt, 10e-6, delta=1e-9)
+        self.assertIn("bias_vbn", where)
+        readings = {"lsb": fingerprint(), "search": fingerprint(vbp=0.524585),
+                    "sweep": fingerprint(vbn=0.458915)}
+        (volt, where), _ = thresholds.bias_difference(readings)
+        self.assertAlmostEqual(volt, 10e-6, delta=1e-9)
+        self.assertIn("bias_vbp in lsb and search", where)
+
+    def test_missing_figure_fails(self):
+        readings = {"lsb": fingerprint(), "sweep": fingerprint()}
+        del readings["sweep"]["bias_ids4"]
+        with self.assertRaises((thresholds.RunError, KeyError)):
+            thresholds.check_same_draw(readings)
+        log = "\n".join(f"{name} = {value}" for name, value in fingerprint().items()
+                         if name != "bias_vbn")
+        with self.assertRaisesRegex(thresholds.RunError, "missing bias_vbn"):
+            thresholds.parse_figures(log, list(thresholds.BIAS_PROBES))
+
+    def test_one_deck_or_a_dead_sink_fails(self):
+        with self.assertRaises(thresholds.RunError):
+            thresholds.check_same_draw({"lsb": fingerprint()})
+        dead = fingerprint()
+        dead["bias_ids2"] = 0.0
+        with self.assertRaisesRegex(thresholds.RunError, "not positive"):
+            thresholds.check_same_draw({"lsb": fingerprint(), "sweep": dead})
+
+    def test_every_deck_reads_the_fingerprint(self):
+        column = CASES / "column_standin.spice"
+        texts = {"lsb": thresholds.lsb_deck("h", "n", column),
+                 "search": thresholds.search_deck("h", "n", column, "* cosim"),
+                 "sweep": thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False)}
+        for deck, text in texts.items():
+            for name in thresholds.BIAS_PROBES:
+                self.assertIn(f'echo "{name} = ', text, deck)
+            # the column comes before any kit cell, so its draw is the same
+            self.assertLess(text.index("xcol "), text.index("sg13g2_buf"), deck)
+
+
+class NominalFigures(unittest.TestCase):
+
+    def test_worst_error_keeps_its_sign_in_either_order(self):
+        self.assertEqual(thresholds.worst_error({"error1": 0.03, "error7": -0.041}), -0.041)
+        self.assertEqual(thresholds.worst_error({"error1": -0.041, "error7": 0.03}), -0.041)
+        self.assertEqual(thresholds.worst_error({"error1": 0.02, "error7": 0.06}), 0.06)
+        self.assertEqual(thresholds.worst_error({"error1": 0.06, "error7": -0.02}), 0.06)
+
+    def test_worst_error_of_nothing_fails(self):
+        with self.assertRaises(thresholds.RunError):
+            thresholds.worst_error({})
+
+    def test_nominal_runs_bisect_finer(self):
+        column = CASES / "column_standin.spice"
+        nominal = thresholds.sweep_deck("h", "n", column, LSB, 8, 0, True)
+        sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False)
+        self.assertEqual(nominal.count(f"repeat {thresholds.NOMINAL_STEPS}"), 14)
+        self.assertEqual(sample.count(f"repeat {thresholds.STEPS}"), 7)
+        self.assertLessEqual(2 * thresholds.WINDOW_LSB / 2 ** thresholds.NOMINAL_STEPS, 0.02)
+
+
 class Retry(unittest.TestCase):
     """simulate() reruns a deck only after a time step too small."""
 

@@ -20,6 +20,9 @@ START_NS = 20.0
 RESET_NS = 30.0
 WINDOW_LSB = 0.75
 STEPS = 5
+# Nominal runs bisect to 0.012 LSB bins, so a nominal threshold can be held
+# within 0.05 LSB; mismatch samples keep the 0.047 LSB bins.
+NOMINAL_STEPS = 7
 HOLD = 2
 SEARCH_POLLS = 120
 SETTLE_CONVERSIONS = 6
@@ -43,6 +46,14 @@ RETRY_OPTIONS = ["option method=trap reltol=1e-3",
 # 1 V of control is 100 uA, so a bisection step sets the control to the
 # current times 1e4.
 PAD_A_PER_V = 1e-4
+
+# Bias fingerprint of one mismatch draw, read in every deck of a run
+BIAS_OPTIONS = "option reltol=1e-6"
+BIAS_PROBES = {"bias_vbn": "v(xcol.vbn)", "bias_vbp": "v(xcol.vbp)"}
+BIAS_PROBES.update({f"bias_ids{row}": f"@n.xcol.xcell{row}.xmsink.nsg13_lv_nmos[ids]"
+                    for row in range(1, 8)})
+BIAS_VOLT_TOL = 20e-6
+BIAS_CURRENT_TOL = 1e-4
 
 # LSB groups: every group sets 5.5 units, so COL sits at comparator four's trip
 LSB_GROUPS = [(1, 2, 3), (4, 5, 6), (7, 1, 2)]
@@ -83,7 +94,7 @@ cpad  pad 0 2p
 
 
 def lsb_deck(header, netlist, column):
-    text = [common(header, netlist, column)]
+    text = [common(header, netlist, column), column_instance()]
     text.append("vclk clk 0 0\n")
     for name, level in [("paden", 0), ("test", 1), ("rep", 1), ("trim3", 1), ("trim2", 0),
                         ("trim1", 0), ("trim0", 0), ("half", 0), ("wd", 0)]:
@@ -91,8 +102,7 @@ def lsb_deck(header, netlist, column):
     for row in range(1, 8):
         text.append(static_line(f"in{row}", 0))
         text.append(static_line(f"wwl{row}", 0))
-    text.append(column_instance())
-    control = ["", ".control", "set num_threads=1", SIM_OPTIONS]
+    control = ["", ".control", "set num_threads=1"] + bias_reading() + [SIM_OPTIONS]
     # Source levels are set in volts, so read the supply once.
     control.append("op")
     control.append("let vddv = v(vdd)")
@@ -114,6 +124,29 @@ def lsb_deck(header, netlist, column):
     return "".join(text) + "\n".join(control)
 
 
+def bias_reading():
+    """VBN, VBP and the seven sink currents at one operating point that every
+    deck shares: every IN low, so each sink runs into its dump device whatever
+    TEST, REP, the trim code or the controller do. The tight tolerance keeps
+    the operating point's own convergence well below a mismatch draw."""
+    lines = [BIAS_OPTIONS, "op"]
+    for name, probe in BIAS_PROBES.items():
+        lines.append(f"let {name} = {probe}")
+        lines.append(f'echo "{name} = $&{name}"')
+    return lines
+
+
+def bias_reading_at_start():
+    """The same reading from the transient's initial solution, which holds that
+    operating point. A separate operating point would restart the co-simulated
+    controller, which Icarus refuses, and makes ngspice skip the stop points."""
+    lines = []
+    for name, probe in BIAS_PROBES.items():
+        lines.append(f"let {name} = {probe}[0]")
+        lines.append(f'echo "{name} = $&{name}"')
+    return lines
+
+
 CLOCK = """* conversion clock, low for settle and reset, high for evaluation
 vclk  clk_src 0 pulse(0 {vdd} {tstart+tper/2} 100p 100p {tper/2-100p} {tper})
 xbclk clk clk_src vdrv 0 sg13g2_buf_4
@@ -121,7 +154,7 @@ xbclk clk clk_src vdrv 0 sg13g2_buf_4
 
 
 def search_deck(header, netlist, column, cosim):
-    text = [common(header, netlist, column), CLOCK]
+    text = [common(header, netlist, column), column_instance(), CLOCK]
     text.append(f"""
 * trim logic clock, 50 MHz
 vtclk tclk 0 pulse(0 {{vdd}} 2n 200p 200p {LOGIC_PERIOD_NS / 2 - 0.2}n {LOGIC_PERIOD_NS}n)
@@ -146,9 +179,7 @@ xtrim tclk rst_n start t4 clk
 + host_test host_rep host_trim3 host_trim2 host_trim1 host_trim0 host_half load
 + in7 in6 in5 in4 in3 in2 in1 test rep half trim3 trim2 trim1 trim0 busy ok
 + vdrv 0 tarcol_trim_cosim
-
 """)
-    text.append(column_instance())
     text.append("\n.tran 1n 1\n")
     return "".join(text) + "\n".join(search_script()) + "\n"
 
@@ -158,25 +189,25 @@ def sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold=HOLD):
     start = (8, 0) if nominal else (code, half)
     levels = {"trim3": start[0] >> 3 & 1, "trim2": start[0] >> 2 & 1,
               "trim1": start[0] >> 1 & 1, "trim0": start[0] & 1, "half": start[1]}
-    text = [common(header, netlist, column), CLOCK]
+    text = [common(header, netlist, column), column_instance(), CLOCK]
     for name in ["paden", "wd", "test", "rep"] + [f"in{row}" for row in range(1, 8)] \
             + [f"wwl{row}" for row in range(1, 8)]:
         text.append(static_line(name, 0))
     for name, level in levels.items():
         text.append(static_line(name, level))
-    text.append(column_instance())
     text.append("\n.tran 1n 1\n")
     return "".join(text) + "\n".join(sweep_script(lsb_a, code, half, nominal, hold)) + "\n"
 
 
-def opening():
+def opening(saves=""):
     return ["", ".control", "set num_threads=1", SIM_OPTIONS,
-            "save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd)",
+            "save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd)" + saves
+            + " " + " ".join(BIAS_PROBES.values()),
             # first read: just before the falling edge that ends conversion 1
             f"let tread = {START_NS + PERIOD_NS - 1.0}e-9",
             f"let tper = {PERIOD_NS}e-9",
             "stop when time = $&tread",
-            "run",
+            "run"] + bias_reading_at_start() + [
             "let vddv = v(vdd)[length(v(vdd))-1]",
             "let vmid = vddv / 2",
             'set vddnum = "$&vddv"']
@@ -191,8 +222,7 @@ def wait(conversions):
 
 
 def search_script():
-    lines = opening()
-    lines[4] += " v(busy) v(ok) v(half) v(trim3) v(trim2) v(trim1) v(trim0)"
+    lines = opening(" v(busy) v(ok) v(half) v(trim3) v(trim2) v(trim1) v(trim0)")
     lines.append("alter vstart dc = $vddnum")
     lines += wait(1)
     lines.append("alter vstart dc = 0")
@@ -213,13 +243,13 @@ def search_script():
     return lines
 
 
-def sweep(lsb_a, prefix, hold):
+def sweep(lsb_a, prefix, hold, steps):
     out = ["alter vpaden_src dc = $vddnum"]
     for index in range(1, 8):
         nominal_a = (index - 0.5) * lsb_a
         out.append(f"let lo = {nominal_a - WINDOW_LSB * lsb_a:.6e}")
         out.append(f"let hi = {nominal_a + WINDOW_LSB * lsb_a:.6e}")
-        out.append(f"repeat {STEPS}")
+        out.append(f"repeat {steps}")
         out.append("  let mid = (lo + hi) / 2")
         out.append(f"  let control = mid / {PAD_A_PER_V:g}")
         out.append("  alter vpadctl dc = $&control")
@@ -240,14 +270,15 @@ def sweep(lsb_a, prefix, hold):
 
 
 def sweep_script(lsb_a, code, half, nominal, hold):
+    steps = NOMINAL_STEPS if nominal else STEPS
     lines = opening()
     if nominal:
-        lines += sweep(lsb_a, "pre_", hold)
+        lines += sweep(lsb_a, "pre_", hold, steps)
         for bit, name in enumerate(["trim0", "trim1", "trim2", "trim3"]):
             lines.append(f"alter v{name}_src dc = {'$vddnum' if code >> bit & 1 else '0'}")
         lines.append(f"alter vhalf_src dc = {'$vddnum' if half else '0'}")
         lines += wait(SETTLE_CONVERSIONS)
-    lines += sweep(lsb_a, "", hold)
+    lines += sweep(lsb_a, "", hold, steps)
     lines += [".endc", ".end"]
     return lines
 
@@ -293,15 +324,61 @@ def errors_from(figures, lsb_a, prefix=""):
             for index in range(1, 8)}
 
 
-def window_edges(figures, lsb_a, prefix=""):
+def window_edges(figures, lsb_a, prefix="", steps=STEPS):
     """Thresholds whose bisection ended in a window's last step, so lie outside it."""
-    resolution = 2 * WINDOW_LSB / 2 ** STEPS
+    resolution = 2 * WINDOW_LSB / 2 ** steps
     edges = []
     for index in range(1, 8):
         offset = abs(figures[f"{prefix}trip{index}"] / lsb_a - (index - 0.5))
         if offset > WINDOW_LSB - resolution:
             edges.append(index)
     return edges
+
+
+def bias_difference(readings):
+    """Largest difference between decks of the bias fingerprint, as
+    (volts, relative current, where). READINGS maps a deck's name to its
+    parsed figures; every deck must carry every probe."""
+    if len(readings) < 2:
+        raise RunError("the bias fingerprint needs two decks or more")
+    worst_volt = (0.0, "")
+    worst_current = (0.0, "")
+    decks = list(readings)
+    first = decks[0]
+    for name in BIAS_PROBES:
+        for deck in decks[1:]:
+            a, b = readings[first][name], readings[deck][name]
+            where = f"{name} in {first} and {deck}"
+            if name.startswith("bias_ids"):
+                if a <= 0 or b <= 0:
+                    raise RunError(f"{where}: a sink current is not positive")
+                difference = abs(a - b) / max(a, b)
+                if difference > worst_current[0]:
+                    worst_current = (difference, where)
+            else:
+                difference = abs(a - b)
+                if difference > worst_volt[0]:
+                    worst_volt = (difference, where)
+    return worst_volt, worst_current
+
+
+def check_same_draw(readings):
+    """Fail when the decks of one run do not hold the same column."""
+    (volt, volt_where), (current, current_where) = bias_difference(readings)
+    if volt > BIAS_VOLT_TOL:
+        raise RunError(f"decks hold different mismatch draws: {volt * 1e6:.1f} uV on "
+                       f"{volt_where}")
+    if current > BIAS_CURRENT_TOL:
+        raise RunError(f"decks hold different mismatch draws: {current * 100:.3f} % on "
+                       f"{current_where}")
+    return volt, current
+
+
+def worst_error(errors):
+    """The error of largest magnitude, with its sign."""
+    if not errors:
+        raise RunError("no threshold errors to judge")
+    return max(errors.values(), key=abs)
 
 
 def trim_from(figures):
@@ -395,28 +472,43 @@ def simulate(run_dir, name, text, notes, run_deck=None):
 
 def run(run_dir, header, netlist, column, nominal, hold=HOLD):
     notes = []
+    bias_names = list(BIAS_PROBES)
+    readings = {}
     lsb_names = [f"cell_ids{row}" for row in range(1, 8)] + [f"col_v{n}" for n in range(3)]
-    lsb_a = lsb_from(parse_figures(
-        simulate(run_dir, "lsb", lsb_deck(header, netlist, column), notes), lsb_names))
+    figures = parse_figures(simulate(run_dir, "lsb", lsb_deck(header, netlist, column), notes),
+                            lsb_names + bias_names)
+    readings["lsb"] = figures
+    lsb_a = lsb_from(figures)
 
     vvp = build_logic(run_dir)
     search_names = ["search_polls"] + \
         [f"level_{n}" for n in ["busy", "ok", "half", "trim3", "trim2", "trim1", "trim0"]]
-    code, ok, half = trim_from(parse_figures(
+    figures = parse_figures(
         simulate(run_dir, "search", search_deck(header, netlist, column, cosim_text(vvp)),
-                 notes), search_names))
+                 notes), search_names + bias_names)
+    readings["search"] = figures
+    code, ok, half = trim_from(figures)
 
     names = [f"trip{i}" for i in range(1, 8)]
     if nominal:
         names += [f"pre_trip{i}" for i in range(1, 8)]
     figures = parse_figures(simulate(
         run_dir, "sweep",
-        sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold), notes), names)
+        sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold), notes),
+        names + bias_names)
+    readings["sweep"] = figures
+    volt, current = check_same_draw(readings)
+    notes.append(f"lsb, search and sweep decks hold one draw, VBN and VBP within "
+                 f"{volt * 1e6:.2f} uV and sink currents within {current * 1e6:.2f} ppm")
 
     result = {"lsb_ua": lsb_a * 1e6, "trim_code": code, "trim_converged": ok,
               "trim_half": half}
-    result.update(errors_from(figures, lsb_a))
-    notes += [f"threshold {i} outside the sweep window" for i in window_edges(figures, lsb_a)]
+    errors = errors_from(figures, lsb_a)
+    result.update(errors)
+    result["error_max"] = worst_error(errors)
+    steps = NOMINAL_STEPS if nominal else STEPS
+    notes += [f"threshold {i} outside the sweep window"
+              for i in window_edges(figures, lsb_a, steps=steps)]
     if nominal:
         result.update(errors_from(figures, lsb_a, "pre_"))
     return result, notes

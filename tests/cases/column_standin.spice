@@ -8,6 +8,10 @@
 .subckt standin_cell VSS
 rq  q  VSS 1meg
 rqb qb VSS 1meg
+* the sink the bench reads for its bias fingerprint
+vg  g  VSS 0.6
+vd  d  VSS 0.4
+xmsink d g VSS VSS sg13_lv_nmos w=1u l=1u
 .ends standin_cell
 
 .subckt standin_out VSS
@@ -36,6 +40,10 @@ xout5 VSS standin_out
 xout6 VSS standin_out
 xout7 VSS standin_out
 rbias IBIAS VSS 50k
+
+* bias lines the bench reads for its fingerprint
+vvbn  vbn VSS 0.45
+vvbp  vbp VSS 0.52
 rclk  CLK VSS 1meg
 
 * pad held at 0.6 V while enabled; the ammeter reads the tester's current
