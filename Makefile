@@ -12,7 +12,7 @@ BUILD   := build
 
 BENCHES := srlatch cell mirror ladder slice clkgen resolve pattern thresholds
 
-.PHONY: all build generated test signoff pending $(BENCHES) clean
+.PHONY: all build generated test signoff pending $(BENCHES) thresholds_double_hold clean
 
 all: build
 
@@ -47,6 +47,11 @@ test: build
 
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Nominal thresholds run that also sweeps the trimmed thresholds with single
+# and double holds in 0.003 LSB bins; it fails when they differ by 0.01 LSB.
+thresholds_double_hold: build
+	signoff sim $(CONFIG) thresholds --corner $(CORNER) --at hold_check=1
 
 signoff: build
 	signoff run $(CONFIG)

@@ -138,6 +138,41 @@ Post-trim sweeps stopped on a time step too small at PAD
    retry, and fails when every retry stops. The cause inside ngspice is not
    found yet.
 
+The three decks of a thresholds run held three different columns
+   The LSB, search and sweep decks of one sample ran as three ngspice
+   processes with one seed, but placed 23, 26 and 24 kit buffers ahead of
+   the column. The kit draws mismatch per device in netlist order, so each
+   deck held another draw: in one ss sample VBN and VBP read 0.457781 V and
+   0.525867 V in the search deck and 0.457045 V and 0.527220 V in the sweep
+   deck. Every sampled threshold figure before this fix trimmed one column
+   and swept another, which is most of what had been put down to the
+   reference half-units' output conductance at thresholds 6 and 7. The
+   column is now the first instance of every deck. Each deck prints VBN,
+   VBP and the seven sink currents at the operating point with every IN low
+   (the LSB deck from an operating point at reltol 1e-6, the transient decks
+   from their initial solution), and the run fails when they differ by more
+   than 20 uV or 0.01 %. On ss, seed 2, the three decks then agreed to the
+   printed digit (VBN 0.458913 V, VBP 0.524595 V). An operating point ahead
+   of the transient could not be used: Icarus refuses to restart the
+   co-simulated controller, and ngspice then skipped the run's stop points.
+
+One conversion per later bisection step was not enough
+   With the pad set just after each decision, two conversions for a
+   threshold's first step and one for each later step moved thresholds 2, 3
+   and 6 of the ss sample of seed 2 by one 0.047 LSB bin against two
+   conversions for every step, while four and two conversions agreed with
+   two for every step. The cost of a sweep is not in proportion to its
+   conversions either: 42 conversions took 209 CPU-s against 243 CPU-s for
+   70. Every step holds two conversions, now counted from just after the
+   decision, which gives COL 93 ns instead of 79 ns before the next one.
+
+Enabling the pad moved threshold 1
+   With PADEN high the pad, idle near 0.82 V with 2 pF, shares its charge
+   with COL, and threshold 1 of the same sample read 0.094 LSB apart between
+   the first step held for two and for four conversions. The sweep now
+   waits four conversions after enabling the pad with its current at
+   threshold 1's nominal value.
+
 1.5 Trim controller and co-simulation
 -------------------------------------
 

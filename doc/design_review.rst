@@ -164,3 +164,74 @@ The second reading found the three cases below.
        to 14 at every corner.
      - thresholds bench (exit status); row trim_code, met in the whole
        signoff run (worst 4.30 to 10.15, ff, 10 samples).
+
+The column as first built (every block on the schematic) was reviewed by
+reading its netlists, benches, logs and waveforms, with a few runs of its own
+benches at ss and at the crossing of ff, 85 C and 1.14 V. It found the cases
+below, numbered R1 to R7 as in that review.
+
+.. list-table:: Findings of the review of the column as first built
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The thresholds bench trimmed one mismatch draw and swept another,
+       because its three decks placed different numbers of kit buffers ahead
+       of the column and the kit draws mismatch per device in netlist order.
+     - serious
+     - The column is the first instance of every deck. Each deck prints VBN,
+       VBP and the seven sink currents at one operating point (the LSB deck
+       from an operating point, the transient decks from their initial
+       solution), and the run fails when they differ by more than 20 uV or
+       0.01 %.
+     - tests/test_thresholds.py (SameDraw: known answers, a moved VBP in
+       either deck, a moved sink in either order, a missing figure, one
+       deck); tests/test_sweep.py (fingerprint read from a known column);
+       the threshold rows rerun at every corner with 10 samples.
+   * - R2
+     - The reference half-units' drains follow S, which tilts every
+       threshold (threshold 7 at -0.164 LSB with no mismatch at ss) and kicks
+       VBR.
+     - serious
+     - A low-voltage cascode on each reference group and the same cascode on
+       the ladder diode.
+     - row threshold_nominal (every nominal threshold within 0.05 LSB at
+       every corner, 0.012 LSB bisection bins); rows ladder_kick_up and
+       ladder_kick_down.
+   * - R3
+     - The comparator-four offset scales into threshold 7 by 8.5/5.5.
+     - serious
+     - Slice trip spread brought toward 0.035 LSB; threshold-7 budget by
+       source in the design notes.
+     - project row slice_offset; the threshold rows; the error budget table
+       in the design notes, section on the threshold-7 budget.
+   * - R4
+     - An imbalance of the latch sink nodes in the layout is a common offset
+       of every slice.
+     - margin
+     - sinkp and sinkn drawn as a mirror-symmetric pair.
+     - project row on the extracted capacitance difference of sinkp and
+       sinkn (at most 0.2 fF), in the drawn slice's configuration.
+   * - R5
+     - The decision at 0.1 LSB has little time before CKL falls.
+     - margin
+     - At least 0.5 ns of slack at every corner on the extracted slice.
+     - project row on that slack, in the drawn slice's configuration.
+   * - R6
+     - The whole signoff run does not fit a 2-core machine.
+     - serious
+     - The cost of a thresholds sample cut without cutting samples, rows or
+       limits; the CPU time of the signoff runs printed by .ci/run.
+     - .ci/run (CPU and wall time); README, run times per bench.
+   * - R7
+     - xmcg in slice 7 has about 60 mV of VDS at ss with code 0; the
+       bisection's 0.047 LSB bins are too coarse for a 0.05 LSB row.
+     - minor
+     - Nominal runs bisect in seven steps (0.012 LSB bins); xmcg's recovery
+       is looked at in the crossing runs.
+     - row threshold_nominal; the crossing runs in the README.

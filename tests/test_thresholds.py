@@ -2,6 +2,7 @@
 # test_thresholds.py : parsing and figures of the thresholds bench
 # ----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -95,6 +96,11 @@ class Figures(unittest.TestCase):
             thresholds.trim_from(levels)
 
 
+def conversions(deck):
+    """Conversions a deck waits for after its first read."""
+    return sum(int(count) for count in re.findall(r"tread \+ (\d+)\*tper", deck))
+
+
 def fingerprint(vbn=0.458913, vbp=0.524595, scale=1.0):
     reading = {"bias_vbn": vbn, "bias_vbp": vbp}
     reading.update({f"bias_ids{row}": (7.8e-6 + 0.02e-6 * row) * scale for row in range(1, 8)})
@@ -184,9 +190,58 @@ class NominalFigures(unittest.TestCase):
         column = CASES / "column_standin.spice"
         nominal = thresholds.sweep_deck("h", "n", column, LSB, 8, 0, True)
         sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False)
-        self.assertEqual(nominal.count(f"repeat {thresholds.NOMINAL_STEPS}"), 14)
-        self.assertEqual(sample.count(f"repeat {thresholds.STEPS}"), 7)
+        self.assertEqual(nominal.count("* threshold 3, step "),
+                         thresholds.STEPS + thresholds.NOMINAL_STEPS)
+        self.assertEqual(sample.count("* threshold 3, step "), thresholds.STEPS)
         self.assertLessEqual(2 * thresholds.WINDOW_LSB / 2 ** thresholds.NOMINAL_STEPS, 0.02)
+
+    def test_hold_and_its_factor(self):
+        column = CASES / "column_standin.spice"
+        for factor in [1, 2]:
+            sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False, factor)
+            self.assertEqual(conversions(sample), thresholds.PAD_SETTLE_CONVERSIONS
+                             + 7 * thresholds.STEPS * thresholds.HOLD * factor)
+
+    def test_sweeps_read_after_the_decision(self):
+        column = CASES / "column_standin.spice"
+        sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False)
+        search = thresholds.search_deck("h", "n", column, "* cosim")
+        rising = thresholds.START_NS + thresholds.PERIOD_NS / 2
+        self.assertIn(f"let tread = {rising + thresholds.SWEEP_READ_NS}e-9", sample)
+        self.assertIn(f"let tread = {thresholds.START_NS + thresholds.PERIOD_NS - 1.0}e-9",
+                      search)
+
+
+class HoldCheck(unittest.TestCase):
+
+    def test_known_difference_in_either_order(self):
+        single = trips()
+        double = trips()
+        double["trip3"] += 0.008 * LSB
+        double["trip6"] -= 0.02 * LSB
+        for first, second in [(single, double), (double, single)]:
+            difference, index = thresholds.hold_difference(first, second, LSB)
+            self.assertAlmostEqual(difference, 0.02, delta=1e-9)
+            self.assertEqual(index, 6)
+
+    def test_equal_sweeps_agree(self):
+        self.assertEqual(thresholds.hold_difference(trips(), trips(), LSB), (0.0, 1))
+
+    def test_missing_trip_fails(self):
+        double = trips()
+        del double["trip7"]
+        with self.assertRaises(thresholds.RunError):
+            thresholds.hold_difference(trips(), double, LSB)
+
+    def test_check_sweeps_use_fine_bins_and_double_holds(self):
+        column = CASES / "column_standin.spice"
+        deck = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False, 2,
+                                     thresholds.CHECK_STEPS)
+        self.assertEqual(deck.count("* threshold 5, step "), thresholds.CHECK_STEPS)
+        self.assertEqual(conversions(deck), thresholds.PAD_SETTLE_CONVERSIONS
+                         + 7 * thresholds.CHECK_STEPS * thresholds.HOLD * 2)
+        self.assertLess(2 * thresholds.WINDOW_LSB / 2 ** thresholds.CHECK_STEPS,
+                        thresholds.HOLD_AGREEMENT_LSB / 2)
 
 
 class Retry(unittest.TestCase):

@@ -32,3 +32,12 @@ def static_line(name, level):
     """A level held for the whole run, driven through a kit buffer from VDRV."""
     return (f"v{name}_src {name}_src 0 dc {{{level}*vdd}}\n"
             f"xb{name} {name} {name}_src vdrv 0 sg13g2_buf_1\n")
+
+
+def held_low(names):
+    """Lines that stay low for a whole run, sharing one kit buffer. A buffer
+    for each would add four transistors apiece to every time point."""
+    lines = ["vheld_low_src held_low_src 0 dc 0",
+             "xbheld_low held_low held_low_src vdrv 0 sg13g2_buf_1"]
+    lines += [f"vtie_{name} {name} held_low 0" for name in names]
+    return "\n".join(lines) + "\n"

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from column_deck import column_instance, initial_conditions, static_line  # noqa: E402
+from column_deck import column_instance, held_low, initial_conditions, static_line  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 UNIT_A = 8e-6
@@ -20,10 +20,24 @@ START_NS = 20.0
 RESET_NS = 30.0
 WINDOW_LSB = 0.75
 STEPS = 5
-# Nominal runs bisect to 0.012 LSB bins, so a nominal threshold can be held
-# within 0.05 LSB; mismatch samples keep the 0.047 LSB bins.
+# Nominal runs bisect the trimmed thresholds to 0.012 LSB bins, so a nominal
+# threshold can be held within 0.05 LSB; pre-trim sweeps and mismatch samples
+# keep the 0.047 LSB bins.
 NOMINAL_STEPS = 7
+# Conversions held at each bisection step. One conversion at the later steps
+# moved three thresholds of an ss sample by a bin (design notes, section 1.4).
 HOLD = 2
+# The sweeps read T and set the pad this long after the rising clock edge,
+# once CKL has fallen (3 to 5 ns) and the output latches have taken the
+# decision, so COL has 93 ns to settle before the next decision it is judged
+# by.
+SWEEP_READ_NS = 15.0
+# Enabling the pad shares its charge with COL, so the first step waits longer.
+PAD_SETTLE_CONVERSIONS = 4
+# The hold check sweeps the trimmed thresholds twice in 0.003 LSB bins, with
+# the holds above and with twice them, and the two must agree this closely.
+CHECK_STEPS = 9
+HOLD_AGREEMENT_LSB = 0.01
 SEARCH_POLLS = 120
 SETTLE_CONVERSIONS = 6
 # The co-simulated controller runs at 50 MHz, so SETTLE = 10 gives the same
@@ -33,7 +47,11 @@ SETTLE_CONVERSIONS = 6
 LOGIC_PERIOD_NS = 20.0
 SETTLE_CYCLES = 10
 
-SIM_OPTIONS = "option method=gear reltol=1e-3"
+# trtol 20 against the default 7 took a sample's sweep from 243 to 203 CPU-s
+# at ss with the same seven thresholds to the printed digit. ngspice cuts
+# trtol to 1 when XSPICE devices are present; the search deck sets it back.
+SIM_OPTIONS = "option method=gear reltol=1e-3 trtol=20"
+XSPICE_TRTOL = "set xtrtol=20"
 # A deck that stops with "timestep too small" is run again with these, in
 # turn. Such a stop comes a few ns after a clock edge at a time step near the
 # resolution of the time axis, and moves from run to run; where both finish,
@@ -169,8 +187,8 @@ vhhalf host_half 0 dc 0
         text.append(f"vhin{row} host_in{row} 0 dc 0\n")
     for bit in range(4):
         text.append(f"vhtr{bit} host_trim{bit} 0 dc 0\n")
-    for name in ["paden", "wd"] + [f"wwl{row}" for row in range(1, 8)]:
-        text.append(static_line(name, 0))
+    text.append(static_line("paden", 0))
+    text.append(held_low(["wd"] + [f"wwl{row}" for row in range(1, 8)]))
     text.append(f"""
 * trim controller, co-simulated, its outputs through kit buffers
 {cosim}
@@ -184,27 +202,29 @@ xtrim tclk rst_n start t4 clk
     return "".join(text) + "\n".join(search_script()) + "\n"
 
 
-def sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold=HOLD):
+def sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold_factor=1,
+               steps=None):
     """Sweeps with the searched code applied through kit buffers, as after a load."""
     start = (8, 0) if nominal else (code, half)
     levels = {"trim3": start[0] >> 3 & 1, "trim2": start[0] >> 2 & 1,
               "trim1": start[0] >> 1 & 1, "trim0": start[0] & 1, "half": start[1]}
-    text = [common(header, netlist, column), column_instance(), CLOCK]
-    for name in ["paden", "wd", "test", "rep"] + [f"in{row}" for row in range(1, 8)] \
-            + [f"wwl{row}" for row in range(1, 8)]:
-        text.append(static_line(name, 0))
+    text = [common(header, netlist, column), column_instance(), CLOCK,
+            static_line("paden", 0),
+            held_low(["wd", "test", "rep"] + [f"in{row}" for row in range(1, 8)]
+                     + [f"wwl{row}" for row in range(1, 8)])]
     for name, level in levels.items():
         text.append(static_line(name, level))
     text.append("\n.tran 1n 1\n")
-    return "".join(text) + "\n".join(sweep_script(lsb_a, code, half, nominal, hold)) + "\n"
+    return "".join(text) + "\n".join(
+        sweep_script(lsb_a, code, half, nominal, hold_factor, steps)) + "\n"
 
 
-def opening(saves=""):
+def opening(saves="", first_read_ns=START_NS + PERIOD_NS - 1.0):
     return ["", ".control", "set num_threads=1", SIM_OPTIONS,
             "save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd)" + saves
             + " " + " ".join(BIAS_PROBES.values()),
-            # first read: just before the falling edge that ends conversion 1
-            f"let tread = {START_NS + PERIOD_NS - 1.0}e-9",
+            # first read in conversion 1; by default just before its falling edge
+            f"let tread = {first_read_ns}e-9",
             f"let tper = {PERIOD_NS}e-9",
             "stop when time = $&tread",
             "run"] + bias_reading_at_start() + [
@@ -223,6 +243,7 @@ def wait(conversions):
 
 def search_script():
     lines = opening(" v(busy) v(ok) v(half) v(trim3) v(trim2) v(trim1) v(trim0)")
+    lines.insert(lines.index(SIM_OPTIONS), XSPICE_TRTOL)
     lines.append("alter vstart dc = $vddnum")
     lines += wait(1)
     lines.append("alter vstart dc = 0")
@@ -243,25 +264,29 @@ def search_script():
     return lines
 
 
-def sweep(lsb_a, prefix, hold, steps):
-    out = ["alter vpaden_src dc = $vddnum"]
+def sweep(lsb_a, prefix, steps, hold_factor):
+    out = ["alter vpaden_src dc = $vddnum",
+           f"let control = {0.5 * lsb_a / PAD_A_PER_V:.6e}",
+           "alter vpadctl dc = $&control"]
+    out += wait(PAD_SETTLE_CONVERSIONS)
     for index in range(1, 8):
         nominal_a = (index - 0.5) * lsb_a
         out.append(f"let lo = {nominal_a - WINDOW_LSB * lsb_a:.6e}")
         out.append(f"let hi = {nominal_a + WINDOW_LSB * lsb_a:.6e}")
-        out.append(f"repeat {steps}")
-        out.append("  let mid = (lo + hi) / 2")
-        out.append(f"  let control = mid / {PAD_A_PER_V:g}")
-        out.append("  alter vpadctl dc = $&control")
-        out += ["  " + line for line in wait(hold)]
-        out.append(f"  let tj = v(t{index})[length(v(t{index}))-1]")
-        # T high means the pad's current already exceeds the threshold
-        out.append("  if tj gt vmid")
-        out.append("    let hi = mid")
-        out.append("  else")
-        out.append("    let lo = mid")
-        out.append("  end")
-        out.append("end")
+        for step in range(steps):
+            hold = HOLD * hold_factor
+            out.append(f"* threshold {index}, step {step + 1}")
+            out.append("let mid = (lo + hi) / 2")
+            out.append(f"let control = mid / {PAD_A_PER_V:g}")
+            out.append("alter vpadctl dc = $&control")
+            out += wait(hold)
+            out.append(f"let tj = v(t{index})[length(v(t{index}))-1]")
+            # T high means the pad's current already exceeds the threshold
+            out.append("if tj gt vmid")
+            out.append("  let hi = mid")
+            out.append("else")
+            out.append("  let lo = mid")
+            out.append("end")
         out.append("let trip = (lo + hi) / 2")
         out.append(f'echo "{prefix}trip{index} = $&trip"')
     out.append("alter vpadctl dc = 0")
@@ -269,16 +294,16 @@ def sweep(lsb_a, prefix, hold, steps):
     return out
 
 
-def sweep_script(lsb_a, code, half, nominal, hold):
-    steps = NOMINAL_STEPS if nominal else STEPS
-    lines = opening()
+def sweep_script(lsb_a, code, half, nominal, hold_factor, steps=None):
+    steps = steps or (NOMINAL_STEPS if nominal else STEPS)
+    lines = opening(first_read_ns=START_NS + PERIOD_NS / 2 + SWEEP_READ_NS)
     if nominal:
-        lines += sweep(lsb_a, "pre_", hold, steps)
+        lines += sweep(lsb_a, "pre_", STEPS, hold_factor)
         for bit, name in enumerate(["trim0", "trim1", "trim2", "trim3"]):
             lines.append(f"alter v{name}_src dc = {'$vddnum' if code >> bit & 1 else '0'}")
         lines.append(f"alter vhalf_src dc = {'$vddnum' if half else '0'}")
         lines += wait(SETTLE_CONVERSIONS)
-    lines += sweep(lsb_a, "", hold, steps)
+    lines += sweep(lsb_a, "", steps, hold_factor)
     lines += [".endc", ".end"]
     return lines
 
@@ -372,6 +397,20 @@ def check_same_draw(readings):
         raise RunError(f"decks hold different mismatch draws: {current * 100:.3f} % on "
                        f"{current_where}")
     return volt, current
+
+
+def hold_difference(single, double, lsb_a):
+    """Largest difference in LSB between the trips of two sweeps, and its
+    threshold."""
+    worst = (-1.0, 0)
+    for index in range(1, 8):
+        name = f"trip{index}"
+        if name not in single or name not in double:
+            raise RunError(f"{name} missing from a hold-check sweep")
+        difference = abs(single[name] - double[name]) / lsb_a
+        if difference > worst[0]:
+            worst = (difference, index)
+    return worst
 
 
 def worst_error(errors):
@@ -470,7 +509,7 @@ def simulate(run_dir, name, text, notes, run_deck=None):
                    " too small")
 
 
-def run(run_dir, header, netlist, column, nominal, hold=HOLD):
+def run(run_dir, header, netlist, column, nominal, hold_check=False):
     notes = []
     bias_names = list(BIAS_PROBES)
     readings = {}
@@ -494,9 +533,17 @@ def run(run_dir, header, netlist, column, nominal, hold=HOLD):
         names += [f"pre_trip{i}" for i in range(1, 8)]
     figures = parse_figures(simulate(
         run_dir, "sweep",
-        sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold), notes),
+        sweep_deck(header, netlist, column, lsb_a, code, half, nominal), notes),
         names + bias_names)
     readings["sweep"] = figures
+    if hold_check:
+        check = {}
+        for factor in [1, 2]:
+            deck = sweep_deck(header, netlist, column, lsb_a, code, half, False, factor,
+                              CHECK_STEPS)
+            check[factor] = parse_figures(simulate(run_dir, f"hold{factor}", deck, notes),
+                                          names[:7] + bias_names)
+            readings[f"hold{factor}"] = check[factor]
     volt, current = check_same_draw(readings)
     notes.append(f"lsb, search and sweep decks hold one draw, VBN and VBP within "
                  f"{volt * 1e6:.2f} uV and sink currents within {current * 1e6:.2f} ppm")
@@ -511,14 +558,19 @@ def run(run_dir, header, netlist, column, nominal, hold=HOLD):
               for i in window_edges(figures, lsb_a, steps=steps)]
     if nominal:
         result.update(errors_from(figures, lsb_a, "pre_"))
+    if hold_check:
+        difference, index = hold_difference(check[1], check[2], lsb_a)
+        result["hold_difference"] = difference
+        notes.append(f"the hold check differs most at threshold {index}")
     return result, notes
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="thresholds bench of the column")
-    parser.add_argument("--hold", type=int, default=HOLD,
-                        help="conversions held at each bisection step")
-    args = parser.parse_args(argv[1:])
+    parser = argparse.ArgumentParser(
+        description="thresholds bench of the column; with hold_check = 1 among the "
+                    "bench's parameters (SIGNOFF_HOLD_CHECK) it also sweeps the trimmed "
+                    "thresholds with the holds and with twice them")
+    parser.parse_args(argv[1:])
     try:
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -527,9 +579,14 @@ def main(argv):
         print(f"thresholds: {missing} is not set", file=sys.stderr)
         return 2
     nominal = os.environ.get("SIGNOFF_SEED", "") == ""
+    try:
+        hold_check = float(os.environ.get("SIGNOFF_HOLD_CHECK", "0")) != 0
+    except ValueError:
+        print("thresholds: SIGNOFF_HOLD_CHECK is not a number", file=sys.stderr)
+        return 2
     column = ROOT / "netlist" / "tarcol_column.spice"
     try:
-        result, notes = run(run_dir, header, netlist, column, nominal, args.hold)
+        result, notes = run(run_dir, header, netlist, column, nominal, hold_check)
     except (RunError, OSError) as error:
         print(f"thresholds: {error}", file=sys.stderr)
         return 1
@@ -537,6 +594,10 @@ def main(argv):
         print(f"note {note}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if hold_check and result["hold_difference"] > HOLD_AGREEMENT_LSB:
+        print(f"thresholds: the sweeps with single and double hold differ by more than "
+              f"{HOLD_AGREEMENT_LSB} LSB", file=sys.stderr)
+        return 1
     # A sample whose search did not converge fails the run, not just its own row.
     if not nominal and not result["trim_converged"]:
         print("thresholds: the trim search did not converge in a mismatch sample",
