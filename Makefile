@@ -9,10 +9,11 @@ FF      := ff_85C_1v26
 CORNER  ?= $(TT)
 PYTHON  ?= python3
 BUILD   := build
+SLICE   := $(BUILD)/layout/tarcol_slice.gds
 
 BENCHES := srlatch cell mirror ladder slice clkgen resolve pattern thresholds
 
-.PHONY: all build generated test signoff pending $(BENCHES) clean
+.PHONY: all build generated test rules signoff pending $(BENCHES) clean
 
 all: build
 
@@ -47,6 +48,10 @@ test: build
 
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# LU.b and wide-metal spacing on the drawn slice
+rules:
+	$${PYTHON_EXE:-python3} tools/kit_rules.py $(SLICE) tarcol_slice
 
 signoff: build
 	signoff run $(CONFIG)

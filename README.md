@@ -63,13 +63,13 @@ The main job runs the 64-cycle pattern on the whole column at typical, with the 
 make pattern CORNER=tt_27C_1v20
 ```
 
-The tests of the project's own code (pattern generator and checker, threshold and LSB measurement, trim controller testbench):
+The tests of the project's own code (pattern generator and checker, threshold and LSB measurement, kit rule script, trim controller testbench):
 
 ```
 make test
 ```
 
-`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`.
+`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`. `make rules` measures LU.b and the wide-metal spacing rules on the drawn slice (`build/layout/tarcol_slice.gds`) with `$PYTHON_EXE`, which has the klayout module.
 
 ## 4 Tools
 
@@ -80,6 +80,17 @@ The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus 
 The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected in five steps over +/-0.75 LSB about its nominal value with 2 pF on PAD, each step held for two conversions so that COL settles. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. A deck that stops with "timestep too small" is run again with trapezoidal integration, then with gear and a 1 Tohm shunt on every node, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run (design notes, section 1.4).
 
 The trim search runs the SystemVerilog controller in ngspice through d_cosim, its outputs driven into the column through kit buffers. The controller runs at 50 MHz with SETTLE = 10, which gives the same 200 ns wait for VBR as SETTLE = 20 at 100 MHz. After the search the searched code and HALF are applied through kit buffers for the sweeps, as the host's load restores them, so the sweeps run without the co-simulation. Nominal runs also sweep the thresholds at code 8 before the search.
+
+Two kit rules are measured on the drawn slice by `tools/kit_rules.py`, with the layers and derived areas of the kit's KLayout deck. For LU.b an N+ area is Activ outside pSD, nSD block, NWell and PWell block, and a substrate tie is contacted P+ Activ (Activ in pSD) outside NWell and PWell block. An N+ area fails when any part of it lies more than 20 um from every tie, measured as a Euclidean distance. The kit's deck is more lenient, because it fails only an area lying wholly outside every tie grown by 20 um in 0.5 um steps with bevelled corners, and it counts P+ Activ without a contact as a tie. A wide line is what remains of a metal after shrinking and growing it by half the width limit. A gap fails when it is under the space limit and the wide line's side beside it runs past the run limit, where touching pieces of that side form one run. The limits are given in the following table.
+
+| Rule | Layers | Space under | Width above | Run above |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.22 um | 0.3 um | 1 um |
+| Mn.e | Metal2 to Metal5 | 0.24 um | 0.39 um | 1 um |
+| M1.f, Mn.f | Metal1 to Metal5 | 0.6 um | 10 um | 10 um |
+| TM2.bR | TopMetal2 (wide line outside IND) | 5 um | 5 um | 50 um |
+
+Given the slice's netlist as extracted by signoff (`--netlist`), the script fails unless the layout's gate area (GatPoly over Activ) is within 0.5 % of the sum of w times l in that netlist, so the figures belong to the extracted slice.
 
 ## 6 Run times
 
