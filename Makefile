@@ -9,10 +9,11 @@ FF      := ff_85C_1v26
 CORNER  ?= $(TT)
 PYTHON  ?= python3
 BUILD   := build
+SLICE   := $(BUILD)/layout/tarcol_slice.gds
 
 BENCHES := srlatch cell mirror ladder slice clkgen resolve pattern thresholds
 
-.PHONY: all build generated test signoff pending $(BENCHES) thresholds_double_hold clean
+.PHONY: all build generated test rules signoff pending $(BENCHES) thresholds_double_hold clean
 
 all: build
 
@@ -52,6 +53,10 @@ $(BENCHES): build
 # and double holds in 0.003 LSB bins; it fails when they differ by 0.01 LSB.
 thresholds_double_hold: build
 	signoff sim $(CONFIG) thresholds --corner $(CORNER) --at hold_check=1
+
+# LU.b and wide-metal spacing on the drawn slice
+rules:
+	$${PYTHON_EXE:-python3} tools/kit_rules.py $(SLICE) tarcol_slice
 
 signoff: build
 	signoff run $(CONFIG)
