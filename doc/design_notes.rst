@@ -168,10 +168,13 @@ One conversion per later bisection step was not enough
 
 Enabling the pad moved threshold 1
    With PADEN high the pad, idle near 0.82 V with 2 pF, shares its charge
-   with COL, and threshold 1 of the same sample read 0.094 LSB apart between
-   the first step held for two and for four conversions. The sweep now
-   waits four conversions after enabling the pad with its current at
-   threshold 1's nominal value.
+   with COL at the start of threshold 1's bisection. On the ss sample of
+   seed 2 the sweep that set the pad just before the falling edge read
+   threshold 1 at 4.086 uA, and the sweep that waits four conversions after
+   enabling the pad, with its current at threshold 1's nominal value, read
+   3.343 uA in 0.003 LSB bins: 0.095 LSB apart. Thresholds 2 to 7 of the two
+   sweeps agreed within the older sweep's 0.047 LSB bins. Every sampled
+   threshold-1 figure before this fix carries that error.
 
 1.5 Trim controller and co-simulation
 -------------------------------------
@@ -205,3 +208,18 @@ Logic events restart the analog step
    200 ns wait) and applies the searched code through kit buffers for the
    sweeps, as the host's load does, so the sweeps run without the
    co-simulation.
+
+Ways tried to cut a thresholds sample's CPU time
+   A mismatch sample costs one search deck and one five-step sweep deck,
+   about 240 CPU-s each at ss on this machine. Measured on the ss sample of
+   seed 2: a 5 ns maximum step took the sweep from 243 to 230 CPU-s, and
+   trapezoidal integration to 229 CPU-s, with the same thresholds; neither
+   is taken for so little. trtol 20 took it to 203 CPU-s with the same
+   thresholds, but a nine-step sweep with it stopped on a time step too
+   small that the same deck at the default trtol did not meet, and the
+   search with trtol 20 ended on code 8 where the default ends on code 7,
+   so it is not taken either. The search deck, in which ngspice cuts trtol
+   to 1 for the co-simulated controller, now sets it back to the analog
+   default of 7 (xtrtol): 237 CPU-s against about 260 CPU-s, with the same
+   polls and code. Static lines held low share one kit buffer. Holding one
+   conversion at the later bisection steps is described in section 1.4.

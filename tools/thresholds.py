@@ -47,11 +47,11 @@ SETTLE_CONVERSIONS = 6
 LOGIC_PERIOD_NS = 20.0
 SETTLE_CYCLES = 10
 
-# trtol 20 against the default 7 took a sample's sweep from 243 to 203 CPU-s
-# at ss with the same seven thresholds to the printed digit. ngspice cuts
-# trtol to 1 when XSPICE devices are present; the search deck sets it back.
-SIM_OPTIONS = "option method=gear reltol=1e-3 trtol=20"
-XSPICE_TRTOL = "set xtrtol=20"
+SIM_OPTIONS = "option method=gear reltol=1e-3"
+# ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which only
+# the co-simulated search deck has. The search sets the analog default back,
+# so that it integrates the column as the other decks do.
+XSPICE_TRTOL = "set xtrtol=7"
 # A deck that stops with "timestep too small" is run again with these, in
 # turn. Such a stop comes a few ns after a clock edge at a time step near the
 # resolution of the time axis, and moves from run to run; where both finish,
