@@ -13,7 +13,13 @@ SLICE   := $(BUILD)/layout/tarcol_slice.gds
 
 BENCHES := srlatch cell mirror ladder slice clkgen resolve pattern thresholds
 
-.PHONY: all build generated test rules signoff pending $(BENCHES) thresholds_double_hold clean
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS      := signoff/crossings/tarcol_crossings.toml
+CROSSING_CORNERS := ss_n40C_1v26 ff_85C_1v14 ss_n40C_1v14_bcs ff_85C_1v26_wcs
+CROSSING_RUNS  := $(addprefix crossing_,srlatch cell mirror ladder slice clkgen resolve)
+
+.PHONY: all build generated test rules signoff pending $(BENCHES) thresholds_double_hold \
+        crossings $(CROSSING_RUNS) clean
 
 all: build
 
@@ -57,6 +63,18 @@ thresholds_double_hold: build
 # LU.b and wide-metal spacing on the drawn slice
 rules:
 	$${PYTHON_EXE:-python3} tools/kit_rules.py $(SLICE) tarcol_slice
+
+# One bench's corners run in turn, as they share its run folder; make -j4
+# runs the benches side by side.
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossing_%: build
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    log=$(BUILD)/crossings/$*_$$corner.log; \
+	    signoff sim $(CROSSINGS) $* --corner $$corner > $$log 2>&1; status=$$?; \
+	    cat $$log; [ $$status = 0 ] || exit 1; \
+	done
 
 signoff: build
 	signoff run $(CONFIG)
