@@ -165,6 +165,10 @@ One conversion per later bisection step was not enough
    conversions either: 42 conversions took 209 CPU-s against 243 CPU-s for
    70. Every step holds two conversions, now counted from just after the
    decision, which gives COL 93 ns instead of 79 ns before the next one.
+   Nine-step sweeps (0.003 LSB bins) of the same sample with two and with
+   four conversions a step gave all seven thresholds equal to the printed
+   digit (standalone sweep decks at ss, 1.14 V, -40 C, seed 2, code 7 with
+   HALF).
 
 Enabling the pad moved threshold 1
    With PADEN high the pad, idle near 0.82 V with 2 pF, shares its charge
