@@ -5,6 +5,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -590,6 +591,9 @@ def main(argv):
     except (RunError, OSError) as error:
         print(f"thresholds: {error}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    notes.append(f"the decks and the controller's build took "
+                 f"{usage.ru_utime + usage.ru_stime:.0f} CPU-s")
     for note in notes:
         print(f"note {note}")
     for name, value in result.items():
