@@ -1,13 +1,17 @@
 * ----------------------------------------------------------------------------
 * trim_cosim.spice : trim controller co-simulated in ngspice
 * ----------------------------------------------------------------------------
-* The deck must define vdd and include the kit standard cells.
+* The deck must define vdd and include the kit standard cells. The
+* controller's clock d_clk is a digital node, which the deck drives from an
+* XSPICE oscillator: an analog clock through the input bridge made the
+* analog solver restart at four breakpoints a period, which cost a trim
+* search about 40 % of its CPU time.
 * @VVP@ stands for the absolute path of the compiled controller, which is
 * built with iverilog -g2012 from the controller source. The path must hold
 * no capital letter, because ngspice lowercases it, and a controller that
 * fails to load leaves only warnings.
 
-.subckt tarcol_trim_cosim clk rst_n start cmp4 conv
+.subckt tarcol_trim_cosim d_clk rst_n start cmp4 conv
 + host_in7 host_in6 host_in5 host_in4 host_in3 host_in2 host_in1
 + host_test host_rep host_trim3 host_trim2 host_trim1 host_trim0 host_half load
 + in7 in6 in5 in4 in3 in2 in1 test rep half trim3 trim2 trim1 trim0 busy ok
@@ -19,13 +23,13 @@
 
 * One threshold at mid-supply and no band between in_low and in_high, so a
 * slow edge never hands the controller an unknown level.
-abridge_in [%vd(clk VSS) %vd(rst_n VSS) %vd(start VSS) %vd(cmp4 VSS) %vd(conv VSS)
+abridge_in [%vd(rst_n VSS) %vd(start VSS) %vd(cmp4 VSS) %vd(conv VSS)
 + %vd(host_in7 VSS) %vd(host_in6 VSS) %vd(host_in5 VSS) %vd(host_in4 VSS)
 + %vd(host_in3 VSS) %vd(host_in2 VSS) %vd(host_in1 VSS)
 + %vd(host_test VSS) %vd(host_rep VSS)
 + %vd(host_trim3 VSS) %vd(host_trim2 VSS) %vd(host_trim1 VSS) %vd(host_trim0 VSS)
 + %vd(host_half VSS) %vd(load VSS)]
-+ [d_clk d_rst_n d_start d_cmp4 d_conv
++ [d_rst_n d_start d_cmp4 d_conv
 + d_host_in7 d_host_in6 d_host_in5 d_host_in4 d_host_in3 d_host_in2 d_host_in1
 + d_host_test d_host_rep d_host_trim3 d_host_trim2 d_host_trim1 d_host_trim0
 + d_host_half d_load] trim_input_bridge

@@ -227,3 +227,15 @@ Ways tried to cut a thresholds sample's CPU time
    default of 7 (xtrtol): 237 CPU-s against about 260 CPU-s, with the same
    polls and code. Static lines held low share one kit buffer. Holding one
    conversion at the later bisection steps is described in section 1.4.
+
+The controller's analog clock cost the search 40 % of its time
+   The 50 MHz controller clock came from a pulse source through the input
+   bridge, so the analog solver restarted at four breakpoints a period
+   besides the column's own edges. With the clock a digital node from an
+   XSPICE oscillator, the search deck of the ss sample of seed 2 took
+   141 CPU-s against 237 CPU-s, with the same 39 polls. That search ended on
+   code 8 with HALF against code 7 with HALF before, and so did the search
+   with trtol 20. Both codes passed the controller's final check, which
+   reads half a step to either side, so this sample's comparator-four
+   threshold at code 8 lies close to the target and either code is a right
+   answer within the DAC's resolution.

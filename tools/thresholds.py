@@ -175,8 +175,11 @@ xbclk clk clk_src vdrv 0 sg13g2_buf_4
 def search_deck(header, netlist, column, cosim):
     text = [common(header, netlist, column), column_instance(), CLOCK]
     text.append(f"""
-* trim logic clock, 50 MHz
-vtclk tclk 0 pulse(0 {{vdd}} 2n 200p 200p {LOGIC_PERIOD_NS / 2 - 0.2}n {LOGIC_PERIOD_NS}n)
+* trim logic clock, 50 MHz, digital, rising at 22 ns and every period on
+vtclk_ctl tclk_ctl 0 dc 1
+atclk tclk_ctl tclk logic_clock
+.model logic_clock d_osc cntl_array=[0 2] freq_array=[{1e3 / LOGIC_PERIOD_NS:g}e6 {1e3 / LOGIC_PERIOD_NS:g}e6]
++ duty_cycle=0.5 init_phase=144 rise_delay=1p fall_delay=1p
 vrstn rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})
 vstart start 0 dc 0
 vload load 0 dc 0

@@ -12,14 +12,16 @@
 * supplies
 vdd vdd 0 {vdd}
 
-* controller clock, column CLK, reset and start through real edges
-* The 100 MHz clock comes through a resistor, because a kit buffer's sharp
-* edges every 5 ns would triple the run time.
-vclk   clk_src   0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+* controller clock, digital at 100 MHz, rising at 2 ns and every period on
+vclk_ctl clk_ctl 0 dc 1
+aclk     clk_ctl clk logic_clock
+.model logic_clock d_osc cntl_array=[0 2] freq_array=[100e6 100e6]
++ duty_cycle=0.5 init_phase=108 rise_delay=1p fall_delay=1p
+
+* column CLK, reset and start through real edges
 vconv  conv_src  0 pulse(0 {vdd} 7.3n 100p 100p 24.9n 50n)
 vrst   rst_src   0 pwl(0 0 30n 0 30.2n {vdd})
 vstart start_src 0 pwl(0 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0)
-rclk    clk_src   clk   100
 xbconv  conv  conv_src  vdd 0 sg13g2_buf_4
 xbrst   rst_n rst_src   vdd 0 sg13g2_buf_1
 xbstart start start_src vdd 0 sg13g2_buf_1

@@ -81,7 +81,7 @@ The LSB is the mean of the seven sink devices' drain currents, read directly at 
 
 The three decks of a run (LSB, search, sweep) are separate ngspice processes with one seed, and the kit draws mismatch per device in netlist order, so the column is the first instance of each. Each deck prints VBN, VBP and the seven sink currents at the operating point with every IN low, and the run fails when they differ by more than 20 uV or 0.01 %; the run's note gives the largest difference. `make thresholds_double_hold CORNER=...` runs a nominal run that also sweeps the trimmed thresholds twice in nine steps (0.003 LSB bins), with the hold and with twice it, and fails when they differ by more than 0.01 LSB.
 
-The trim search runs the SystemVerilog controller in ngspice through d_cosim, its outputs driven into the column through kit buffers. The controller runs at 50 MHz with SETTLE = 10, which gives the same 200 ns wait for VBR as SETTLE = 20 at 100 MHz. After the search the searched code and HALF are applied through kit buffers for the sweeps, as the host's load restores them, so the sweeps run without the co-simulation. Nominal runs also sweep the thresholds at code 8 before the search.
+The trim search runs the SystemVerilog controller in ngspice through d_cosim, its outputs driven into the column through kit buffers. The controller runs at 50 MHz with SETTLE = 10, which gives the same 200 ns wait for VBR as SETTLE = 20 at 100 MHz. Its clock is a digital node driven by an XSPICE oscillator, and the deck sets ngspice's time-step tolerance for XSPICE devices back to the analog default. After the search the searched code and HALF are applied through kit buffers for the sweeps, as the host's load restores them, so the sweeps run without the co-simulation. Nominal runs also sweep the thresholds at code 8 before the search.
 
 Two kit rules are measured on the drawn slice by `tools/kit_rules.py`, with the layers and derived areas of the kit's KLayout deck. For LU.b an N+ area is Activ outside pSD, nSD block, NWell and PWell block, and a substrate tie is contacted P+ Activ (Activ in pSD) outside NWell and PWell block. An N+ area fails when any part of it lies more than 20 um from every tie, measured as a Euclidean distance. The kit's deck is more lenient, because it fails only an area lying wholly outside every tie grown by 20 um in 0.5 um steps with bevelled corners, and it counts P+ Activ without a contact as a tie. A wide line is what remains of a metal after shrinking and growing it by half the width limit. A gap fails when it is under the space limit and the wide line's side beside it runs past the run limit, where touching pieces of that side form one run. The limits are given in the following table.
 
