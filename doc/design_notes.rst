@@ -239,3 +239,14 @@ The controller's analog clock cost the search 40 % of its time
    reads half a step to either side, so this sample's comparator-four
    threshold at code 8 lies close to the target and either code is a right
    answer within the DAC's resolution.
+
+A sweep step bought nothing for most thresholds
+   A bisection over the whole +/-0.75 LSB window spends its first step on
+   telling the middle half from the outer quarters, while a sampled
+   threshold lies within 0.375 LSB of nominal at more than 3 sigma. The
+   sweep now bisects the middle half and goes on into an outer quarter, with
+   one probe at the edge and the outer quarter's own bisection, only when
+   every answer pointed there. The bins are those of the whole window. A
+   sample's sweep takes 29 bisection steps instead of 35 when every
+   threshold lies inside. tests/test_sweep.py holds thresholds inside, in the
+   edge bin, in both outer quarters and beyond the window.

@@ -18,6 +18,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LSB = 8e-6
 TRIPS = [0.61, 1.43, 2.52, 3.47, 4.56, 5.38, 6.59]
 RESOLUTION = 2 * thresholds.WINDOW_LSB / 2 ** thresholds.NOMINAL_STEPS
+PRE_RESOLUTION = 2 * thresholds.WINDOW_LSB / 2 ** thresholds.STEPS
 
 
 def scale(code, half):
@@ -48,6 +49,16 @@ class Sweep(unittest.TestCase):
             + list(thresholds.BIAS_PROBES)
         cls.figures = thresholds.parse_figures(
             thresholds.ngspice(deck, cls.folder / "sweep.log"), names)
+        # code 3 without HALF scales the trips by 0.9, which puts thresholds 4
+        # to 7 below the middle half of their windows
+        low = cls.folder / "low.sp"
+        low.write_text(thresholds.sweep_deck(cls.folder / "header.spice",
+                                             cls.folder / "cells.spice",
+                                             CASES / "column_standin.spice",
+                                             LSB, 3, 0, False))
+        cls.low = thresholds.parse_figures(
+            thresholds.ngspice(low, cls.folder / "low.log"),
+            [f"trip{i}" for i in range(1, 8)] + list(thresholds.BIAS_PROBES))
 
     @classmethod
     def tearDownClass(cls):
@@ -56,7 +67,7 @@ class Sweep(unittest.TestCase):
     def test_pre_trim_trips_at_code_8(self):
         for index, trip in enumerate(TRIPS, 1):
             found = self.figures[f"pre_trip{index}"] / LSB
-            self.assertLess(abs(found - trip), RESOLUTION, f"threshold {index}")
+            self.assertLess(abs(found - trip), PRE_RESOLUTION / 2, f"threshold {index}")
 
     def test_post_trim_trips_at_the_applied_code(self):
         # code 14 with HALF, so 1.13 times the code 8 trips; a swapped bit order
@@ -66,11 +77,20 @@ class Sweep(unittest.TestCase):
             found = self.figures[f"trip{index}"] / LSB
             self.assertLess(abs(found - trip * scale(14, 1)), RESOLUTION, f"threshold {index}")
 
+    def test_post_trim_trips_below_the_middle_of_the_window(self):
+        # errors -0.377 to -0.658 LSB at thresholds 4 to 7 go on into the
+        # lower quarter; threshold 1 (+0.049) and 3 (-0.232) stay inside
+        for index, trip in enumerate(TRIPS, 1):
+            found = self.low[f"trip{index}"] / LSB
+            self.assertLess(abs(found - trip * scale(3, 0)), PRE_RESOLUTION / 2,
+                            f"threshold {index}")
+        self.assertEqual(thresholds.window_edges(self.low, LSB), [])
+
     def test_errors_keep_their_sign_and_index(self):
         errors = thresholds.errors_from(self.figures, LSB, "pre_")
-        self.assertAlmostEqual(errors["pre_error1"], 0.11, delta=RESOLUTION)
-        self.assertAlmostEqual(errors["pre_error4"], -0.03, delta=RESOLUTION)
-        self.assertAlmostEqual(errors["pre_error7"], 0.09, delta=RESOLUTION)
+        self.assertAlmostEqual(errors["pre_error1"], 0.11, delta=PRE_RESOLUTION / 2)
+        self.assertAlmostEqual(errors["pre_error4"], -0.03, delta=PRE_RESOLUTION / 2)
+        self.assertAlmostEqual(errors["pre_error7"], 0.09, delta=PRE_RESOLUTION / 2)
 
     def test_bias_fingerprint_reads_the_column(self):
         self.assertAlmostEqual(self.figures["bias_vbn"], 0.45, delta=1e-6)

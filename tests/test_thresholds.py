@@ -96,9 +96,14 @@ class Figures(unittest.TestCase):
             thresholds.trim_from(levels)
 
 
-def conversions(deck):
-    """Conversions a deck waits for after its first read."""
-    return sum(int(count) for count in re.findall(r"tread \+ (\d+)\*tper", deck))
+def waits(deck):
+    """Conversions of each wait a deck may make after its first read, in order."""
+    return [int(count) for count in re.findall(r"tread \+ (\d+)\*tper", deck)]
+
+
+def inner_steps(deck):
+    """Bisection steps every threshold takes in its middle half window."""
+    return deck.count("let moved_hi = 1") // 7
 
 
 def fingerprint(vbn=0.458913, vbp=0.524595, scale=1.0):
@@ -190,17 +195,17 @@ class NominalFigures(unittest.TestCase):
         column = CASES / "column_standin.spice"
         nominal = thresholds.sweep_deck("h", "n", column, LSB, 8, 0, True)
         sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False)
-        self.assertEqual(nominal.count("* threshold 3, step "),
-                         thresholds.STEPS + thresholds.NOMINAL_STEPS)
-        self.assertEqual(sample.count("* threshold 3, step "), thresholds.STEPS)
+        self.assertEqual(inner_steps(nominal), thresholds.STEPS + thresholds.NOMINAL_STEPS - 2)
+        self.assertEqual(inner_steps(sample), thresholds.STEPS - 1)
         self.assertLessEqual(2 * thresholds.WINDOW_LSB / 2 ** thresholds.NOMINAL_STEPS, 0.02)
 
     def test_hold_and_its_factor(self):
         column = CASES / "column_standin.spice"
         for factor in [1, 2]:
             sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False, factor)
-            self.assertEqual(conversions(sample), thresholds.PAD_SETTLE_CONVERSIONS
-                             + 7 * thresholds.STEPS * thresholds.HOLD * factor)
+            counts = waits(sample)
+            self.assertEqual(counts[0], thresholds.PAD_SETTLE_CONVERSIONS)
+            self.assertEqual(set(counts[1:]), {thresholds.HOLD * factor})
 
     def test_sweeps_read_after_the_decision(self):
         column = CASES / "column_standin.spice"
@@ -237,9 +242,8 @@ class HoldCheck(unittest.TestCase):
         column = CASES / "column_standin.spice"
         deck = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False, 2,
                                      thresholds.CHECK_STEPS)
-        self.assertEqual(deck.count("* threshold 5, step "), thresholds.CHECK_STEPS)
-        self.assertEqual(conversions(deck), thresholds.PAD_SETTLE_CONVERSIONS
-                         + 7 * thresholds.CHECK_STEPS * thresholds.HOLD * 2)
+        self.assertEqual(inner_steps(deck), thresholds.CHECK_STEPS - 1)
+        self.assertEqual(set(waits(deck)[1:]), {2 * thresholds.HOLD})
         self.assertLess(2 * thresholds.WINDOW_LSB / 2 ** thresholds.CHECK_STEPS,
                         thresholds.HOLD_AGREEMENT_LSB / 2)
 

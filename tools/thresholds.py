@@ -268,29 +268,64 @@ def search_script():
     return lines
 
 
+def probe(index, hold, level_lo="let lo = mid", level_hi="let hi = mid"):
+    """Set the pad to mid, hold, and move lo or hi by T's answer."""
+    # T high means the pad's current already exceeds the threshold
+    return ([f"let control = mid / {PAD_A_PER_V:g}",
+             "alter vpadctl dc = $&control"]
+            + wait(hold)
+            + [f"let tj = v(t{index})[length(v(t{index}))-1]",
+               "if tj gt vmid", f"  {level_hi}", "else", f"  {level_lo}", "end"])
+
+
+def bisect(index, steps, hold):
+    out = []
+    for _ in range(steps):
+        out += ["let mid = (lo + hi) / 2"] + probe(index, hold)
+    return out
+
+
 def sweep(lsb_a, prefix, steps, hold_factor):
+    """Bisect each threshold over +/-WINDOW_LSB in bins of 2 WINDOW_LSB / 2^steps.
+    The search starts in the middle half of the window, where a threshold lies
+    unless its error passes half the window, and goes on into the outer
+    quarter only when every answer pointed there. The bins are the same as a
+    bisection of the whole window, for one step fewer."""
+    hold = HOLD * hold_factor
     out = ["alter vpaden_src dc = $vddnum",
            f"let control = {0.5 * lsb_a / PAD_A_PER_V:.6e}",
            "alter vpadctl dc = $&control"]
     out += wait(PAD_SETTLE_CONVERSIONS)
     for index in range(1, 8):
         nominal_a = (index - 0.5) * lsb_a
-        out.append(f"let lo = {nominal_a - WINDOW_LSB * lsb_a:.6e}")
-        out.append(f"let hi = {nominal_a + WINDOW_LSB * lsb_a:.6e}")
-        for step in range(steps):
-            hold = HOLD * hold_factor
-            out.append(f"* threshold {index}, step {step + 1}")
-            out.append("let mid = (lo + hi) / 2")
-            out.append(f"let control = mid / {PAD_A_PER_V:g}")
-            out.append("alter vpadctl dc = $&control")
-            out += wait(hold)
-            out.append(f"let tj = v(t{index})[length(v(t{index}))-1]")
-            # T high means the pad's current already exceeds the threshold
-            out.append("if tj gt vmid")
-            out.append("  let hi = mid")
-            out.append("else")
-            out.append("  let lo = mid")
-            out.append("end")
+        outer = WINDOW_LSB * lsb_a
+        out.append(f"* threshold {index}")
+        out.append(f"let lo = {nominal_a - outer / 2:.6e}")
+        out.append(f"let hi = {nominal_a + outer / 2:.6e}")
+        out.append("let moved_lo = 0")
+        out.append("let moved_hi = 0")
+        for _ in range(steps - 1):
+            out += ["let mid = (lo + hi) / 2"] + probe(
+                index, hold, "let lo = mid\n  let moved_lo = 1",
+                "let hi = mid\n  let moved_hi = 1")
+        # every answer said below: the threshold is in the last bin or above
+        out.append("if moved_hi eq 0")
+        out.append("let mid = hi")
+        out += probe(index, hold, f"let lo = hi\n  let hi = {nominal_a + outer:.6e}\n"
+                                  "  let outer = 1", "let outer = 0")
+        out.append("if outer eq 1")
+        out += bisect(index, steps - 2, hold)
+        out.append("end")
+        out.append("end")
+        # every answer said above: the threshold is in the first bin or below
+        out.append("if moved_lo eq 0")
+        out.append("let mid = lo")
+        out += probe(index, hold, "let outer = 0",
+                     f"let hi = lo\n  let lo = {nominal_a - outer:.6e}\n  let outer = 1")
+        out.append("if outer eq 1")
+        out += bisect(index, steps - 2, hold)
+        out.append("end")
+        out.append("end")
         out.append("let trip = (lo + hi) / 2")
         out.append(f'echo "{prefix}trip{index} = $&trip"')
     out.append("alter vpadctl dc = 0")
