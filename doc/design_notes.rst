@@ -247,6 +247,6 @@ A sweep step bought nothing for most thresholds
    sweep now bisects the middle half and goes on into an outer quarter, with
    one probe at the edge and the outer quarter's own bisection, only when
    every answer pointed there. The bins are those of the whole window. A
-   sample's sweep takes 29 bisection steps instead of 35 when every
+   sample's sweep takes 28 bisection steps instead of 35 when every
    threshold lies inside. tests/test_sweep.py holds thresholds inside, in the
    edge bin, in both outer quarters and beyond the window.
