@@ -123,20 +123,36 @@ Post-trim sweeps stopped on a time step too small at PAD
    too small" at PAD: ff, 1.26 V, 85 C, sample 5, in threshold 7's
    bisection, and ss, 1.14 V, -40 C, nominal, in threshold 6's, twice. Each
    stop came 2 to 4 ns after a rising clock edge, with a time step of
-   1.25e-21 s, which is the resolution of the time axis at 3 to 6.5 us.
-   First fix: a 1 Tohm shunt on every node; the ff deck then finished, the
-   ss deck did not. Second fix: the pad current follows a control voltage
-   through a 2 ns RC instead of stepping between two time points; the ss
-   deck of the second run then finished in a repeat, but the third run
-   stopped at ss again, 0.2 us later. All three stopped decks finished
-   with trapezoidal integration. The trapezoidal runs gave the same
-   post-trim thresholds as gear to the printed digit: all seven against
-   the shunt run of the ff deck and against the ramped runs of the second
-   ss deck, and the five that the third run's gear sweep reached before
-   it stopped. The ramp stays, as a source meter slews. The bench now runs a deck that stops so again with trapezoidal
-   integration, then with gear and the shunt, prints a note naming the
-   retry, and fails when every retry stops. The cause inside ngspice is not
-   found yet.
+   1.25e-21 s. First fix: a 1 Tohm shunt on every node; the ff deck then
+   finished, the ss deck did not. Second fix: the pad current follows a
+   control voltage through a 2 ns RC instead of stepping between two time
+   points; the ss deck of the second run then finished in a repeat, but the
+   third run stopped at ss again, 0.2 us later. All three stopped decks
+   finished with trapezoidal integration, with the same thresholds as gear
+   where both finished. The ramp stays, as a source meter slews.
+
+   The stop is one Newton attempt whose solution became NaN. A nine-step
+   sweep of the ss sample of seed 2 at trtol 20 stopped at 3.299 us, 4 ns
+   after a rising clock edge, where CKL begins to fall and the last accepted
+   steps were 0.25 to 0.34 ns long; it stopped at the same point in five
+   runs, and one more stop point, which moves the time grid, let it through.
+   With ngdebug set, ngspice reports every node as NaN from that attempt on,
+   and each later attempt fails as well, so the step is cut by 8 until it
+   reaches delmin, which is 1e-11 of the 1 ns maximum step. The printed
+   1.25e-21 s is delmin/8, and the node named is the last one that failed an
+   ordinary convergence test, so neither points at the cause. The kit's PSP
+   model has no voltage limiting, and a single device gives no finite
+   current with a terminal near 1e5 V, which a Newton iterate on a weakly
+   held node can reach in a long step; the device was not found, as PSP
+   raises thousands of invalid-operation flags in normal running.
+   Trapezoidal integration stopped the same way on that deck at 3.849 us.
+   The deck finished with gear at the default trtol (396 CPU-s), with a
+   1 Tohm shunt (378 CPU-s) and at trtol 2.5 (519 CPU-s), all with the same
+   seven thresholds. A deck that stops is now run again with gear at trtol
+   2.5, then with trapezoidal integration, and the run prints a note naming
+   the retry and fails when every retry stops. A stopped deck's log goes on
+   printing trip figures from stale vectors, which the bench never reads,
+   because it fails on the stop message first.
 
 The three decks of a thresholds run held three different columns
    The LSB, search and sweep decks of one sample ran as three ngspice

@@ -54,14 +54,15 @@ SIM_OPTIONS = "option method=gear reltol=1e-3"
 # so that it integrates the column as the other decks do.
 XSPICE_TRTOL = "set xtrtol=7"
 # A deck that stops with "timestep too small" is run again with these, in
-# turn. Such a stop comes a few ns after a clock edge at a time step near the
-# resolution of the time axis, and moves from run to run; where both finish,
-# the trapezoidal run gave the same thresholds as the gear run.
-RETRY_OPTIONS = ["option method=trap reltol=1e-3",
-                 "option method=gear reltol=1e-3 rshunt=1e12"]
+# turn. Such a stop is one Newton attempt that went to NaN in a long step
+# across the CKL edge, after which ngspice cuts the step to delmin without
+# recovering (design notes, section 1.4). Any change of the time grid moves
+# it, and a tighter truncation tolerance makes the long steps rarer, so the
+# first retry keeps gear. Trapezoidal integration is not immune either.
+RETRY_OPTIONS = ["option method=gear reltol=1e-3 trtol=2.5",
+                 "option method=trap reltol=1e-3"]
 # The tester's pad current follows a control voltage through a 2 ns RC, as a
-# source meter's output has a finite slew. It was first tried against the
-# "timestep too small" stops and did not remove them; RETRY_OPTIONS does.
+# source meter's output has a finite slew.
 # 1 V of control is 100 uA, so a bisection step sets the control to the
 # current times 1e4.
 PAD_A_PER_V = 1e-4
