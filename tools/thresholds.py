@@ -59,7 +59,7 @@ XSPICE_TRTOL = "set xtrtol=7"
 # recovering (design notes, section 1.4). Any change of the time grid moves
 # it, and a tighter truncation tolerance makes the long steps rarer, so the
 # first retry keeps gear. Trapezoidal integration is not immune either.
-RETRY_OPTIONS = ["option method=gear reltol=1e-3 trtol=2.5",
+RETRY_OPTIONS = ["option method=gear trtol=2.5 reltol=1e-3",
                  "option method=trap reltol=1e-3"]
 # The tester's pad current follows a control voltage through a 2 ns RC, as a
 # source meter's output has a finite slew.
