@@ -9,10 +9,13 @@ FF      := ff_85C_1v26
 CORNER  ?= $(TT)
 PYTHON  ?= python3
 BUILD   := build
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+SLICE   := $(BUILD)/layout/tarcol_slice.gds
 
 BENCHES := srlatch cell mirror ladder slice clkgen resolve pattern thresholds
 
-.PHONY: all build generated test signoff pending $(BENCHES) clean
+.PHONY: all build layout plots generated test signoff pending $(BENCHES) clean
 
 all: build
 
@@ -20,11 +23,20 @@ all: build
 # Build from source
 # ----------------------------------------------------------------------------
 
-build: $(BUILD)/rtl/tarcol_trim.vvp
+build: $(BUILD)/rtl/tarcol_trim.vvp layout
 
 $(BUILD)/rtl/tarcol_trim.vvp: rtl/tarcol_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# Always redrawn, because a planted fault patches the script in a copy.
+layout:
+	mkdir -p $(dir $(SLICE))
+	$(KLAYOUT) -rd out=$(SLICE) -r layout/tarcol_slice.py
+
+# Committed picture of the drawn slice
+plots: layout
+	$(KLAYOUT) -rd gds=$(SLICE) -rd png=doc/tarcol_slice.png -r layout/plot_slice.py
 
 # Typed-out netlists and decks; the tests check that they match their scripts.
 generated:

@@ -97,11 +97,4 @@ xmeq   OUTP   CKC    OUTN   VDD sg13_lv_pmos w=1u    l=0.13u
 * SR latch
 xsr    OUTP   OUTN   CKL    Y      YB     VDD VSS tarcol_srlatch
 
-* wire load estimates
-cws    S      VSS    15f
-cwc    COL    VSS    5f
-cwd    cgd    VSS    5f
-cwp    OUTP   VSS    2f
-cwn    OUTN   VSS    2f
-
 .ends tarcol_slice
