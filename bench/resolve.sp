@@ -54,10 +54,20 @@ xo7    y7     yb7    t7     vdd    0      tarcol_outlatch
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* blocks around the slice, from the project's root on ngspice's source path
+* A configuration that lists a block as a cell supplies its own copy instead;
+* the slice's own configuration lists the slice alone.
+.include netlist/tarcol_bias.spice
+.include netlist/tarcol_mirror.spice
+.include netlist/tarcol_aon.spice
+.include netlist/tarcol_ladder.spice
+.include netlist/tarcol_clkgen.spice
+.include netlist/tarcol_outlatch.spice
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vdd) v(ckc) v(y7) v(yb7) i(vr7a) i(vr7b) i(vaon)
+save v(vdd) v(ckc) v(ckl) v(y7) v(yb7) i(vr7a) i(vr7b) i(vaon)
 
 * ---------------------------------------------------------------------------
 * Trip point
@@ -140,8 +150,13 @@ set trip = "$&trip"
 * at the end of the evaluation is right, so every crossing exists. Checked on
 * copies of this deck: the overdrive's sign reversed printed resolve_wrong,
 * Y and YB swapped printed trip_failed, and neither printed time_ns.
+* The slack is the time from that decision to CKL falling through VDD/2,
+* after which the SR latch no longer follows the comparator. On the extracted
+* slice it agreed within 5 ps with the clkgen bench's td_ns less time_ns at
+* every corner, and grew with t_d when the delay line was lengthened.
 set wrong = 0
 set slowest = 0
+set least = 1e3
 foreach sign 1 -1
   let drive = $trip + $sign * 0.8e-6
   set drive = "$&drive"
@@ -164,9 +179,14 @@ foreach sign 1 -1
     else
       meas tran tdec when v(yb7)=$vhalf fall=1
     end
+    meas tran tckl when v(ckl)=$vhalf fall=1
     let delay = (tdec - tck) * 1e9
+    let slack = (tckl - tdec) * 1e9
     if delay gt $slowest
       set slowest = "$&delay"
+    end
+    if slack lt $least
+      set least = "$&slack"
     end
   end
 end
@@ -183,6 +203,7 @@ else
     echo "resolve_wrong = 1"
   else
     echo "time_ns = $slowest"
+    echo "slack_ns = $least"
   end
 end
 .endc
