@@ -96,3 +96,30 @@ then be at least 2 (2 pF + C) / 2 pF conversions.
 
 The measured figures, each with the run that made it, are in the README's
 results table. Every figure is from the schematic with estimated wire loads.
+
+6 Comparator slice layout
+=========================
+
+One layout of the comparator slice serves all seven slices. The reference
+half-units fill four rows at the bottom, interdigitated with dummies around
+one centroid, with room above them for a cascode row. The bias row, the
+sink mirrors and the PMOS mirrors follow, each mirror split into halves in
+common centroid. The sink mirrors, the latch and the SR latch are placed
+mirror-symmetric about one axis, so sinkp and sinkn are routed as a pair,
+and the latch and SR latch share two rows around their own channel at the
+top. The picture below is made by ``make plots`` from the drawn layout.
+
+.. image:: tarcol_slice.png
+   :width: 60 %
+
+The slice's extracted figures are given in the following table, from one
+whole run of its own configuration (README, section 2).
+
+==============================================  ============  =============
+Figure                                          Limit         Worst
+==============================================  ============  =============
+Area                                                          13150 um2
+Resolve 0.1 LSB from CKC rising                 at most 8     3.75 ns, ss
+Decision ahead of CKL falling                   at least 0.5  -0.09 ns, ff
+sinkp less sinkn capacitance                    +/-0.2        0.066 fF
+==============================================  ============  =============

@@ -170,3 +170,59 @@ Logic events restart the analog step
    200 ns wait) and applies the searched code through kit buffers for the
    sweeps, as the host's load does, so the sweeps run without the
    co-simulation.
+
+1.7 Slice layout
+----------------
+
+The slice is drawn by ``layout/tarcol_slice.py`` from the kit's PCells. Its
+figures below come from ``signoff sim signoff/slice.toml resolve --corner
+CORNER`` and ``signoff extract signoff/slice.toml tarcol_slice`` on the
+extracted slice, unless a run is named.
+
+The schematic's wire loads broke LVS
+   LVS refuses capacitors that no layout draws. The slice's own estimates
+   (cws, cwc, cwd, cwp, cwn) were removed from its schematic. The SR latch's
+   schematic still holds cwx, cwxb, cwy and cwyb, so the slice's LVS stays
+   open; with those four lines removed in a copy of the project, LVS
+   matched.
+
+The latch nodes carried 16 fF of wiring
+   The first drawing put the latch in the sink and mirror rows and the SR
+   latch two rows higher, joined by Metal4 spines across the slice. OUTP
+   and OUTN carried 15.8 and 17.2 fF of wiring, 4.9 fF of it between them,
+   and the decision at 0.1 LSB came 0.31 ns after CKL fell at ss and
+   0.27 ns after at tt. Removing the OUTP and OUTN capacitors from that
+   extracted netlist gave 1.15 ns of slack at ss, so those two nodes set the
+   decision time, at about 0.12 ns per fF.
+
+   Attempt 1: the latch and the SR latch moved into two rows of their own
+   around one channel, in slots of one pitch so that the two rows' risers
+   never meet, with 0.2 um wires. OUTP fell to 10.0 fF; the slack was
+   -0.08 ns at ss and -0.10 ns at tt.
+
+   Attempt 2: OUTP and OUTN on the channel's lowest tracks with a free track
+   between them, the SR latch's VSS taps strapped to the tie rail so the
+   channel lost a track, the facing rows offset by half a slot, and every
+   top tap at the far end of its bar from the gate pad. OUTP fell to
+   8.2 fF. A 6 um extension of OUTP's track then matched OUTN (8.63 against
+   8.61 fF), because OUTP's risers are the shorter. The slack is 0.31 ns at
+   ss, 0.15 ns at tt and -0.09 ns at ff; resolve is 3.75 ns at ss.
+
+   The schematic alone, with no wire load on the slice, gives 1.07 ns at ss,
+   0.72 ns at tt and 0.38 ns at ff (``--schematic``), so the row misses at ff
+   whatever the layout adds. In a copy of the project the clock generator's
+   three delay capacitors were grown from 3.6 um to 4.1 um and then to
+   4.3 um square. At 4.1 um t_d reads 3.63 ns at ff and 4.81 ns at ss
+   (clkgen bench) and the slack at ff 0.38 ns. At 4.3 um the slack is
+   0.61 ns at ff and 1.03 ns at tt, resolve is unchanged (3.24 ns at ff,
+   3.37 ns at tt), but t_d reads 5.13 ns at ss against clkgen_delay's 5 ns.
+   A longer t_d that grows less from ff to ss is needed; the clock generator
+   is unchanged here.
+
+The sink nodes differed by 0.2 fF
+   With the sink spines on the latch pair's own terminals, sinkp read
+   0.196 fF above sinkn (sink_caps). The spines of S, COL, VSS and VDD
+   cross the sinkp track left of the axis and nothing crossed the sinkn
+   track. The sink spines now run 0.4 um either side of the axis, where
+   every track they cross spans both, and each of those other spines has a
+   twin across the axis, which reads 0.066 fF.

@@ -164,3 +164,35 @@ The second reading found the three cases below.
        to 14 at every corner.
      - thresholds bench (exit status); row trim_code, met in the whole
        signoff run (worst 4.30 to 10.15, ff, 10 samples).
+
+The review of the column as first built raised the two layout cases below.
+
+.. list-table:: Layout findings of the review of the column as first built
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - One slice layout serves all seven slices, so unequal capacitance on
+       sinkp and sinkn is a common offset of about 0.1 LSB per fF, which the
+       trim scales into thresholds 1 and 7.
+     - margin
+     - The sink mirrors, latch and SR latch are drawn mirror-symmetric about
+       one axis, the sink spines hug that axis, and every other spine that
+       crosses one sink track has a twin crossing the other.
+     - row sink_balance in signoff/slice.toml (tools/sink_caps.py on the
+       extracted netlist, tests/test_sink_caps.py), met: 0.066 fF.
+   * - R5
+     - The decision at 0.1 LSB comes 0.54 ns before CKL falls at tt on the
+       schematic, and layout capacitance on OUTP and OUTN uses that up.
+     - margin
+     - The latch and SR latch share two rows around their own channel, which
+       cut OUTP's wiring from 15.8 to 8.6 fF. A longer t_d is still needed,
+       because the schematic alone misses at ff.
+     - row decision_slack in signoff/slice.toml (resolve bench), missed:
+       -0.09 ns at ff, 0.15 ns at tt, 0.31 ns at ss; listed in
+       signoff/pending.

@@ -22,7 +22,7 @@ All circuits are hand-written sg13_lv transistor netlists for ngspice (one block
 
 ## 2 Results
 
-Every figure is from the schematic with estimated wire loads; no block is drawn or extracted yet, and the real-number model is not built yet. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of the committed design (its `build/signoff/tarcol/spec/table.md` and the benches' logs); that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
+Every figure in the first two tables is from the schematic with estimated wire loads, from before the comparator slice was drawn; the slice's own wire-load estimates have since left its schematic, and the column's configuration does not simulate the extracted slice yet. The real-number model is not built yet. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of the committed design (its `build/signoff/tarcol/spec/table.md` and the benches' logs); that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
 
 | Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
 |---|---|---|---|---|---|
@@ -55,6 +55,16 @@ Mismatch samples, 10 at each corner (W):
 
 Threshold errors from the bisection are quantised to 0.047 LSB (five steps over a 1.5 LSB window), so a printed error of +/-0.023 LSB means the threshold lies within 0.047 LSB of its nominal value. In that run the ss nominal post-trim sweep stopped on a time step too small and was run again with trapezoidal integration, as section 5 describes; its log names the retry.
 
+The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. The figures below come from one whole `signoff run -j 2 signoff/slice.toml` of the committed layout, which ended SIGNOFF OPEN (LVS and decision_slack open, see `signoff/pending`). DRC found no error and the planted layout fault was caught.
+
+| Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
+|---|---|---|---|---|---|
+| Resolve 0.1 LSB from CKC rising, extracted | at most 8 ns | 3.37 ns | 3.75 ns | 3.21 ns | resolve |
+| Decision ahead of CKL falling, extracted | at least 0.5 ns | 0.15 ns, missed | 0.31 ns, missed | -0.09 ns, missed | resolve |
+| sinkp less sinkn capacitance, extracted | +/-0.2 fF | 0.066 fF | 0.066 fF | 0.066 fF | sink_caps |
+
+The resolve times at tt and ff come from the same runs, which the slack row needs; resolve_slice judges ss alone.
+
 ## 3 Setting up and running
 
 The main job runs the 64-cycle pattern on the whole column at typical, with the installed kit:
@@ -69,11 +79,11 @@ The tests of the project's own code (pattern generator and checker, threshold an
 make test
 ```
 
-`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`.
+`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. `make layout` draws the slice into `build/layout/tarcol_slice.gds` with KLayout and the kit's PCells (`make build` does so too), and `make plots` renders `doc/tarcol_slice.png` from it. `signoff extract signoff/slice.toml tarcol_slice` matches the drawn slice against its schematic and writes its extracted netlist in seconds. Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`.
 
 ## 4 Tools
 
-The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog 13, Python 3 with NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/tarcol.toml` judges every row of the specification and of the project's own configuration. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog 13, Python 3 with NumPy, GNU make, KLayout 0.30 (for the slice's layout; signoff also uses it with Magic and netgen), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/tarcol.toml` judges every row of the specification and of the project's own configuration. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 5 Measurement methods
 
@@ -91,6 +101,7 @@ CPU times are user CPU of one ngspice process (`set num_threads=1`) on this mach
 | thresholds, tt, nominal (LSB, pre-trim sweep, search, post-trim sweep) | 656 s | about 186 | 3.5 |
 | thresholds, tt, search alone (co-simulated) | 204 s | about 40 | 5.1 |
 | thresholds, tt, sweeps without co-simulation | about 2.8 s per conversion | 146 | 2.8 |
+| resolve, ss, extracted slice (`signoff/slice.toml`) | about 45 s | 12 | 3.8 |
 
 The thresholds bench was cut as the plan allows: five bisection steps instead of six, the pre-trim sweep in nominal runs only, and the sweeps run without the co-simulated controller. Samples, hold and limits are unchanged. The wall time of the whole of CI is given in section 7.
 
