@@ -226,3 +226,6 @@ The sink nodes differed by 0.2 fF
    track. The sink spines now run 0.4 um either side of the axis, where
    every track they cross spans both, and each of those other spines has a
    twin across the axis, which reads 0.066 fF.
+   The drain areas and perimeters that the extracted netlist gives the two
+   nodes' devices are equal (3.74 um2 and 25.4 um each), and so are OUTP's
+   and OUTN's (1.70 um2 and 13.4 um).
