@@ -211,17 +211,25 @@ below, numbered R1 to R7 as in that review.
      - project row slice_offset; the threshold rows; the error budget table
        in the design notes, section on the threshold-7 budget.
    * - R4
-     - An imbalance of the latch sink nodes in the layout is a common offset
-       of every slice.
+     - One slice layout serves all seven slices, so unequal capacitance on
+       sinkp and sinkn is a common offset of about 0.1 LSB per fF, which the
+       trim scales into thresholds 1 and 7.
      - margin
-     - sinkp and sinkn drawn as a mirror-symmetric pair.
-     - project row on the extracted capacitance difference of sinkp and
-       sinkn (at most 0.2 fF), in the drawn slice's configuration.
+     - The sink mirrors, latch and SR latch are drawn mirror-symmetric about
+       one axis, the sink spines hug that axis, and every other spine that
+       crosses one sink track has a twin crossing the other.
+     - row sink_balance in signoff/slice.toml (tools/sink_caps.py on the
+       extracted netlist, tests/test_sink_caps.py), met: 0.066 fF.
    * - R5
-     - The decision at 0.1 LSB has little time before CKL falls.
+     - The decision at 0.1 LSB comes 0.54 ns before CKL falls at tt on the
+       schematic, and layout capacitance on OUTP and OUTN uses that up.
      - margin
-     - At least 0.5 ns of slack at every corner on the extracted slice.
-     - project row on that slack, in the drawn slice's configuration.
+     - The latch and SR latch share two rows around their own channel, which
+       cut OUTP's wiring from 15.8 to 8.6 fF. A longer t_d is still needed,
+       because the schematic alone misses at ff.
+     - row decision_slack in signoff/slice.toml (resolve bench), missed:
+       -0.09 ns at ff, 0.15 ns at tt, 0.31 ns at ss; listed in
+       signoff/pending.
    * - R6
      - The whole signoff run does not fit a 2-core machine.
      - serious
