@@ -21,9 +21,11 @@ routn outn_src outn 2k
 
 xdut outp outn ckl y yb vdd 0 tarcol_srlatch
 
-* next stage: output latch input load
-cly y  0 2f
-clyb yb 0 2f
+* next stage: output latch input load and 3 fF of wire each
+* The latch is drawn inside the slice, so its own netlist carries no wire
+* loads and the column benches take its extracted wiring from the slice.
+cly y  0 5f
+clyb yb 0 5f
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

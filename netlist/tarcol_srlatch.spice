@@ -34,10 +34,4 @@ xmpyb2 YB  Y    VDD VDD sg13_lv_pmos w=2u   l=0.26u
 xmnyb1 YB  XB   nyb VSS sg13_lv_nmos w=2u   l=0.26u
 xmnyb2 nyb Y    VSS VSS sg13_lv_nmos w=2u   l=0.26u
 
-* wire load estimate
-cwx    X   VSS 2f
-cwxb   XB  VSS 2f
-cwy    Y   VSS 3f
-cwyb   YB  VSS 3f
-
 .ends tarcol_srlatch
