@@ -322,6 +322,40 @@ The sink nodes differed by 0.2 fF
    track. The sink spines now run 0.4 um either side of the axis, where
    every track they cross spans both, and each of those other spines has a
    twin across the axis, which reads 0.066 fF.
+
+   With the sink mirrors at 3u/6u the sink mirror row grew by 8 um on each
+   side, and the sinkp track reached the spines of S and down, which have no
+   twin. sinkp read 0.122 fF above sinkn. The down spine was moved left of
+   the sink tracks, which reads 0.072 fF. Moving the S spine as well gave
+   0.042 fF but added 1.7 fF to S, so S still crosses the sinkp track.
    The drain areas and perimeters that the extracted netlist gives the two
-   nodes' devices are equal (3.74 um2 and 25.4 um each), and so are OUTP's
+   nodes' devices are equal (4.08 um2 and 27.4 um each), and so are OUTP's
    and OUTN's (1.70 um2 and 13.4 um).
+
+The reference cascodes
+   Each half-unit has a cascode of 4u/1u in one row between the reference
+   rows and the bias row, and every reference dummy has a dummy cascode
+   there. Slot 4i + j of that row holds the cascode of slot i in reference
+   row j, so each group's cascodes share the references' centroid along the
+   row. The half-units' drains (r1 to r16) now carry the reference rows'
+   tracks and spines, and the ports D1 to D16 and VCAS are one channel above
+   the cascodes. D16 carries 32.9 fF of wiring and r16 96.3 fF.
+
+xmpr was off the 5 nm grid
+   At 5.75u in three fingers each finger is 1.917 um wide, and the PCell's
+   active, poly, contacts and Metal1 fell off the grid (DRC). xmpr is drawn
+   as three single fingers of 1.915, 1.92 and 1.915 um, which netgen merges
+   into 5.75u.
+
+The redrawn slice measures 120.95 by 118.40 um (14320 um2, 13150 um2
+before). OUTP and OUTN keep 8.63 and 8.61 fF of wiring, because the latch
+rows and their channel did not change. DRC, LVS and PEX pass, sink_balance
+reads 0.072 fF and rules_lub and rules_wide_spacing read 0 (``signoff run
+signoff/slice.toml --only drc,lvs,pex,faults``, ``signoff sim
+signoff/slice.toml sink_caps`` and ``signoff sim signoff/slice.toml rules
+--corner tt_27C_1v20``). The planted fault latch_tie_left_out is still
+caught by LU.b. The schematic's wire loads (cws, cwc, cwd, cwp and cwn)
+were left out of the netlist matched here. Resolve and decision_slack were
+not run on the redrawn slice, because the resolve bench needs the changed
+benches and ladder of the new circuit, so the slack figures above belong to
+the earlier drawing.

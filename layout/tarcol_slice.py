@@ -27,15 +27,18 @@ BANDS = [
     ("rail",    "p0"),
     ("row",     "r0",   "R0"),
     ("channel", "cr01", ["G1", "G2", "G4", "G8", "G16",
-                         "D1", "D2", "D4", "D8", "D16", "VSS"]),
+                         "r1", "r2", "r4", "r8", "r16", "VSS"]),
     ("row",     "r1",   "MX"),
     ("rail",    "p1"),
     ("row",     "r2",   "R0"),
-    ("channel", "cr23", ["VSS", "D16", "D8", "D4", "D2",
+    ("channel", "cr23", ["VSS", "r16", "r8", "r4", "r2",
                          "G16", "G8", "G4", "G2"]),
     ("row",     "r3",   "MX"),
     ("rail",    "p2"),
-    ("gap",     13.0),                       # reference cascodes, two channels
+    ("channel", "ck0",  ["r1", "r2", "r4", "r8", "r16"]),
+    ("row",     "k",    "R0"),
+    ("channel", "ck1",  ["VCAS", "D1", "D2", "D4", "D8", "D16", "VSS"]),
+    ("rail",    "pk"),
     ("channel", "cb0",  ["S", "VDD", "VBN|VBR"]),
     ("row",     "b",    "R0"),
     ("channel", "cbc",  ["cgd", "up", "bias", "S", "down", "COL"]),
@@ -62,7 +65,8 @@ RAILS = {
     "p1": [("VSS", -8.4, "dn2", None)],
     "p2": [("VSS", -8.4, "dn2", None)],
     "p3": [("VSS", -8.4, "dn2", None)],
-    "n0": [("VDD", 5.4, "xmpyb2", "d")],
+    "pk": [("VSS", -8.4, "dn2", None)],
+    "n0": [("VDD", 5.4, "dp2", "d")],
     "n1": [("up", "xmf", "xmf", "e"),
            ("S", "xmcl", "xmcl", "e"),
            ("VDD", "xmpy2", "xmpyb2", "e")],
@@ -90,31 +94,31 @@ RAILS = {
 ROWS = {
     "b": [("pack", 3.0, [
         # name      type  w     l     ng top      gate     bottom   pad
-        ("xmcg",    "n",  16,   1,    4, "cgd",   "up",    "S",     "end"),
-        ("xmnb.a",  "n",  2,    8,    1, "bias",  "bias",  "VSS",   "end"),
-        ("xmi0.a",  "n",  2,    8,    1, "S",     "bias",  "VSS",   "end"),
-        ("xmi0.b",  "n",  2,    8,    1, "S",     "bias",  "VSS",   "end"),
-        ("xmnb.b",  "n",  2,    8,    1, "bias",  "bias",  "VSS",   "end"),
+        ("xmcg",    "n",  16,   0.4,  4, "cgd",   "up",    "S",     "end"),
+        ("xmnb.a",  "n",  4,    16,   1, "bias",  "bias",  "VSS",   "end"),
+        ("xmi0.a",  "n",  4,    16,   1, "S",     "bias",  "VSS",   "end"),
+        ("xmi0.b",  "n",  4,    16,   1, "S",     "bias",  "VSS",   "end"),
+        ("xmnb.b",  "n",  4,    16,   1, "bias",  "bias",  "VSS",   "end"),
         ("xmdfb",   "n",  3,    8,    1, "down",  "bias",  "VSS",   "end"),
         ("xmk",     "n",  4,    16,   1, "cgd",   "bias",  "VSS",   "end"),
-        ("xmdf",    "n",  20,   2,    5, "down",  "COL",   "VDD",   "end"),
+        ("xmdf",    "n",  12,   0.5,  3, "down",  "COL",   "VDD",   "end"),
     ])],
 
     # sink mirrors, sinkp left and sinkn right
     "c": [("mirror", [
-        ("xmnr.b",  "n",  1,    4,    1, "refp",  "refp",  "VSS",   "end"),
-        ("xmrp.b",  "n",  1,    4,    1, "sinkp", "refp",  "VSS",   "end"),
-        ("xmrp.a",  "n",  1,    4,    1, "sinkp", "refp",  "VSS",   "end"),
-        ("xmnr.a",  "n",  1,    4,    1, "refp",  "refp",  "VSS",   "end"),
+        ("xmnr.b",  "n",  1.5,  6,    1, "refp",  "refp",  "VSS",   "end"),
+        ("xmrp.b",  "n",  1.5,  6,    1, "sinkp", "refp",  "VSS",   "end"),
+        ("xmrp.a",  "n",  1.5,  6,    1, "sinkp", "refp",  "VSS",   "end"),
+        ("xmnr.a",  "n",  1.5,  6,    1, "refp",  "refp",  "VSS",   "end"),
         ("xmcd.b",  "n",  4,    2,    1, "clamp", "clamp", "VSS",   "end"),
         ("xmcc.b",  "n",  4,    2,    1, "sinkp", "clamp", "VSS",   "end"),
         ("xmcc.a",  "n",  4,    2,    1, "sinkp", "clamp", "VSS",   "end"),
         ("xmcd.a",  "n",  4,    2,    1, "clamp", "clamp", "VSS",   "end"),
     ], [
-        ("xmnd.b",  "n",  1,    4,    1, "nd",    "nd",    "VSS",   "end"),
-        ("xmnl.b",  "n",  1,    4,    1, "sinkn", "nd",    "VSS",   "end"),
-        ("xmnl.a",  "n",  1,    4,    1, "sinkn", "nd",    "VSS",   "end"),
-        ("xmnd.a",  "n",  1,    4,    1, "nd",    "nd",    "VSS",   "end"),
+        ("xmnd.b",  "n",  1.5,  6,    1, "nd",    "nd",    "VSS",   "end"),
+        ("xmnl.b",  "n",  1.5,  6,    1, "sinkn", "nd",    "VSS",   "end"),
+        ("xmnl.a",  "n",  1.5,  6,    1, "sinkn", "nd",    "VSS",   "end"),
+        ("xmnd.a",  "n",  1.5,  6,    1, "nd",    "nd",    "VSS",   "end"),
         ("dn1",     "n",  4,    2,    1, "VSS",   "VSS",   "VSS",   "end"),
         ("xmdum.b", "n",  4,    2,    1, "sinkn", "VSS",   "VSS",   "end"),
         ("xmdum.a", "n",  4,    2,    1, "sinkn", "VSS",   "VSS",   "end"),
@@ -129,13 +133,16 @@ ROWS = {
         ("xmkc.a",  "p",  0.5,  2,    1, "clamp", "VBP",   "VDD",   "end"),
         ("xmkc.b",  "p",  0.5,  2,    1, "clamp", "VBP",   "VDD",   "end"),
         ("xmkn.b",  "p",  0.5,  2,    1, "nd",    "VBP",   "VDD",   "end"),
-        ("xmpr",    "p",  6,    2,    3, "refp",  "VBP",   "VDD",   "end"),
+        # 5.75u in one PCell of three fingers is off the 5 nm grid
+        ("xmpr.a",  "p",  1.915, 2,   1, "refp",  "VBP",   "VDD",   "end"),
+        ("xmpr.b",  "p",  1.92, 2,    1, "refp",  "VBP",   "VDD",   "end"),
+        ("xmpr.c",  "p",  1.915, 2,   1, "refp",  "VBP",   "VDD",   "end"),
         ("dp1",     "p",  4,    1,    1, "VDD",   "VDD",   "VDD",   "end"),
         ("xmcopy.a", "p", 8,    1,    2, "S",     "COL",   "VDD",   "end"),
-        ("xmd.a",   "p",  12,   0.75, 3, "cgd",   "cgd",   "VDD",   "end"),
-        ("xmpc.a",  "p",  12,   0.75, 3, "nd",    "cgd",   "VDD",   "end"),
-        ("xmpc.b",  "p",  12,   0.75, 3, "nd",    "cgd",   "VDD",   "end"),
-        ("xmd.b",   "p",  12,   0.75, 3, "cgd",   "cgd",   "VDD",   "end"),
+        ("xmd.a",   "p",  16,   1,    4, "cgd",   "cgd",   "VDD",   "end"),
+        ("xmpc.a",  "p",  16,   1,    4, "nd",    "cgd",   "VDD",   "end"),
+        ("xmpc.b",  "p",  16,   1,    4, "nd",    "cgd",   "VDD",   "end"),
+        ("xmd.b",   "p",  16,   1,    4, "cgd",   "cgd",   "VDD",   "end"),
         ("xmcopy.b", "p", 8,    1,    2, "S",     "COL",   "VDD",   "end"),
         ("dp2",     "p",  4,    1,    1, "VDD",   "VDD",   "VDD",   "end"),
     ])],
@@ -143,7 +150,7 @@ ROWS = {
     # follower and clamp in wells of their own (bulk up, bulk S), then the
     # latch PMOS and SR latch PMOS, X side left and XB side right
     "e": [("pack", 3.0, [
-        ("xmf",     "p",  48,   1,    12, "VSS",  "COL",   "up",    "end"),
+        ("xmf",     "p",  32,   0.6,  8,  "VSS",  "COL",   "up",    "end"),
         3.0,
         ("xmcl",    "p",  100,  0.2,  25, "clamp", "down", "S",     "end"),
     ]), ("mirror", [
@@ -192,18 +199,24 @@ REF_PATTERN = {
     "r3": (1.0,  "d 16 8 16 2 4 16 8 16 d"),
 }
 
+# Reference cascodes, 4u/1u each, one per half-unit and one dummy per
+# reference dummy, in row k. Slot 4i + j holds the cascode of slot i in row
+# rj, so every group keeps the references' centroid along the row.
+CASC_W, CASC_L, CASC_X, CASC_PITCH = 4, 1, 0.0, REF_PITCH / 4
+
 # ----------------------------------------------------------------------------
 # Vertical spines (Metal4) joining a net's tracks and rails
 # ----------------------------------------------------------------------------
 # A device name places the spine on that device's own terminal of the net,
 # and a tuple (x, band, ...) joins only the bands named. The sink pair's
-# spines hug the axis, where every track they cross spans both. Every other
-# spine that crosses the sinkp track has a twin across the axis that crosses
-# the sinkn track, so the two sink nodes stay equally loaded.
+# spines hug the axis, where every track they cross spans both. The COL, VSS
+# and VDD spines that cross the sinkp track have twins across the axis that
+# cross the sinkn track, and the down spine runs left of the sink tracks.
+# S crosses the sinkp track alone, because a twin would lengthen S's tracks.
 
 SPINES = {
     "G2": [-6.6], "G4": [-6.0], "G8": [-5.4], "G16": [-4.8],
-    "D2": [-3.6], "D4": [-3.0], "D8": [-2.4], "D16": [-1.8],
+    "r2": [-3.6], "r4": [-3.0], "r8": [-2.4], "r16": [-1.8], "r1": [-1.2],
     "VSS": [-7.8, 42.6, (2 * AXIS - 42.6, "p0", "p1", "p2", "p3", "p4")],
     "VDD": ["xmpy2", "xmpyb2"],
     "up": [10.0],
@@ -211,7 +224,7 @@ SPINES = {
     "COL": [41.4, (2 * AXIS - 41.4, "cbc", "ccd")],
     "bias": [1.8],
     "cgd": [2.4],
-    "down": [21.8],
+    "down": [16.6],
     "clamp": [22.4],
     "sinkp": [AXIS - 0.4],
     "sinkn": [AXIS + 0.4],
@@ -230,7 +243,7 @@ LABELS = {
     "Y": "cef", "YB": "cef", "VBN": "stub", "VBP": "ccd", "VDD": "spine",
     "VSS": "spine",
     "G1": "cr01", "G2": "spine", "G4": "spine", "G8": "spine", "G16": "spine",
-    "D1": "cr01", "D2": "spine", "D4": "spine", "D8": "spine", "D16": "spine",
+    "D1": "ck1", "D2": "ck1", "D4": "ck1", "D8": "ck1", "D16": "ck1", "VCAS": "ck1",
 }
 
 # ----------------------------------------------------------------------------
@@ -380,10 +393,17 @@ for row, groups in ROWS.items():
 
 for row, (offset, pattern) in REF_PATTERN.items():
     for slot, group in enumerate(pattern.split()):
-        nets = ("VSS", "VSS", "VSS") if group == "d" else (f"D{group}", f"G{group}", "VSS")
+        nets = ("VSS", "VSS", "VSS") if group == "d" else (f"r{group}", f"G{group}", "VSS")
         name = f"dr.{row}.{slot}" if group == "d" else f"xr{group}.{row}.{slot}"
         devices.append(Device((name, "n", REF_W, REF_L, 1) + nets + ("mid",), row,
                               offset + slot * REF_PITCH, row_orient[row]))
+
+columns = zip(*(pattern.split() for _, pattern in REF_PATTERN.values()))
+for slot, group in enumerate(group for column in columns for group in column):
+    nets = ("VSS", "VSS", "VSS") if group == "d" else (f"D{group}", "VCAS", f"r{group}")
+    name = f"dc.{slot}" if group == "d" else f"xc{group}.{slot}"
+    devices.append(Device((name, "n", CASC_W, CASC_L, 1) + nets + ("mid",), "k",
+                          snap(CASC_X + slot * CASC_PITCH), row_orient["k"]))
 
 for row in row_orient:
     members = sorted((d for d in devices if d.row == row), key=lambda d: d.x)
