@@ -325,3 +325,83 @@ The sink nodes differed by 0.2 fF
    The drain areas and perimeters that the extracted netlist gives the two
    nodes' devices are equal (3.74 um2 and 25.4 um each), and so are OUTP's
    and OUTN's (1.70 um2 and 13.4 um).
+
+1.8 Clock generator delay
+-------------------------
+
+The decision came too close to the fall of CKL
+   With the drawn slice the decision at 0.1 LSB came 0.15 ns before CKL
+   fell at tt, 0.31 ns at ss and 0.09 ns after it at ff (resolve bench,
+   extracted slice). The clock generator then gave t_d of 3.51 ns at tt,
+   4.06 ns at ss and 3.11 ns at ff (clkgen bench), a spread of 1.31 from ff
+   to ss, while the decision spreads about 1.16. Its delay line was three
+   long-channel inverters loaded by MIM capacitors. The MIM capacitors'
+   corner is wcs at ss and bcs at ff, so a delay set by them gains about
+   20 % from ff to ss beyond what the transistors add, and a longer line
+   of the same kind passed 5 ns at ss before it reached enough slack at ff.
+
+   The crossings of the range showed the same weakness in another form
+   (resolve bench, crossings configuration, extracted slice). The slack was
+   -0.17 ns at ss, 1.26 V, -40 C, where t_d falls with the higher supply
+   while the decision hardly moves, -0.12 ns at ss with the bcs resistor
+   and capacitor corners, and 0.40 ns at ff, 1.14 V, 85 C. A decision still
+   open when CKL falls is cut short, so those negative readings understate
+   the decision time. With CKL later the decision reads 3.70 ns at ss,
+   1.26 V and 3.75 ns at ss with the bcs corners.
+
+   A delay of a poly resistor and MIM capacitor alone would spread further,
+   because both of their corners are wcs at ss. The column's bias lines are
+   not ports of the clock generator, so a stage starved from VBP or VBN
+   would have changed the column's ports. The delay is now shared between
+   two kinds of stage whose corner errors partly offset each other. Two long-channel inverters carry
+   MOS gate loads of both types, which follow the transistor corner alone
+   and take nearly the same time at ss and ff, but lose about 15 % from
+   1.14 to 1.26 V. An rppd resistor into MOS gates at the far end hardly
+   moves with the supply, but follows the resistor's corner. No MIM
+   capacitor is used.
+
+   Attempt 1: gate loads of 0.8 um2 on the long-channel stages and a
+   0.5 um by 56 um resistor. t_d read 4.20 ns at tt, 4.72 ns at ss and
+   4.02 ns at ff (clkgen bench), and the slack 0.80, 0.93 and 0.75 ns
+   (resolve bench, slice configuration). At the crossings t_d read 4.13,
+   4.30, 4.40 and 4.35 ns (clkgen bench at ss 1.26 V, ff 1.14 V, ss with
+   bcs, ff with wcs) and the slack 0.40, 1.17, 0.60 and 1.08 ns.
+
+   Attempt 2, kept: gate loads of 0.5 um2 and a 0.5 um by 70 um resistor
+   (about 36 kOhm), which gives the resistor a larger share, about half of
+   t_d. The figures below come from signoff sim runs of the committed
+   netlist, the resolve bench on the extracted slice.
+
+   The following table gives t_d and the decision figures at the row's
+   corners.
+
+   ======================  =======  =======  =======
+   Figure                  tt       ss       ff
+   ======================  =======  =======  =======
+   t_d (clkgen)            4.16 ns  4.73 ns  3.95 ns
+   Reset lead (clkgen)     0.22 ns  0.29 ns  0.17 ns
+   Resolve time            3.37 ns  3.75 ns  3.24 ns
+   Decision slack          0.77 ns  0.94 ns  0.68 ns
+   ======================  =======  =======  =======
+
+   The following table gives the same figures at the crossings of the
+   range, from the crossings configuration.
+
+   =====================  ===========  ==========  ===========  ===========
+   Figure                 ss, 1.26 V   ff, 1.14 V  ss, bcs      ff, wcs
+   =====================  ===========  ==========  ===========  ===========
+   t_d (clkgen)           4.20 ns      4.17 ns     4.32 ns      4.38 ns
+   Reset lead (clkgen)    0.23 ns      0.20 ns     0.29 ns      0.17 ns
+   Resolve time           3.70 ns      3.11 ns     3.75 ns      3.24 ns
+   Decision slack         0.47 ns      1.03 ns     0.53 ns      1.11 ns
+   =====================  ===========  ==========  ===========  ===========
+
+   decision_slack is met at its three corners, and a whole signoff run of
+   the slice's configuration passed with 0.68 ns at ff as its least slack.
+   At ss, 1.26 V and -40 C the
+   slack is 0.47 ns, under the 0.5 ns that the row asks at its own corners.
+   The two ss crossings pull the resistor's share in opposite directions.
+   A deck of the clock generator alone with the resolve bench's clock loads
+   put t_d at both near 0.9 of its value at ss, 1.14 V, -40 C at the best
+   share, so with t_d at ss held near 4.7 ns, under the 5 ns limit, neither
+   crossing can gain much more.
