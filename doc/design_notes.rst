@@ -398,8 +398,8 @@ The decision came too close to the fall of CKL
 
    decision_slack is met at its three corners, and a whole signoff run of
    the slice's configuration passed with 0.68 ns at ff as its least slack.
-   At ss, 1.26 V and -40 C the
-   slack is 0.47 ns, under the 0.5 ns that the row asks at its own corners.
+   At ss, 1.26 V and -40 C the slack is 0.47 ns, under the 0.5 ns that
+   the row asks at its own corners.
    The two ss crossings pull the resistor's share in opposite directions.
    A deck of the clock generator alone with the resolve bench's clock loads
    put t_d at both near 0.9 of its value at ss, 1.14 V, -40 C at the best
