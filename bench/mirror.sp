@@ -66,9 +66,11 @@ xcol vdd 0 ibias clk pad paden in1 in2 in3 in4 in5 in6 in7
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(xcol.col) @n.xcol.xslice4.xmcopy.nsg13_lv_pmos[ids]
+* The input diode's own drain current follows COL as every copy leg's does;
+* the extracted slice's devices carry no schematic names to probe.
+save v(xcol.col) @n.xcol.xmirror.xmdio.nsg13_lv_pmos[ids]
 tran 0.2n 575n
-let icopy = @n.xcol.xslice4.xmcopy.nsg13_lv_pmos[ids]
+let icopy = @n.xcol.xmirror.xmdio.nsg13_lv_pmos[ids]
 
 * static levels and the copy leg's own LSB
 * Every level is read 23 ns after a falling edge of CLK, the end of the
