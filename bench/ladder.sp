@@ -16,7 +16,7 @@ ibias  vdd ibias 8u
 ribias vdd ibias 10meg
 xbias  ibias vbn vbp vdd 0 tarcol_bias
 
-xlad   vbp trim3 trim2 trim1 trim0 half vbr vdd 0 tarcol_ladder
+xlad   vbp trim3 trim2 trim1 trim0 half vbr vcas vdd 0 tarcol_ladder
 
 * trim code through kit buffers
 * TRIM3 is bit3 plus a pulse from msb_on to msb_off for the settling run.
@@ -32,10 +32,11 @@ xbt1   trim1 trim1_src vdrv 0 sg13g2_buf_1
 xbt0   trim0 trim0_src vdrv 0 sg13g2_buf_1
 xbth   half  half_src  vdrv 0 sg13g2_buf_1
 
-* reference probe: one half-unit with its drain held at vsum
+* reference probe: one half-unit under its cascode, drain held at vsum
 * vsum is COL at the trim point (5.5 units) at tt, where the summing nodes sit.
 vprobe sprobe 0 {vsum}
-xprobe sprobe vbr 0 0 sg13_lv_nmos w=4u l=8u
+xprobec sprobe vcas rprobe 0 sg13_lv_nmos w=4u l=1u
+xprobe  rprobe vbr 0 0 sg13_lv_nmos w=4u l=8u
 
 * next stage: the column, wired as in tarcol_column, with the probe on VBR
 * Every weight is written 1. IN1 to IN7 step from k = 0 to 7 at in_up and back
@@ -52,14 +53,14 @@ xc6    col in wwl wd test vbn vdd 0 tarcol_wcell
 xc7    col in wwl wd test vbn vdd 0 tarcol_wcell
 xrep   col rep vbn vdd 0 tarcol_replica
 xaon   col vbn vdd 0 tarcol_aon
-*                     G1  G2  G4  G8  G16 D1  D2  D4  D8  D16
-xslice1 col vbr vbr 0   vbr 0   0   s1  0   s1  0   0   s1 ckc ckl y1 yb1 vbn vbp vdd 0 tarcol_slice
-xslice2 col vbr vbr vbr vbr 0   0   s2  s2  s2  0   0   s2 ckc ckl y2 yb2 vbn vbp vdd 0 tarcol_slice
-xslice3 col vbr vbr 0   0   vbr 0   s3  0   0   s3  0   s3 ckc ckl y3 yb3 vbn vbp vdd 0 tarcol_slice
-xslice4 col vbr vbr vbr 0   vbr 0   s4  s4  0   s4  0   s4 ckc ckl y4 yb4 vbn vbp vdd 0 tarcol_slice
-xslice5 col vbr vbr 0   vbr vbr 0   s5  0   s5  s5  0   s5 ckc ckl y5 yb5 vbn vbp vdd 0 tarcol_slice
-xslice6 col vbr vbr vbr vbr vbr 0   s6  s6  s6  s6  0   s6 ckc ckl y6 yb6 vbn vbp vdd 0 tarcol_slice
-xslice7 col vbr vbr 0   0   0   vbr s7  0   0   0   s7  s7 ckc ckl y7 yb7 vbn vbp vdd 0 tarcol_slice
+*                          G1  G2  G4  G8  G16 D1  D2  D4  D8  D16
+xslice1 col vbr vcas vbr 0   vbr 0   0   s1  0   s1  0   0   s1 ckc ckl y1 yb1 vbn vbp vdd 0 tarcol_slice
+xslice2 col vbr vcas vbr vbr vbr 0   0   s2  s2  s2  0   0   s2 ckc ckl y2 yb2 vbn vbp vdd 0 tarcol_slice
+xslice3 col vbr vcas vbr 0   0   vbr 0   s3  0   0   s3  0   s3 ckc ckl y3 yb3 vbn vbp vdd 0 tarcol_slice
+xslice4 col vbr vcas vbr vbr 0   vbr 0   s4  s4  0   s4  0   s4 ckc ckl y4 yb4 vbn vbp vdd 0 tarcol_slice
+xslice5 col vbr vcas vbr 0   vbr vbr 0   s5  0   s5  s5  0   s5 ckc ckl y5 yb5 vbn vbp vdd 0 tarcol_slice
+xslice6 col vbr vcas vbr vbr vbr vbr 0   s6  s6  s6  s6  0   s6 ckc ckl y6 yb6 vbn vbp vdd 0 tarcol_slice
+xslice7 col vbr vcas vbr 0   0   0   vbr s7  0   0   0   s7  s7 ckc ckl y7 yb7 vbn vbp vdd 0 tarcol_slice
 xout1  y1 yb1 out1 vdd 0 tarcol_outlatch
 xout2  y2 yb2 out2 vdd 0 tarcol_outlatch
 xout3  y3 yb3 out3 vdd 0 tarcol_outlatch

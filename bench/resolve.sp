@@ -23,7 +23,7 @@ vaon   col    aon    0
 xaon   aon    vbn    vdd    0      tarcol_aon
 
 * ladder at code 8, HALF off
-xlad   vbp    vdd    0      0      0      0      vbr    vdd    0      tarcol_ladder
+xlad   vbp    vdd    0      0      0      0      vbr    vcas   vdd    0      tarcol_ladder
 
 * clocks, low for settle and reset, high for evaluation
 vclk   clk_src 0     pulse(0 {vdd} {tper/2} 100p 100p {tper/2-100p} {tper})
@@ -36,7 +36,7 @@ xclk   clk    ckc    ckl    vdd    0      tarcol_clkgen
 * slice 1's groups in its place this bench gave 3.16 ns against 3.19 ns.
 vr7a   d7a    s7     0
 vr7b   d7b    s7     0
-xs7    col vbr vbr 0 0 0 vbr d7a 0 0 0 d7b s7 ckc ckl y7 yb7 vbn vbp vdd 0 tarcol_slice
+xs7    col vbr vcas vbr 0 0 0 vbr d7a 0 0 0 d7b s7 ckc ckl y7 yb7 vbn vbp vdd 0 tarcol_slice
 
 * stand-in for the six other slices: copy legs on COL, clock load estimates
 xcp1   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4

@@ -57,7 +57,7 @@ xbin6  in6    in6_src vdrv  0      sg13g2_buf_1
 xbin7  in7    in7_src vdrv  0      sg13g2_buf_1
 
 * ladder at code 8, HALF off
-xlad   vbp    vdd    0      0      0      0      vbr    vdd    0      tarcol_ladder
+xlad   vbp    vdd    0      0      0      0      vbr    vcas   vdd    0      tarcol_ladder
 
 * clocks, low for settle and reset, high for evaluation
 vclk   clk_src 0     pulse(0 {vdd} {tper/2} 100p 100p {tper/2-100p} {tper})
@@ -69,8 +69,8 @@ xclk   clk    ckc    ckl    vdd    0      tarcol_clkgen
 * The zero-volt sources read slice 7's reference current.
 vr7a   d7a    s7     0
 vr7b   d7b    s7     0
-xs7    col vbr vbr 0 0 0 vbr d7a 0 0 0 d7b s7 ckc ckl y7 yb7 vbn vbp vdd 0 tarcol_slice
-xs1    col vbr vbr 0 vbr 0 0 s1 0 s1 0 0 s1 ckc ckl y1 yb1 vbn vbp vdd 0 tarcol_slice
+xs7    col vbr vcas vbr 0 0 0 vbr d7a 0 0 0 d7b s7 ckc ckl y7 yb7 vbn vbp vdd 0 tarcol_slice
+xs1    col vbr vcas vbr 0 vbr 0 0 s1 0 s1 0 0 s1 ckc ckl y1 yb1 vbn vbp vdd 0 tarcol_slice
 
 * stand-in for the five other slices: copy legs on COL, clock load estimates
 xcp2   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
@@ -91,7 +91,7 @@ xo1    y1     yb1    t1     vdd    0      tarcol_outlatch
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vdd) v(col) v(s7) v(s1) v(y7) v(yb7) v(y1) v(yb1) i(vr7a) i(vr7b) i(vaon)
+save v(vdd) v(col) v(s7) v(s1) v(y7) v(yb7) v(y1) v(yb1) i(vr7a) i(vr7b) i(vaon) v(xs7.cgd)
 + v(xs7.xsr.x) v(xs7.xsr.xb) v(xs1.xsr.x) v(xs1.xsr.xb)
 
 * ---------------------------------------------------------------------------
@@ -178,8 +178,8 @@ set trip = "$&trip"
 * Code sweep on both slices
 * ---------------------------------------------------------------------------
 * The pad is off and period k holds code k (0 to 7). Reset levels are read
-* 0.5 ns before CLK rises, S - COL 1 ns before, the decisions 1 ns before CLK
-* falls.
+* 0.5 ns before CLK rises, S - COL and the common-gate device's drain-source
+* voltage 1 ns before, the decisions 1 ns before CLK falls.
 alterparam ipad = 0
 alterparam paden = 0
 alterparam sweep = 1
@@ -191,6 +191,7 @@ set xbmax = 0
 set ymin = 10
 set ybmin = 10
 set scmax = 0
+set cgmin = 10
 set wrong = 0
 foreach code 0 1 2 3 4 5 6 7
   let tr = $code * 50e-9 + 24.5e-9
@@ -246,6 +247,13 @@ foreach code 0 1 2 3 4 5 6 7
     end
   end
 
+  * slice 7's common-gate device, which carries the most at code 0
+  meas tran vcg find v(xs7.cgd) at=$ts
+  let cgvds = vcg - v7
+  if cgvds lt $cgmin
+    set cgmin = "$&cgvds"
+  end
+
   * decisions, T = 1 expected from code 7 on for slice 7, code 1 on for slice 1
   meas tran ya  find v(y7)  at=$td
   meas tran yba find v(yb7) at=$td
@@ -282,6 +290,8 @@ let ratio = $ybmin / $vs
 echo "yb_reset_ratio = $&ratio"
 let mv = $scmax * 1000
 echo "s_col_max_mv = $&mv"
+let mv = $cgmin * 1000
+echo "cg_vds_min_mv = $&mv"
 echo "codes_wrong = $wrong"
 let ua = $unit * 1e6
 echo "reference_unit_ua = $&ua"

@@ -24,7 +24,12 @@ xcbn   VBN   VSS            cap_cmim w=80u l=80u
 xmnm   VBP   VBN   VSS VSS sg13_lv_nmos w=4u l=4u
 xmpd   VBP   VBP   VDD VDD sg13_lv_pmos w=8u l=2u
 
-* VBP decoupling against DAC switching
-xcbp   VBP   VDD            cap_cmim w=25u l=25u
+* VBP decoupling against DAC switching and the slices' kick
+* A full-scale code step swings the seven slices' follower outputs, whose
+* sources hang on VBP, and the ladder's sources turn VBP's move into a
+* reference error (0.5 mV of VBP is about 0.4 % of the reference). 3.75 pF
+* holds the kick at the next evaluation to 0.025 LSB at ss, where 0.94 pF
+* let it reach 0.032 LSB.
+xcbp   VBP   VDD            cap_cmim w=50u l=50u
 
 .ends tarcol_bias

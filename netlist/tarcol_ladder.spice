@@ -1,24 +1,25 @@
 * ----------------------------------------------------------------------------
 * tarcol_ladder.spice : trimmed reference ladder and VBR diode
 * ----------------------------------------------------------------------------
-* At code 8 (HALF off) a reference half-unit carries 4 uA with its drain at
-* the summing-node voltage, which puts 62 uA in the diode at VDS = VBR. The
-* step is 1.75 % of code 8, so half a step at comparator four stays under
-* 0.05 LSB, and codes 1 to 14 span -12.3 % to +10.5 %. Steps are steered
-* between VBR and VSS, so every source keeps its current and drain voltage
-* and VBP sees no kick at a code change.
+* The diode is 20 reference half-units under the slices' reference cascode,
+* so every half-unit carries a twentieth of the ladder current, 4 uA at code 8
+* (HALF off). A step is 1.35 % of code 8, and codes 1 to 14 span -9.5 % to
+* +8.1 %. Steps are steered between VBR and VSS, so every source keeps its
+* current and drain voltage and VBP sees no kick at a code change.
 
-.subckt tarcol_ladder VBP TRIM3 TRIM2 TRIM1 TRIM0 HALF VBR VDD VSS
+.subckt tarcol_ladder VBP TRIM3 TRIM2 TRIM1 TRIM0 HALF VBR VCAS VDD VSS
 
-* base source, 86 % of code 8
+* base source, 89 % of code 8
 * Unit source geometry, narrowed to set the code 8 current.
-xmb1   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.42u l=2u
-xmb2   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.42u l=2u
-xmb3   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.42u l=2u
-xmb4   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.42u l=2u
-xmb5   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.42u l=2u
-xmb6   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.42u l=2u
-xmb7   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.42u l=2u
+xmb1   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.69u l=2u
+xmb2   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.69u l=2u
+xmb3   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.69u l=2u
+xmb4   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.69u l=2u
+xmb5   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.69u l=2u
+xmb6   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.69u l=2u
+xmb7   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.69u l=2u
+xmb8   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.69u l=2u
+xmb9   VBR   VBP   VDD   VDD sg13_lv_pmos w=7.69u l=2u
 
 * step sources, 1.08 uA each
 * One long device per step, repeated for the binary weights. Its ratio to
@@ -67,12 +68,27 @@ xmof3  VSS   TRIM3 n3    VDD sg13_lv_pmos w=2u    l=0.13u
 xmonh  VBR   hb    nh    VDD sg13_lv_pmos w=2u    l=0.13u
 xmofh  VSS   HALF  nh    VDD sg13_lv_pmos w=2u    l=0.13u
 
-* ladder diode, 16 reference half-units
-xmdio  VBR   VBR   VSS   VSS sg13_lv_nmos w=64u   l=8u ng=16
+* ladder diode, 20 reference half-units under their cascode
+* The cascode is the slices' reference cascode, one 4u/1u finger per
+* half-unit, so the diode's drain sits where every reference half-unit's does.
+* Ten units rather than eight: VBR's settling after a trim step is the
+* reference gates' capacitance over the diode's gm, and at ff the cascoded
+* diode, its drain near saturation, needs the extra gm.
+xmdio  rdio  VBR   VSS   VSS sg13_lv_nmos w=80u   l=8u ng=20
+xmdc   VBR   VCAS  rdio  VSS sg13_lv_nmos w=80u   l=1u ng=20
+
+* cascode gate, 4 uA from a half-width unit source
+* A diode of cascode geometry stands on a narrow device that its own gate
+* holds in triode, which puts the cascodes' sources near 0.21, 0.25 and
+* 0.28 V at ss, tt and ff. That follows the half-units' saturation voltage
+* over temperature and leaves the ladder's cascode at least 0.1 V.
+xmcb   VCAS  VBP   VDD   VDD sg13_lv_pmos w=4u    l=2u
+xmct   VCAS  VCAS  ncas  VSS sg13_lv_nmos w=4u    l=1u
+xmcs   ncas  VCAS  VSS   VSS sg13_lv_nmos w=0.5u  l=2u
 
 * VBR decoupling
 * The 77 reference half-units that the column ties to VBR already hold it with
-* about 18 pF of gate capacitance, and the diode adds 4 pF. Added MIM would
+* about 18 pF of gate capacitance, and the diode adds 5 pF. Added MIM would
 * only slow the settling after a trim step (25 pF more gives 0.12 LSB left
 * 200 ns after an MSB step), so none is placed.
 

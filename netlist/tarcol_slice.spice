@@ -10,7 +10,7 @@
 * is mirrored into OUTP, so its weak-inversion leakage at the trip point reaches
 * both latch nodes and cancels. VBN is not used inside the slice.
 
-.subckt tarcol_slice COL VBR G1 G2 G4 G8 G16 D1 D2 D4 D8 D16 S CKC CKL Y YB VBN VBP VDD VSS
+.subckt tarcol_slice COL VBR VCAS G1 G2 G4 G8 G16 D1 D2 D4 D8 D16 S CKC CKL Y YB VBN VBP VDD VSS
 
 * copy leg
 xmcopy S      COL    VDD    VDD sg13_lv_pmos w=16u   l=1u ng=4
@@ -19,32 +19,56 @@ xmcopy S      COL    VDD    VDD sg13_lv_pmos w=16u   l=1u ng=4
 * Each group is one device of n fingers. Its mismatch draw then has the
 * statistics of the group's total, which is all the summing node sees, and the
 * simulation carries 5 devices instead of 31.
-xr1    D1     G1     VSS    VSS sg13_lv_nmos w=4u    l=8u
-xr2    D2     G2     VSS    VSS sg13_lv_nmos w=8u    l=8u ng=2
-xr4    D4     G4     VSS    VSS sg13_lv_nmos w=16u   l=8u ng=4
-xr8    D8     G8     VSS    VSS sg13_lv_nmos w=32u   l=8u ng=8
-xr16   D16    G16    VSS    VSS sg13_lv_nmos w=64u   l=8u ng=16
+xr1    r1     G1     VSS    VSS sg13_lv_nmos w=4u    l=8u
+xr2    r2     G2     VSS    VSS sg13_lv_nmos w=8u    l=8u ng=2
+xr4    r4     G4     VSS    VSS sg13_lv_nmos w=16u   l=8u ng=4
+xr8    r8     G8     VSS    VSS sg13_lv_nmos w=32u   l=8u ng=8
+xr16   r16    G16    VSS    VSS sg13_lv_nmos w=64u   l=8u ng=16
+
+* reference cascodes, one 4u/1u finger per half-unit
+* They hold every half-unit's drain at the ladder diode's drain voltage
+* (0.21 to 0.28 V over the corners) whatever S does, so the thresholds do not
+* tilt with COL and S's swings do not reach VBR. One cascode finger per
+* reference finger keeps the ladder's current density and drain voltage.
+* An unused group has its drain on VSS, so its cascode conducts nothing.
+xc1    D1     VCAS   r1     VSS sg13_lv_nmos w=4u    l=1u
+xc2    D2     VCAS   r2     VSS sg13_lv_nmos w=8u    l=1u ng=2
+xc4    D4     VCAS   r4     VSS sg13_lv_nmos w=16u   l=1u ng=4
+xc8    D8     VCAS   r8     VSS sg13_lv_nmos w=32u   l=1u ng=8
+xc16   D16    VCAS   r16    VSS sg13_lv_nmos w=64u   l=1u ng=16
 
 * input-side bias, half a unit
 xmpb   bias   VBP    VDD    VDD sg13_lv_pmos w=4u    l=2u ng=2
-xmnb   bias   bias   VSS    VSS sg13_lv_nmos w=4u    l=8u
+* The diode and the I0 sink are twice a half-unit in each dimension, because
+* I0's error reaches the trip point in full.
+xmnb   bias   bias   VSS    VSS sg13_lv_nmos w=8u    l=16u ng=2
 
 * I0 sink at S
-xmi0   S      bias   VSS    VSS sg13_lv_nmos w=4u    l=8u
+xmi0   S      bias   VSS    VSS sg13_lv_nmos w=8u    l=16u ng=2
 
 * shift up, 3 uA
 * Source and bulk are tied, so the shift does not move with COL. The current
-* sets how fast S follows a step of COL.
+* sets how fast S follows a step of COL. The gate loads COL, so the device is
+* short. 32u/0.6u gives the shift of 48u/1u within 4 mV at 40 % of the area.
 xmfb   up     VBP    VDD    VDD sg13_lv_pmos w=3u    l=2u
-xmf    VSS    COL    up     up  sg13_lv_pmos w=48u   l=1u ng=12
+xmf    VSS    COL    up     up  sg13_lv_pmos w=32u   l=0.6u ng=8
 
 * common gate
 * Wide devices are split into fingers of 4 um at most, because the model
 * gives nonphysical currents for single fingers much wider than that.
-xmcg   cgd    up     S      VSS sg13_lv_nmos w=16u   l=1u ng=4
+* The short channel's threshold rises at the cold, slow corner as the
+* follower's does, which holds S within 21 mV of COL at the trip point over
+* the corners (41 mV at ss with 16u/1u). The width keeps S within 200 mV of
+* COL at code 0, where slice 7's device carries 56 uA. Shorter still centres
+* S better but lowers the clamp's leakage, and with it the sinks' common
+* current, so the decision comes later.
+xmcg   cgd    up     S      VSS sg13_lv_nmos w=16u   l=0.4u ng=4
 
 * shift down, 3 uA
-xmdf   VDD    COL    down   VSS sg13_lv_nmos w=20u   l=2u ng=5
+* Its gate loads COL as well, and its bulk is VSS, so its gate capacitance is
+* not bootstrapped. 12u/0.5u gives the shift of 20u/2u within 30 mV at a
+* seventh of the area, which brings COL's time constant under 7 ns at ff.
+xmdf   VDD    COL    down   VSS sg13_lv_nmos w=12u   l=0.5u ng=3
 xmdfb  down   bias   VSS    VSS sg13_lv_nmos w=3u    l=8u
 
 * clamp and its mirror
@@ -54,11 +78,13 @@ xmcd   clamp  clamp  VSS    VSS sg13_lv_nmos w=8u    l=2u ng=2
 xmcc   sinkp  clamp  VSS    VSS sg13_lv_nmos w=8u    l=2u ng=2
 
 * common-gate mirror, PMOS then NMOS, unity gain
-* The wide diode keeps xmcg saturated with 60 uA at ff and 85 C.
-xmd    cgd    cgd    VDD    VDD sg13_lv_pmos w=24u   l=0.75u ng=6
-xmpc   nd     cgd    VDD    VDD sg13_lv_pmos w=24u   l=0.75u ng=6
-xmnd   nd     nd     VSS    VSS sg13_lv_nmos w=2u    l=4u
-xmnl   sinkn  nd     VSS    VSS sg13_lv_nmos w=2u    l=4u
+* The wide diode keeps xmcg saturated with 60 uA at ff and 85 C. The pair's
+* mismatch reaches the trip point as a share of I0 and the keep-alive, so it
+* is 32u/1u for area.
+xmd    cgd    cgd    VDD    VDD sg13_lv_pmos w=32u   l=1u ng=8
+xmpc   nd     cgd    VDD    VDD sg13_lv_pmos w=32u   l=1u ng=8
+xmnd   nd     nd     VSS    VSS sg13_lv_nmos w=3u    l=6u
+xmnl   sinkn  nd     VSS    VSS sg13_lv_nmos w=3u    l=6u
 
 * keep-alive currents, 2 uA through xmd and 1 uA through each NMOS diode
 * No mirror gate may collapse when its branch cuts off, or it takes longer
@@ -70,10 +96,17 @@ xmkc   clamp  VBP    VDD    VDD sg13_lv_pmos w=1u    l=2u
 
 * reference sink of OUTP, I0 plus the keep-alive of xmd
 * It has its own diode, the same as xmnd, so the latch kicks both sides' sink
-* gates alike and never reaches the bias of I0.
-xmpr   refp   VBP    VDD    VDD sg13_lv_pmos w=6u    l=2u ng=3
-xmnr   refp   refp   VSS    VSS sg13_lv_nmos w=2u    l=4u
-xmrp   sinkp  refp   VSS    VSS sg13_lv_nmos w=2u    l=4u
+* gates alike and never reaches the bias of I0. xmrp must stay the same as
+* xmnl. A 2u/8u pair against xmnl's 2u/4u put the trip 0.08 LSB high at ss,
+* because the longer sink left saturation earlier while the latch nodes fell.
+* Both pairs are 3u/6u for matching. nd carries the signal, so its pair may
+* not be longer without slowing the recovery from a large step.
+* xmpr is 4 % narrower than the unit geometry, which centres the slice's
+* systematic trip error over the corners (clamp leakage and mirror
+* conductances differ between the two sides).
+xmpr   refp   VBP    VDD    VDD sg13_lv_pmos w=5.75u l=2u ng=3
+xmnr   refp   refp   VSS    VSS sg13_lv_nmos w=3u    l=6u
+xmrp   sinkp  refp   VSS    VSS sg13_lv_nmos w=3u    l=6u
 
 * sink node balance
 * The latch integrates the sink currents while both nodes fall, so sinkp and

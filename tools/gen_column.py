@@ -17,8 +17,8 @@ def column_netlist():
 * ----------------------------------------------------------------------------
 * Typed out by tools/gen_column.py; edit the script, not this file.
 * Slice j uses 2j+3 reference half-units (2.5 to 8.5 units). A used group has
-* its gate on VBR and its drain on the slice's summing node; an unused group has
-* both on VSS, so its leakage never reaches the summing node.
+* its gate on VBR and its cascode's drain on the slice's summing node; an unused
+* group has both on VSS, so its leakage never reaches the summing node.
 
 .subckt tarcol_column VDD VSS IBIAS CLK PAD PADEN
 + IN1 IN2 IN3 IN4 IN5 IN6 IN7
@@ -29,7 +29,7 @@ def column_netlist():
 * bias, mirror, ladder, clocks
 xbias   IBIAS VBN VBP VDD VSS tarcol_bias
 xmirror COL PAD PADEN VDD VSS tarcol_mirror
-xladder VBP TRIM3 TRIM2 TRIM1 TRIM0 HALF VBR VDD VSS tarcol_ladder
+xladder VBP TRIM3 TRIM2 TRIM1 TRIM0 HALF VBR VCAS VDD VSS tarcol_ladder
 xclk    CLK CKC CKL VDD VSS tarcol_clkgen
 
 * weight cells, replica, always-on sink"""]
@@ -38,7 +38,7 @@ xclk    CLK CKC CKL VDD VSS tarcol_clkgen
     lines.append("xrep    COL REP VBN VDD VSS tarcol_replica")
     lines.append("xaon    COL VBN VDD VSS tarcol_aon")
     lines.append("")
-    lines.append("* slices, reference groups   G1   G2   G4   G8   G16  D1   D2   D4   D8   D16")
+    lines.append("* slices, reference groups        G1   G2   G4   G8   G16  D1   D2   D4   D8   D16")
     for slice_index in range(1, 8):
         gates, drains = [], []
         for size in SIZES:
@@ -46,7 +46,7 @@ xclk    CLK CKC CKL VDD VSS tarcol_clkgen
             gates.append("VBR" if used else "VSS")
             drains.append(f"S{slice_index}" if used else "VSS")
         ports = " ".join(f"{name:<4}" for name in gates + drains)
-        lines.append(f"xslice{slice_index} COL VBR {ports} S{slice_index} CKC CKL "
+        lines.append(f"xslice{slice_index} COL VBR VCAS {ports} S{slice_index} CKC CKL "
                      f"Y{slice_index} YB{slice_index} VBN VBP VDD VSS tarcol_slice")
     lines.append("")
     lines.append("* output latches")
