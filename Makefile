@@ -9,10 +9,19 @@ FF      := ff_85C_1v26
 CORNER  ?= $(TT)
 PYTHON  ?= python3
 BUILD   := build
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+SLICE   := $(BUILD)/layout/tarcol_slice.gds
 
 BENCHES := srlatch cell mirror ladder slice clkgen resolve pattern thresholds
 
-.PHONY: all build generated test signoff pending $(BENCHES) clean
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS      := signoff/crossings/tarcol_crossings.toml
+CROSSING_CORNERS := ss_n40C_1v26 ff_85C_1v14 ss_n40C_1v14_bcs ff_85C_1v26_wcs
+CROSSING_RUNS  := $(addprefix crossing_,srlatch cell mirror ladder slice clkgen resolve)
+
+.PHONY: all build layout plots generated test rules signoff pending $(BENCHES) \
+        thresholds_double_hold crossings $(CROSSING_RUNS) clean
 
 all: build
 
@@ -20,11 +29,20 @@ all: build
 # Build from source
 # ----------------------------------------------------------------------------
 
-build: $(BUILD)/rtl/tarcol_trim.vvp
+build: $(BUILD)/rtl/tarcol_trim.vvp layout
 
 $(BUILD)/rtl/tarcol_trim.vvp: rtl/tarcol_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# Always redrawn, because a planted fault patches the script in a copy.
+layout:
+	mkdir -p $(dir $(SLICE))
+	$(KLAYOUT) -rd out=$(SLICE) -r layout/tarcol_slice.py
+
+# Committed picture of the drawn slice
+plots: layout
+	$(KLAYOUT) -rd gds=$(SLICE) -rd png=doc/tarcol_slice.png -r layout/plot_slice.py
 
 # Typed-out netlists and decks; the tests check that they match their scripts.
 generated:
@@ -47,6 +65,27 @@ test: build
 
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Nominal thresholds run that also sweeps the trimmed thresholds with single
+# and double holds in 0.003 LSB bins; it fails when they differ by 0.01 LSB.
+thresholds_double_hold: build
+	signoff sim $(CONFIG) thresholds --corner $(CORNER) --at hold_check=1
+
+# LU.b and wide-metal spacing on the drawn slice
+rules: layout
+	$${PYTHON_EXE:-python3} tools/kit_rules.py $(SLICE) tarcol_slice
+
+# One bench's corners run in turn, as they share its run folder; make -j4
+# runs the benches side by side.
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossing_%: build
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    log=$(BUILD)/crossings/$*_$$corner.log; \
+	    signoff sim $(CROSSINGS) $* --corner $$corner > $$log 2>&1; status=$$?; \
+	    cat $$log; [ $$status = 0 ] || exit 1; \
+	done
 
 signoff: build
 	signoff run $(CONFIG)

@@ -123,20 +123,78 @@ Post-trim sweeps stopped on a time step too small at PAD
    too small" at PAD: ff, 1.26 V, 85 C, sample 5, in threshold 7's
    bisection, and ss, 1.14 V, -40 C, nominal, in threshold 6's, twice. Each
    stop came 2 to 4 ns after a rising clock edge, with a time step of
-   1.25e-21 s, which is the resolution of the time axis at 3 to 6.5 us.
-   First fix: a 1 Tohm shunt on every node; the ff deck then finished, the
-   ss deck did not. Second fix: the pad current follows a control voltage
-   through a 2 ns RC instead of stepping between two time points; the ss
-   deck of the second run then finished in a repeat, but the third run
-   stopped at ss again, 0.2 us later. All three stopped decks finished
-   with trapezoidal integration. The trapezoidal runs gave the same
-   post-trim thresholds as gear to the printed digit: all seven against
-   the shunt run of the ff deck and against the ramped runs of the second
-   ss deck, and the five that the third run's gear sweep reached before
-   it stopped. The ramp stays, as a source meter slews. The bench now runs a deck that stops so again with trapezoidal
-   integration, then with gear and the shunt, prints a note naming the
-   retry, and fails when every retry stops. The cause inside ngspice is not
-   found yet.
+   1.25e-21 s. First fix: a 1 Tohm shunt on every node; the ff deck then
+   finished, the ss deck did not. Second fix: the pad current follows a
+   control voltage through a 2 ns RC instead of stepping between two time
+   points; the ss deck of the second run then finished in a repeat, but the
+   third run stopped at ss again, 0.2 us later. All three stopped decks
+   finished with trapezoidal integration, with the same thresholds as gear
+   where both finished. The ramp stays, as a source meter slews.
+
+   The stop is one Newton attempt whose solution became NaN. A nine-step
+   sweep of the ss sample of seed 2 at trtol 20 stopped at 3.299 us, 4 ns
+   after a rising clock edge, where CKL begins to fall and the last accepted
+   steps were 0.25 to 0.34 ns long; it stopped at the same point in five
+   runs, and one more stop point, which moves the time grid, let it through.
+   With ngdebug set, ngspice reports every node as NaN from that attempt on,
+   and each later attempt fails as well, so the step is cut by 8 until it
+   reaches delmin, which is 1e-11 of the 1 ns maximum step. The printed
+   1.25e-21 s is delmin/8, and the node named is the last one that failed an
+   ordinary convergence test, so neither points at the cause. The kit's PSP
+   model has no voltage limiting, and a single device gives no finite
+   current with a terminal near 1e5 V, which a Newton iterate on a weakly
+   held node can reach in a long step; the device was not found, as PSP
+   raises thousands of invalid-operation flags in normal running.
+   Trapezoidal integration stopped the same way on that deck at 3.849 us.
+   The deck finished with gear at the default trtol (396 CPU-s), with a
+   1 Tohm shunt (378 CPU-s) and at trtol 2.5 (519 CPU-s), all with the same
+   seven thresholds. A deck that stops is now run again with gear at trtol
+   2.5, then with trapezoidal integration, and the run prints a note naming
+   the retry and fails when every retry stops. A stopped deck's log goes on
+   printing trip figures from stale vectors, which the bench never reads,
+   because it fails on the stop message first.
+
+The three decks of a thresholds run held three different columns
+   The LSB, search and sweep decks of one sample ran as three ngspice
+   processes with one seed, but placed 23, 26 and 24 kit buffers ahead of
+   the column. The kit draws mismatch per device in netlist order, so each
+   deck held another draw: in one ss sample VBN and VBP read 0.457781 V and
+   0.525867 V in the search deck and 0.457045 V and 0.527220 V in the sweep
+   deck. Every sampled threshold figure before this fix trimmed one column
+   and swept another, which is most of what had been put down to the
+   reference half-units' output conductance at thresholds 6 and 7. The
+   column is now the first instance of every deck. Each deck prints VBN,
+   VBP and the seven sink currents at the operating point with every IN low
+   (the LSB deck from an operating point at reltol 1e-6, the transient decks
+   from their initial solution), and the run fails when they differ by more
+   than 20 uV or 0.01 %. On ss, seed 2, the three decks then agreed to the
+   printed digit (VBN 0.458913 V, VBP 0.524595 V). An operating point ahead
+   of the transient could not be used: Icarus refuses to restart the
+   co-simulated controller, and ngspice then skipped the run's stop points.
+
+One conversion per later bisection step was not enough
+   With the pad set just after each decision, two conversions for a
+   threshold's first step and one for each later step moved thresholds 2, 3
+   and 6 of the ss sample of seed 2 by one 0.047 LSB bin against two
+   conversions for every step, while four and two conversions agreed with
+   two for every step. The cost of a sweep is not in proportion to its
+   conversions either: 42 conversions took 209 CPU-s against 243 CPU-s for
+   70. Every step holds two conversions, now counted from just after the
+   decision, which gives COL 93 ns instead of 79 ns before the next one.
+   Nine-step sweeps (0.003 LSB bins) of the same sample with two and with
+   four conversions a step gave all seven thresholds equal to the printed
+   digit (standalone sweep decks at ss, 1.14 V, -40 C, seed 2, code 7 with
+   HALF).
+
+Enabling the pad moved threshold 1
+   With PADEN high the pad, idle near 0.82 V with 2 pF, shares its charge
+   with COL at the start of threshold 1's bisection. On the ss sample of
+   seed 2 the sweep that set the pad just before the falling edge read
+   threshold 1 at 4.086 uA, and the sweep that waits four conversions after
+   enabling the pad, with its current at threshold 1's nominal value, read
+   3.343 uA in 0.003 LSB bins: 0.095 LSB apart. Thresholds 2 to 7 of the two
+   sweeps agreed within the older sweep's 0.047 LSB bins. Every sampled
+   threshold-1 figure before this fix carries that error.
 
 1.5 Trim controller and co-simulation
 -------------------------------------
@@ -170,3 +228,214 @@ Logic events restart the analog step
    200 ns wait) and applies the searched code through kit buffers for the
    sweeps, as the host's load does, so the sweeps run without the
    co-simulation.
+
+Ways tried to cut a thresholds sample's CPU time
+   A mismatch sample costs one search deck and one five-step sweep deck,
+   about 240 CPU-s each at ss on this machine. Measured on the ss sample of
+   seed 2: a 5 ns maximum step took the sweep from 243 to 230 CPU-s, and
+   trapezoidal integration to 229 CPU-s, with the same thresholds; neither
+   is taken for so little. trtol 20 took it to 203 CPU-s with the same
+   thresholds, but a nine-step sweep with it stopped on a time step too
+   small that the same deck at the default trtol did not meet, and the
+   search with trtol 20 ended on code 8 where the default ends on code 7,
+   so it is not taken either. The search deck, in which ngspice cuts trtol
+   to 1 for the co-simulated controller, now sets it back to the analog
+   default of 7 (xtrtol): 237 CPU-s against about 260 CPU-s, with the same
+   polls and code. Static lines held low share one kit buffer. Holding one
+   conversion at the later bisection steps is described in section 1.4.
+
+The controller's analog clock cost the search 40 % of its time
+   The 50 MHz controller clock came from a pulse source through the input
+   bridge, so the analog solver restarted at four breakpoints a period
+   besides the column's own edges. With the clock a digital node from an
+   XSPICE oscillator, the search deck of the ss sample of seed 2 took
+   141 CPU-s against 237 CPU-s, with the same 39 polls. That search ended on
+   code 8 with HALF against code 7 with HALF before, and so did the search
+   with trtol 20. Both codes passed the controller's final check, which
+   reads half a step to either side, so this sample's comparator-four
+   threshold at code 8 lies close to the target and either code is a right
+   answer within the DAC's resolution.
+
+A sweep step bought nothing for most thresholds
+   A bisection over the whole +/-0.75 LSB window spends its first step on
+   telling the middle half from the outer quarters, while a sampled
+   threshold lies within 0.375 LSB of nominal at more than 3 sigma. The
+   sweep now bisects the middle half and goes on into an outer quarter, with
+   one probe at the edge and the outer quarter's own bisection, only when
+   every answer pointed there. The bins are those of the whole window. A
+   sample's sweep takes 28 bisection steps instead of 35 when every
+   threshold lies inside. tests/test_sweep.py holds thresholds inside, in the
+   edge bin, in both outer quarters and beyond the window.
+
+1.7 Slice layout
+----------------
+
+The slice is drawn by ``layout/tarcol_slice.py`` from the kit's PCells. Its
+figures below come from ``signoff sim signoff/slice.toml resolve --corner
+CORNER`` and ``signoff extract signoff/slice.toml tarcol_slice`` on the
+extracted slice, unless a run is named.
+
+The schematic's wire loads broke LVS
+   LVS refuses capacitors that no layout draws. The slice's own estimates
+   (cws, cwc, cwd, cwp, cwn) were removed from its schematic. The SR latch's
+   schematic still holds cwx, cwxb, cwy and cwyb, so the slice's LVS stays
+   open; with those four lines removed in a copy of the project, LVS
+   matched.
+
+The latch nodes carried 16 fF of wiring
+   The first drawing put the latch in the sink and mirror rows and the SR
+   latch two rows higher, joined by Metal4 spines across the slice. OUTP
+   and OUTN carried 15.8 and 17.2 fF of wiring, 4.9 fF of it between them,
+   and the decision at 0.1 LSB came 0.31 ns after CKL fell at ss and
+   0.27 ns after at tt. Removing the OUTP and OUTN capacitors from that
+   extracted netlist gave 1.15 ns of slack at ss, so those two nodes set the
+   decision time, at about 0.12 ns per fF.
+
+   Attempt 1: the latch and the SR latch moved into two rows of their own
+   around one channel, in slots of one pitch so that the two rows' risers
+   never meet, with 0.2 um wires. OUTP fell to 10.0 fF; the slack was
+   -0.08 ns at ss and -0.10 ns at tt.
+
+   Attempt 2: OUTP and OUTN on the channel's lowest tracks with a free track
+   between them, the SR latch's VSS taps strapped to the tie rail so the
+   channel lost a track, the facing rows offset by half a slot, and every
+   top tap at the far end of its bar from the gate pad. OUTP fell to
+   8.2 fF. A 6 um extension of OUTP's track then matched OUTN (8.63 against
+   8.61 fF), because OUTP's risers are the shorter. The slack is 0.31 ns at
+   ss, 0.15 ns at tt and -0.09 ns at ff; resolve is 3.75 ns at ss.
+
+   The schematic alone, with no wire load on the slice, gives 1.07 ns at ss,
+   0.72 ns at tt and 0.38 ns at ff (``--schematic``), so the row misses at ff
+   whatever the layout adds. In a copy of the project the clock generator's
+   three delay capacitors were grown from 3.6 um to 4.1 um and then to
+   4.3 um square. At 4.1 um t_d reads 3.63 ns at ff and 4.81 ns at ss
+   (clkgen bench) and the slack at ff 0.38 ns. At 4.3 um the slack is
+   0.61 ns at ff and 1.03 ns at tt, resolve is unchanged (3.24 ns at ff,
+   3.37 ns at tt), but t_d reads 5.13 ns at ss against clkgen_delay's 5 ns.
+   A longer t_d that grows less from ff to ss is needed; the clock generator
+   is unchanged here.
+
+The sink nodes differed by 0.2 fF
+   With the sink spines on the latch pair's own terminals, sinkp read
+   0.196 fF above sinkn (sink_caps). The spines of S, COL, VSS and VDD
+   cross the sinkp track left of the axis and nothing crossed the sinkn
+   track. The sink spines now run 0.4 um either side of the axis, where
+   every track they cross spans both, and each of those other spines has a
+   twin across the axis, which reads 0.066 fF.
+
+   With the sink mirrors at 3u/6u the sink mirror row grew by 8 um on each
+   side, and the sinkp track reached the spines of S and down, which have no
+   twin. sinkp read 0.122 fF above sinkn. The down spine was moved left of
+   the sink tracks, which reads 0.072 fF. Moving the S spine as well gave
+   0.042 fF but added 1.7 fF to S, so S still crosses the sinkp track.
+   The drain areas and perimeters that the extracted netlist gives the two
+   nodes' devices are equal (4.08 um2 and 27.4 um each), and so are OUTP's
+   and OUTN's (1.70 um2 and 13.4 um).
+
+The reference cascodes
+   Each half-unit has a cascode of 4u/1u in one row between the reference
+   rows and the bias row, and every reference dummy has a dummy cascode
+   there. Slot 4i + j of that row holds the cascode of slot i in reference
+   row j, so each group's cascodes share the references' centroid along the
+   row. The half-units' drains (r1 to r16) now carry the reference rows'
+   tracks and spines, and the ports D1 to D16 and VCAS are one channel above
+   the cascodes. D16 carries 32.9 fF of wiring and r16 96.3 fF.
+
+xmpr was off the 5 nm grid
+   At 5.75u in three fingers each finger is 1.917 um wide, and the PCell's
+   active, poly, contacts and Metal1 fell off the grid (DRC). xmpr is drawn
+   as three single fingers of 1.915, 1.92 and 1.915 um, which netgen merges
+   into 5.75u.
+
+The redrawn slice measures 120.95 by 118.40 um (14320 um2, 13150 um2
+before). OUTP and OUTN keep 8.63 and 8.61 fF of wiring, because the latch
+rows and their channel did not change. DRC, LVS and PEX pass, sink_balance
+reads 0.072 fF and rules_lub and rules_wide_spacing read 0 (``signoff run
+signoff/slice.toml --only drc,lvs,pex,faults``, ``signoff sim
+signoff/slice.toml sink_caps`` and ``signoff sim signoff/slice.toml rules
+--corner tt_27C_1v20``). The planted fault latch_tie_left_out is still
+caught by LU.b. The schematic's wire loads (cws, cwc, cwd, cwp and cwn)
+were left out of the netlist matched here. Resolve and decision_slack were
+not run on the redrawn slice, because the resolve bench needs the changed
+benches and ladder of the new circuit, so the slack figures above belong to
+the earlier drawing.
+
+1.8 Clock generator delay
+-------------------------
+
+The decision came too close to the fall of CKL
+   With the drawn slice the decision at 0.1 LSB came 0.15 ns before CKL
+   fell at tt, 0.31 ns at ss and 0.09 ns after it at ff (resolve bench,
+   extracted slice). The clock generator then gave t_d of 3.51 ns at tt,
+   4.06 ns at ss and 3.11 ns at ff (clkgen bench), a spread of 1.31 from ff
+   to ss, while the decision spreads about 1.16. Its delay line was three
+   long-channel inverters loaded by MIM capacitors. The MIM capacitors'
+   corner is wcs at ss and bcs at ff, so a delay set by them gains about
+   20 % from ff to ss beyond what the transistors add, and a longer line
+   of the same kind passed 5 ns at ss before it reached enough slack at ff.
+
+   The crossings of the range showed the same weakness in another form
+   (resolve bench, crossings configuration, extracted slice). The slack was
+   -0.17 ns at ss, 1.26 V, -40 C, where t_d falls with the higher supply
+   while the decision hardly moves, -0.12 ns at ss with the bcs resistor
+   and capacitor corners, and 0.40 ns at ff, 1.14 V, 85 C. A decision still
+   open when CKL falls is cut short, so those negative readings understate
+   the decision time. With CKL later the decision reads 3.70 ns at ss,
+   1.26 V and 3.75 ns at ss with the bcs corners.
+
+   A delay of a poly resistor and MIM capacitor alone would spread further,
+   because both of their corners are wcs at ss. The column's bias lines are
+   not ports of the clock generator, so a stage starved from VBP or VBN
+   would have changed the column's ports. The delay is now shared between
+   two kinds of stage whose corner errors partly offset each other. Two long-channel inverters carry
+   MOS gate loads of both types, which follow the transistor corner alone
+   and take nearly the same time at ss and ff, but lose about 15 % from
+   1.14 to 1.26 V. An rppd resistor into MOS gates at the far end hardly
+   moves with the supply, but follows the resistor's corner. No MIM
+   capacitor is used.
+
+   Attempt 1: gate loads of 0.8 um2 on the long-channel stages and a
+   0.5 um by 56 um resistor. t_d read 4.20 ns at tt, 4.72 ns at ss and
+   4.02 ns at ff (clkgen bench), and the slack 0.80, 0.93 and 0.75 ns
+   (resolve bench, slice configuration). At the crossings t_d read 4.13,
+   4.30, 4.40 and 4.35 ns (clkgen bench at ss 1.26 V, ff 1.14 V, ss with
+   bcs, ff with wcs) and the slack 0.40, 1.17, 0.60 and 1.08 ns.
+
+   Attempt 2, kept: gate loads of 0.5 um2 and a 0.5 um by 70 um resistor
+   (about 36 kOhm), which gives the resistor a larger share, about half of
+   t_d. The figures below come from signoff sim runs of the committed
+   netlist, the resolve bench on the extracted slice.
+
+   The following table gives t_d and the decision figures at the row's
+   corners.
+
+   ======================  =======  =======  =======
+   Figure                  tt       ss       ff
+   ======================  =======  =======  =======
+   t_d (clkgen)            4.16 ns  4.73 ns  3.95 ns
+   Reset lead (clkgen)     0.22 ns  0.29 ns  0.17 ns
+   Resolve time            3.37 ns  3.75 ns  3.24 ns
+   Decision slack          0.77 ns  0.94 ns  0.68 ns
+   ======================  =======  =======  =======
+
+   The following table gives the same figures at the crossings of the
+   range, from the crossings configuration.
+
+   =====================  ===========  ==========  ===========  ===========
+   Figure                 ss, 1.26 V   ff, 1.14 V  ss, bcs      ff, wcs
+   =====================  ===========  ==========  ===========  ===========
+   t_d (clkgen)           4.20 ns      4.17 ns     4.32 ns      4.38 ns
+   Reset lead (clkgen)    0.23 ns      0.20 ns     0.29 ns      0.17 ns
+   Resolve time           3.70 ns      3.11 ns     3.75 ns      3.24 ns
+   Decision slack         0.47 ns      1.03 ns     0.53 ns      1.11 ns
+   =====================  ===========  ==========  ===========  ===========
+
+   decision_slack is met at its three corners, and a whole signoff run of
+   the slice's configuration passed with 0.68 ns at ff as its least slack.
+   At ss, 1.26 V and -40 C the slack is 0.47 ns, under the 0.5 ns that
+   the row asks at its own corners.
+   The two ss crossings pull the resistor's share in opposite directions.
+   A deck of the clock generator alone with the resolve bench's clock loads
+   put t_d at both near 0.9 of its value at ss, 1.14 V, -40 C at the best
+   share, so with t_d at ss held near 4.7 ns, under the 5 ns limit, neither
+   crossing can gain much more.

@@ -22,7 +22,7 @@ All circuits are hand-written sg13_lv transistor netlists for ngspice (one block
 
 ## 2 Results
 
-Every figure is from the schematic with estimated wire loads; no block is drawn or extracted yet, and the real-number model is not built yet. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of the committed design (its `build/signoff/tarcol/spec/table.md` and the benches' logs); that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
+Every figure in the first two tables is from the schematic with estimated wire loads, from before the comparator slice was drawn; the slice's own wire-load estimates have since left its schematic, and the column's configuration does not simulate the extracted slice yet. The real-number model is not built yet. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of the committed design (its `build/signoff/tarcol/spec/table.md` and the benches' logs); that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
 
 | Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
 |---|---|---|---|---|---|
@@ -55,6 +55,16 @@ Mismatch samples, 10 at each corner (W):
 
 Threshold errors from the bisection are quantised to 0.047 LSB (five steps over a 1.5 LSB window), so a printed error of +/-0.023 LSB means the threshold lies within 0.047 LSB of its nominal value. In that run the ss nominal post-trim sweep stopped on a time step too small and was run again with trapezoidal integration, as section 5 describes; its log names the retry.
 
+The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. The figures below come from one whole `signoff run -j 2 signoff/slice.toml` of the committed layout, which ended SIGNOFF OPEN (LVS and decision_slack open, see `signoff/pending`). DRC found no error and the planted layout fault was caught.
+
+| Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
+|---|---|---|---|---|---|
+| Resolve 0.1 LSB from CKC rising, extracted | at most 8 ns | 3.37 ns | 3.75 ns | 3.21 ns | resolve |
+| Decision ahead of CKL falling, extracted | at least 0.5 ns | 0.15 ns, missed | 0.31 ns, missed | -0.09 ns, missed | resolve |
+| sinkp less sinkn capacitance, extracted | +/-0.2 fF | 0.066 fF | 0.066 fF | 0.066 fF | sink_caps |
+
+The resolve times at tt and ff come from the same runs, which the slack row needs; resolve_slice judges ss alone.
+
 ## 3 Setting up and running
 
 The main job runs the 64-cycle pattern on the whole column at typical, with the installed kit:
@@ -63,23 +73,36 @@ The main job runs the 64-cycle pattern on the whole column at typical, with the 
 make pattern CORNER=tt_27C_1v20
 ```
 
-The tests of the project's own code (pattern generator and checker, threshold and LSB measurement, trim controller testbench):
+The tests of the project's own code (pattern generator and checker, threshold and LSB measurement, kit rule script, trim controller testbench):
 
 ```
 make test
 ```
 
-`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`.
+`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. `make layout` draws the slice into `build/layout/tarcol_slice.gds` with KLayout and the kit's PCells (`make build` does so too), and `make plots` renders `doc/tarcol_slice.png` from it. `signoff extract signoff/slice.toml tarcol_slice` matches the drawn slice against its schematic and writes its extracted netlist in seconds. Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`. `make rules` measures LU.b and the wide-metal spacing rules on the drawn slice (`build/layout/tarcol_slice.gds`) with `$PYTHON_EXE`, which has the klayout module.
 
 ## 4 Tools
 
-The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog 13, Python 3 with NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/tarcol.toml` judges every row of the specification and of the project's own configuration. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog 13, Python 3 with NumPy, GNU make, KLayout 0.30 (for the slice's layout; signoff also uses it with Magic and netgen), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/tarcol.toml` judges every row of the specification and of the project's own configuration. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 5 Measurement methods
 
-The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected in five steps over +/-0.75 LSB about its nominal value with 2 pF on PAD, each step held for two conversions so that COL settles. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. A deck that stops with "timestep too small" is run again with trapezoidal integration, then with gear and a 1 Tohm shunt on every node, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run (design notes, section 1.4).
+The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected over +/-0.75 LSB about its nominal value with 2 pF on PAD into 0.047 LSB bins in the pre-trim sweep and in mismatch samples, and into 0.012 LSB bins after trim in nominal runs. The bisection starts in the middle half of the window and goes on into an outer quarter only when every answer pointed there, so a threshold within 0.375 LSB of nominal takes one step fewer than a bisection of the whole window, in the same bins. T is read and the pad set 15 ns after the rising clock edge, once the output latches hold the decision, and each step is held for two conversions, so COL has 93 ns to settle before the decision it is judged by. The sweep waits four conversions after enabling the pad, which shares its charge with COL. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. A deck that stops with "timestep too small" (one Newton attempt gone to NaN in a long step across the CKL edge) is run again with gear at trtol 2.5, then with trapezoidal integration, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run (design notes, section 1.4).
 
-The trim search runs the SystemVerilog controller in ngspice through d_cosim, its outputs driven into the column through kit buffers. The controller runs at 50 MHz with SETTLE = 10, which gives the same 200 ns wait for VBR as SETTLE = 20 at 100 MHz. After the search the searched code and HALF are applied through kit buffers for the sweeps, as the host's load restores them, so the sweeps run without the co-simulation. Nominal runs also sweep the thresholds at code 8 before the search.
+The three decks of a run (LSB, search, sweep) are separate ngspice processes with one seed, and the kit draws mismatch per device in netlist order, so the column is the first instance of each. Each deck prints VBN, VBP and the seven sink currents at the operating point with every IN low, and the run fails when they differ by more than 20 uV or 0.01 %; the run's note gives the largest difference. `make thresholds_double_hold CORNER=...` runs a nominal run that also sweeps the trimmed thresholds twice in nine steps (0.003 LSB bins), with the hold and with twice it, and fails when they differ by more than 0.01 LSB.
+
+The trim search runs the SystemVerilog controller in ngspice through d_cosim, its outputs driven into the column through kit buffers. The controller runs at 50 MHz with SETTLE = 10, which gives the same 200 ns wait for VBR as SETTLE = 20 at 100 MHz. Its clock is a digital node driven by an XSPICE oscillator, and the deck sets ngspice's time-step tolerance for XSPICE devices back to the analog default. After the search the searched code and HALF are applied through kit buffers for the sweeps, as the host's load restores them, so the sweeps run without the co-simulation. Nominal runs also sweep the thresholds at code 8 before the search.
+
+Two kit rules are measured on the drawn slice by `tools/kit_rules.py`, with the layers and derived areas of the kit's KLayout deck. For LU.b an N+ area is Activ outside pSD, nSD block, NWell and PWell block, and a substrate tie is contacted P+ Activ (Activ in pSD) outside NWell and PWell block. An N+ area fails when any part of it lies more than 20 um from every tie, measured as a Euclidean distance. The kit's deck is more lenient, because it fails only an area lying wholly outside every tie grown by 20 um in 0.5 um steps with bevelled corners, and it counts P+ Activ without a contact as a tie. A wide line is what remains of a metal after shrinking and growing it by half the width limit. A gap fails when it is under the space limit and the wide line's side beside it runs past the run limit, where touching pieces of that side form one run. The limits are given in the following table.
+
+| Rule | Layers | Space under | Width above | Run above |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.22 um | 0.3 um | 1 um |
+| Mn.e | Metal2 to Metal5 | 0.24 um | 0.39 um | 1 um |
+| M1.f, Mn.f | Metal1 to Metal5 | 0.6 um | 10 um | 10 um |
+| TM2.bR | TopMetal2 (wide line outside IND) | 5 um | 5 um | 50 um |
+
+Given the slice's netlist as extracted by signoff (`--netlist`), the script fails unless the layout's gate area (GatPoly over Activ) is within 0.5 % of the sum of w times l in that netlist, so the figures belong to the extracted slice.
 
 ## 6 Run times
 
@@ -91,6 +114,7 @@ CPU times are user CPU of one ngspice process (`set num_threads=1`) on this mach
 | thresholds, tt, nominal (LSB, pre-trim sweep, search, post-trim sweep) | 656 s | about 186 | 3.5 |
 | thresholds, tt, search alone (co-simulated) | 204 s | about 40 | 5.1 |
 | thresholds, tt, sweeps without co-simulation | about 2.8 s per conversion | 146 | 2.8 |
+| resolve, ss, extracted slice (`signoff/slice.toml`) | about 45 s | 12 | 3.8 |
 
 The thresholds bench was cut as the plan allows: five bisection steps instead of six, the pre-trim sweep in nominal runs only, and the sweeps run without the co-simulated controller. Samples, hold and limits are unchanged. The wall time of the whole of CI is given in section 7.
 
