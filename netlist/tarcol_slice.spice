@@ -27,9 +27,9 @@ xr16   r16    G16    VSS    VSS sg13_lv_nmos w=64u   l=8u ng=16
 
 * reference cascodes, one 4u/1u finger per half-unit
 * They hold every half-unit's drain at the ladder diode's drain voltage
-* (about 0.2 V), whatever S does, so the thresholds do not tilt with COL and
-* S's swings do not reach VBR. One finger of cascode per reference finger
-* keeps the current density, and so the drain voltage, of the ladder's own.
+* (0.21 to 0.28 V over the corners) whatever S does, so the thresholds do not
+* tilt with COL and S's swings do not reach VBR. One cascode finger per
+* reference finger keeps the ladder's current density and drain voltage.
 * An unused group has its drain on VSS, so its cascode conducts nothing.
 xc1    D1     VCAS   r1     VSS sg13_lv_nmos w=4u    l=1u
 xc2    D2     VCAS   r2     VSS sg13_lv_nmos w=8u    l=1u ng=2
@@ -48,8 +48,8 @@ xmi0   S      bias   VSS    VSS sg13_lv_nmos w=8u    l=16u ng=2
 
 * shift up, 3 uA
 * Source and bulk are tied, so the shift does not move with COL. The current
-* sets how fast S follows a step of COL. The follower's gate loads COL, so it
-* is short: 32u/0.6u gives the shift of 48u/1u within 4 mV at 40 % of the area.
+* sets how fast S follows a step of COL. The gate loads COL, so the device is
+* short. 32u/0.6u gives the shift of 48u/1u within 4 mV at 40 % of the area.
 xmfb   up     VBP    VDD    VDD sg13_lv_pmos w=3u    l=2u
 xmf    VSS    COL    up     up  sg13_lv_pmos w=32u   l=0.6u ng=8
 
@@ -97,11 +97,11 @@ xmkc   clamp  VBP    VDD    VDD sg13_lv_pmos w=1u    l=2u
 * reference sink of OUTP, I0 plus the keep-alive of xmd
 * It has its own diode, the same as xmnd, so the latch kicks both sides' sink
 * gates alike and never reaches the bias of I0. xmrp must stay the same as
-* xmnl: a 2u/8u pair against xmnl's 2u/4u put the trip 0.08 LSB high at ss,
+* xmnl. A 2u/8u pair against xmnl's 2u/4u put the trip 0.08 LSB high at ss,
 * because the longer sink left saturation earlier while the latch nodes fell.
-* Both pairs are 3u/6u for matching; nd carries the signal, so it may not be
-* longer without slowing the recovery from a large step.
-* xmpr is narrowed by 4 % from the unit geometry, which centres the slice's
+* Both pairs are 3u/6u for matching. nd carries the signal, so its pair may
+* not be longer without slowing the recovery from a large step.
+* xmpr is 4 % narrower than the unit geometry, which centres the slice's
 * systematic trip error over the corners (clamp leakage and mirror
 * conductances differ between the two sides).
 xmpr   refp   VBP    VDD    VDD sg13_lv_pmos w=5.75u l=2u ng=3
