@@ -75,8 +75,9 @@ thresholds_double_hold: build
 rules: layout
 	$${PYTHON_EXE:-python3} tools/kit_rules.py $(SLICE) tarcol_slice
 
-# One bench's corners run in turn, as they share its run folder; make -j4
-# runs the benches side by side.
+# One bench's corners run in turn, as they share its run folder; make -k -j4
+# runs the benches side by side. A missed row at a crossing is a finding, so
+# every corner runs and the target fails at the end.
 crossings: $(CROSSING_RUNS)
 
 $(CROSSING_RUNS): crossing_%: build
@@ -84,8 +85,8 @@ $(CROSSING_RUNS): crossing_%: build
 	for corner in $(CROSSING_CORNERS); do \
 	    log=$(BUILD)/crossings/$*_$$corner.log; \
 	    signoff sim $(CROSSINGS) $* --corner $$corner > $$log 2>&1; status=$$?; \
-	    cat $$log; [ $$status = 0 ] || exit 1; \
-	done
+	    cat $$log; [ $$status = 0 ] || failed=1; \
+	done; [ -z "$$failed" ]
 
 signoff: build
 	signoff run $(CONFIG)

@@ -102,7 +102,8 @@ results table. Every figure is from the schematic with estimated wire loads.
 
 One layout of the comparator slice serves all seven slices. The reference
 half-units fill four rows at the bottom, interdigitated with dummies around
-one centroid, with room above them for a cascode row. The bias row, the
+one centroid, and a row of cascodes above them, one 4u/1u device per
+half-unit in the same order, holds their drains. The bias row, the
 sink mirrors and the PMOS mirrors follow, each mirror split into halves in
 common centroid. The sink mirrors, the latch and the SR latch are placed
 mirror-symmetric about one axis, so sinkp and sinkn are routed as a pair,
@@ -112,14 +113,16 @@ top. The picture below is made by ``make plots`` from the drawn layout.
 .. image:: tarcol_slice.png
    :width: 60 %
 
-The slice's extracted figures are given in the following table, from one
-whole run of its own configuration (README, section 2).
+The slice's extracted figures are given in the following table, from the
+run of its own configuration in the whole CI run (README, section 7), which
+ended SIGNOFF PASS. The area is the drawn layout's bounding box.
 
 ==============================================  ============  =============
 Figure                                          Limit         Worst
 ==============================================  ============  =============
-Area                                                          13150 um2
-Resolve 0.1 LSB from CKC rising                 at most 8     3.75 ns, ss
-Decision ahead of CKL falling                   at least 0.5  -0.09 ns, ff
-sinkp less sinkn capacitance                    +/-0.2        0.066 fF
+Area                                                          14320 um2
+Resolve 0.1 LSB from CKC rising                 at most 8     3.87 ns, ss
+Decision ahead of CKL falling                   at least 0.5  0.54 ns, ff
+sinkp less sinkn capacitance                    +/-0.2        0.072 fF
+LU.b and wide-metal spacing violations          0             0
 ==============================================  ============  =============

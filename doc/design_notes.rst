@@ -439,3 +439,17 @@ The decision came too close to the fall of CKL
    put t_d at both near 0.9 of its value at ss, 1.14 V, -40 C at the best
    share, so with t_d at ss held near 4.7 ns, under the 5 ns limit, neither
    crossing can gain much more.
+
+The extracted slice tripled the cost of a thresholds sample
+   The extraction splits every multi-finger device into its fingers, so the
+   extracted slice carries 198 transistors and 266 capacitors against the
+   schematic's 56 transistors (slice and SR latch), and the column about
+   1,700 transistors against about 700. In the whole CI run started on the
+   cascoded, extracted column, a tt mismatch sample of the thresholds bench
+   took about 1,050 CPU-s (its note), against about 350 CPU-s for an ss
+   sample on the schematic slice after the cuts above. At that rate the 33
+   thresholds runs alone cost about 35,000 CPU-s, three times the 12,000
+   CPU-s that a 2-core machine allows in CI's 120 minutes. Merging the
+   extracted fingers back into one device per schematic device, with their
+   wiring capacitance kept, is the next attempt; the figure stays in
+   signoff/pending until then.

@@ -121,3 +121,17 @@ The thresholds bench was cut as the plan allows: five bisection steps instead of
 ## 7 CI
 
 The whole of `.ci/run` was run on a clean clone of the committed design with an empty HOME on this machine's 8 cores: 3077 s of wall time (51 min), of which the whole `signoff run` took 3052 s. The thresholds bench's 33 runs (3 nominal, 30 samples) are most of it. It ended SIGNOFF OPEN with pattern_typical met on the schematic, and exit 0.
+
+## 8 Crossings
+
+`make -k -j2 crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `signoff/crossings/tarcol_crossings.toml` (the column's configuration with four more corners): slow and cold at the high supply (ss_n40C_1v26), fast and hot at the low supply (ff_85C_1v14), ss devices with bcs resistors and capacitors (ss_n40C_1v14_bcs) and ff devices with wcs (ff_85C_1v26_wcs). The logs land in `build/crossings/`. The runs below are `signoff sim` runs of the committed netlists with the extracted slice; the CI run of section 7 ran beside them, so a few were stopped for CPU and are listed as not run.
+
+| Bench | ss_n40C_1v26 | ff_85C_1v14 | ss_n40C_1v14_bcs | ff_85C_1v26_wcs |
+|---|---|---|---|---|
+| srlatch | all rows met | all rows met | all rows met | all rows met |
+| cell | all rows met | all rows met | cell_current 7.746 uA, below the tt-only 7.76 uA limit, as at ss_n40C_1v14 where the row does not apply; others met | all rows met |
+| slice (10 samples) | all rows met; S - COL at the trip 9.5 mV, offset sigma 0.026 LSB | not run | not run | not run |
+| ladder | ladder_kick_up 0.031 LSB and ladder_kick_down -0.033 LSB, missed as at ss_n40C_1v14; others met | not run | not run | not run |
+| mirror | not run | not run | not run | not run |
+
+The clock generator's delay was designed against the crossings on the slice drawn before the reference cascodes (clkgen and resolve benches, extracted slice): t_d 4.20, 4.17, 4.32 and 4.38 ns and decision slack 0.47, 1.03, 0.53 and 1.11 ns in the order of the table, so the slack at ss_n40C_1v26 is 0.03 ns short of the 0.5 ns that the decision_slack row holds at the three signoff corners (design notes, section 1.8). The runs not made stay listed in `signoff/pending`.
