@@ -106,7 +106,7 @@ Given the slice's netlist as extracted by signoff (`--netlist`), the script fail
 
 ## 6 Run times
 
-CPU times are user CPU of one ngspice process (`set num_threads=1`) on this machine, measured in `signoff sim` runs at tt of the same netlists, before the pad-current ramp and the retry of section 5 were added to the thresholds bench; neither changes the number of conversions.
+CPU times are user CPU of one ngspice process (`set num_threads=1`) on this machine. The first table was measured in `signoff sim` runs at tt on the schematic slice, before the pad-current ramp, the retry and the later cuts of the thresholds bench.
 
 | Run | CPU time | Conversions | CPU-s per conversion |
 |---|---|---|---|
@@ -116,11 +116,18 @@ CPU times are user CPU of one ngspice process (`set num_threads=1`) on this mach
 | thresholds, tt, sweeps without co-simulation | about 2.8 s per conversion | 146 | 2.8 |
 | resolve, ss, extracted slice (`signoff/slice.toml`) | about 45 s | 12 | 3.8 |
 
-The thresholds bench was cut as the plan allows: five bisection steps instead of six, the pre-trim sweep in nominal runs only, and the sweeps run without the co-simulated controller. Samples, hold and limits are unchanged. The wall time of the whole of CI is given in section 7.
+The thresholds bench's decks were then timed on their own at ss, 1.14 V, -40 C, mismatch seed 2, on the schematic slice (design notes, section 1.6):
+
+| Deck | Before | After | Change |
+|---|---|---|---|
+| search (co-simulated) | about 260 s | 141 s | analog default trtol for XSPICE, controller clock from a digital oscillator |
+| sweep of a sample | 243 s (35 steps of two conversions) | about 200 s (28 steps, estimated from the per-step cost) | middle half of the window first |
+
+On the extracted column a tt mismatch sample took about 1,050 CPU-s in the CI run of section 7 (the run's own note), because the extraction splits every finger into a device of its own (design notes, section 1.6). Each thresholds run prints its CPU time in a note.
 
 ## 7 CI
 
-The whole of `.ci/run` was run on a clean clone of the committed design with an empty HOME on this machine's 8 cores: 3077 s of wall time (51 min), of which the whole `signoff run` took 3052 s. The thresholds bench's 33 runs (3 nominal, 30 samples) are most of it. It ended SIGNOFF OPEN with pattern_typical met on the schematic, and exit 0.
+The whole of `.ci/run` was started on a clean clone of the committed design with an empty HOME on this machine's 8 cores, with the extracted slice in the column. Its slice configuration ended SIGNOFF PASS. Its column configuration had not ended when this was written, as its thresholds bench costs about three times what it cost on the schematic slice; the figures it had printed are in section 2, each named as from that run. The previous whole run, on the schematic slice, took 3077 s of wall time and ended SIGNOFF OPEN with exit 0.
 
 ## 8 Crossings
 
