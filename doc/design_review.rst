@@ -198,8 +198,9 @@ below, numbered R1 to R7 as in that review.
        threshold (threshold 7 at -0.164 LSB with no mismatch at ss) and kicks
        VBR.
      - serious
-     - A low-voltage cascode on each reference group and the same cascode on
-       the ladder diode.
+     - A 4u/1u cascode on every reference half-unit and the same cascode on
+       the ladder diode, so the half-units sit at the ladder diode's drain
+       voltage (0.21 to 0.28 V over the corners).
      - row threshold_nominal (every nominal threshold within 0.05 LSB at
        every corner, 0.012 LSB bisection bins); rows ladder_kick_up and
        ladder_kick_down.
@@ -225,10 +226,12 @@ below, numbered R1 to R7 as in that review.
        schematic, and layout capacitance on OUTP and OUTN uses that up.
      - margin
      - The latch and SR latch share two rows around their own channel, which
-       cut OUTP's wiring from 15.8 to 8.6 fF. A longer t_d is still needed,
-       because the schematic alone misses at ff.
-     - row decision_slack in signoff/slice.toml (resolve bench), missed:
-       -0.09 ns at ff, 0.15 ns at tt, 0.31 ns at ss; listed in
+       cut OUTP's wiring from 15.8 to 8.6 fF, and the clock generator's t_d
+       is made of long-channel stages and a poly-resistor stage whose corner
+       errors partly cancel (3.95 to 4.73 ns).
+     - row decision_slack in signoff/slice.toml (resolve bench), met in the
+       CI run: 0.54 ns at ff, 0.83 ns at ss. The crossing ss_n40C_1v26 gave
+       0.47 ns on the slice drawn before the cascodes; listed in
        signoff/pending.
    * - R6
      - The whole signoff run does not fit a 2-core machine.
