@@ -22,7 +22,22 @@ All circuits are hand-written sg13_lv transistor netlists for ngspice (one block
 
 ## 2 Results
 
-Every figure in the first two tables is from the schematic with estimated wire loads, from before the comparator slice was drawn; the slice's own wire-load estimates have since left its schematic, and the column's configuration does not simulate the extracted slice yet. The real-number model is not built yet. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of the committed design (its `build/signoff/tarcol/spec/table.md` and the benches' logs); that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim signoff/tarcol.toml BENCH --corner CORNER` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
+The comparator slice is drawn and extracted, and every column bench now simulates the extracted slice with the reference cascodes and the new clock generator. The figures of that design come from the CI run of section 7 (marked C), which had not ended when this was written, and from `signoff sim` runs of single benches (marked S2):
+
+| Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
+|---|---|---|---|---|---|
+| Pattern codes right (20 MS/s) | 64 of 64 | 64 C | 64 C | 60 C, missed | pattern |
+| Power over the pattern | at most 2.4 mW | 1.188 mW C | 1.059 mW C | 1.337 mW C | pattern |
+| Resolve 0.1 LSB from CKC rising, extracted slice | at most 8 ns | | 3.87 ns C | | resolve (slice configuration) |
+| Decision ahead of CKL falling, extracted slice | at least 0.5 ns | | 0.83 ns C | 0.54 ns C | resolve (slice configuration) |
+| COL time constant at 2 units | at most 7 ns | | 6.20 ns S2 | | mirror |
+| VBR 200 ns after an MSB trim step | +/-0.02 LSB | | 0.004 LSB S2 | | ladder |
+| VBR after a 0 to 7 code step | +/-0.03 LSB | | 0.031 LSB S2, missed | | ladder |
+| S - COL at the trip point | at most 30 mV | | 19.5 mV S2 | | slice |
+| Slice trip spread, sigma of 10 samples | at most 0.09 LSB | | 0.027 LSB S2 | | slice |
+| Thresholds after trim, tt samples 1 and 2 | +/-0.5 LSB | -0.117 to +0.070 LSB C | | | thresholds |
+
+The tables below are of the column as first built, on the schematic with estimated wire loads, before the slice was drawn. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of that design; that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
 
 | Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
 |---|---|---|---|---|---|
