@@ -35,7 +35,7 @@ The comparator slice is drawn and extracted, and every column bench now simulate
 | VBR after a 0 to 7 code step | +/-0.03 LSB | | 0.031 LSB S2, missed | | ladder |
 | S - COL at the trip point | at most 30 mV | | 19.5 mV S2 | | slice |
 | Slice trip spread, sigma of 10 samples | at most 0.09 LSB | | 0.027 LSB S2 | | slice |
-| Thresholds after trim, tt samples 1 and 2 | +/-0.5 LSB | -0.117 to +0.070 LSB C | | | thresholds |
+| Thresholds 1 to 7 after trim, tt samples 1 to 7 | +/-0.5 LSB | -0.117 to +0.117 LSB C (0.047 LSB bins) | | | thresholds |
 
 The tables below are of the column as first built, on the schematic with estimated wire loads, before the slice was drawn. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of that design; that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
 
