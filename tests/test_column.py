@@ -75,20 +75,15 @@ class Column(unittest.TestCase):
         for ports in instances(self.text, "tarcol_slice"):
             self.assertEqual(dict(zip(SLICE_PORTS, ports))["VCAS"], "VCAS")
 
-    def test_half_used_group_is_refused(self):
-        ports = instances(self.text, "tarcol_slice")[0]
-        named = dict(zip(SLICE_PORTS, ports))
-        named["D2"] = "S1"
-        with self.assertRaises(ValueError):
-            half_units([named[name] for name in SLICE_PORTS], 1)
-
-    def test_group_on_another_summing_node_is_refused(self):
-        ports = instances(self.text, "tarcol_slice")[6]
-        named = dict(zip(SLICE_PORTS, ports))
-        named["D16"] = "S6"
-        with self.assertRaises(ValueError):
-            half_units([named[name] for name in SLICE_PORTS], 7)
-
+    def test_miswired_groups_are_refused(self):
+        # a group on half its summing node, and one on another slice's node
+        for slice_index, port, node in [(1, "D2", "S1"), (7, "D16", "S6")]:
+            with self.subTest(slice=slice_index, port=port):
+                ports = instances(self.text, "tarcol_slice")[slice_index - 1]
+                named = dict(zip(SLICE_PORTS, ports))
+                named[port] = node
+                with self.assertRaises(ValueError):
+                    half_units([named[name] for name in SLICE_PORTS], slice_index)
 
 if __name__ == "__main__":
     unittest.main()
