@@ -47,8 +47,9 @@ A conversion takes one CLK period. The host launches IN, WWL and WD on the
 falling edge of CLK, and COL settles while CLK is low. During that phase both
 nodes of every comparator latch are precharged to VDD and equalised, and CKL
 holds the SR latches in their unstable state (Y = YB = 1), so the output
-latches hold T. When CLK rises the comparators regenerate, CKL falls 3.1 to
-4.1 ns later (clkgen bench at ff and ss, schematic, whole signoff run in CI)
+latches hold T. When CLK rises the comparators regenerate, CKL falls 3.95 to
+4.73 ns later (clkgen bench at ff and ss, schematic clock generator,
+signoff sim runs of that bench)
 and the output latches take the new code. The host captures T on the next
 falling edge, as the pattern bench does. A weight written in a cycle takes part in that cycle's
 conversion.
