@@ -20,7 +20,7 @@ CROSSINGS      := signoff/crossings/tarcol_crossings.toml
 CROSSING_CORNERS := ss_n40C_1v26 ff_85C_1v14 ss_n40C_1v14_bcs ff_85C_1v26_wcs
 CROSSING_RUNS  := $(addprefix crossing_,srlatch cell mirror ladder slice clkgen resolve)
 
-.PHONY: all build layout plots generated test rules signoff pending $(BENCHES) \
+.PHONY: all build layout pex plots generated test rules signoff pending $(BENCHES) \
         thresholds_double_hold crossings $(CROSSING_RUNS) clean
 
 all: build
@@ -29,7 +29,7 @@ all: build
 # Build from source
 # ----------------------------------------------------------------------------
 
-build: $(BUILD)/rtl/tarcol_trim.vvp layout
+build: $(BUILD)/rtl/tarcol_trim.vvp layout pex
 
 $(BUILD)/rtl/tarcol_trim.vvp: rtl/tarcol_trim.sv
 	mkdir -p $(dir $@)
@@ -39,6 +39,14 @@ $(BUILD)/rtl/tarcol_trim.vvp: rtl/tarcol_trim.sv
 layout:
 	mkdir -p $(dir $(SLICE))
 	$(KLAYOUT) -rd out=$(SLICE) -r layout/tarcol_slice.py
+
+# The slice as Magic extracts it (signoff extract), then with its parallel
+# fingers merged into one device each for the column benches
+PEX := $(BUILD)/pex/tarcol_slice.spice
+pex: layout
+	signoff extract signoff/slice.toml tarcol_slice
+	mkdir -p $(dir $(PEX))
+	$(PYTHON) tools/merge_parallel.py $(BUILD)/extracted/tarcol_slice.spice $(PEX) tarcol_slice
 
 # Committed picture of the drawn slice
 plots: layout

@@ -347,6 +347,22 @@ xmpr was off the 5 nm grid
    as three single fingers of 1.915, 1.92 and 1.915 um, which netgen merges
    into 5.75u.
 
+CKC coupled more into OUTN than into OUTP
+   With CKC on the third track above OUTN's and the fifth above OUTP's, the
+   extraction gave 1.196 fF from CKC to OUTN against 0.787 fF to OUTP.
+   CKC's rising edge at the start of evaluation kicks OUTN the higher, and
+   slice_trip read -0.082 LSB at ff against -0.043 LSB on the schematic
+   (slice bench, ff, 1.26 V, 85 C, on both). A 0.409 fF capacitor from CKC
+   to OUTP added to a copy of the extracted netlist moved it to -0.012 LSB.
+   CKC now shares the track between OUTP's and OUTN's with clamp, and
+   OUTP's balancing extension is 3.5 um instead of 6 um. CKC couples 1.754
+   and 1.807 fF into OUTP and OUTN, which carry 9.105 and 9.101 fF, and
+   slice_trip reads +0.004, +0.027 and -0.035 LSB at tt, ss and ff (slice
+   bench on the merged extraction of section 1.6, no mismatch). The larger
+   load on both latch nodes costs decision time: decision_slack reads
+   0.504 ns at ff against 0.54 ns before, and resolve_slice 4.01 ns at ss
+   against 3.87 ns (``signoff run signoff/slice.toml``).
+
 The redrawn slice measures 120.95 by 118.40 um (14320 um2, 13150 um2
 before). OUTP and OUTN keep 8.63 and 8.61 fF of wiring, because the latch
 rows and their channel did not change. DRC, LVS and PEX pass, sink_balance

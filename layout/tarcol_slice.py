@@ -17,7 +17,10 @@ OUT = globals().get("out", "build/layout/tarcol_slice.gds")
 # drawn R0 has its gates and top bars facing up, one drawn MX facing down.
 # Tracks named "a|b" carry two nets over separate spans of one track; "" is
 # an empty track. Rows e and f hold the comparator latch and the SR latch
-# around their own channel, which keeps OUTP, OUTN, X and XB short.
+# around their own channel, which keeps OUTP, OUTN, X and XB short. CKC
+# runs on the track between OUTP's and OUTN's, so its rising edge kicks both
+# latch nodes alike. On the third track above OUTN it coupled 0.41 fF more
+# into OUTN than into OUTP, which moved the trip 0.07 LSB at ff.
 
 AXIS = 64.0                                  # mirror axis, clear of the clamp's well
 CENTRE = 2.0                                 # between the two halves at the axis
@@ -51,7 +54,7 @@ BANDS = [
     ("gap",     1.9),
     ("rail",    "n1"),
     ("row",     "e",    "R0"),
-    ("channel", "cef",  ["COL|OUTP", "clamp", "down|OUTN", "", "VSS|X|XB", "CKC",
+    ("channel", "cef",  ["COL|OUTP", "clamp|CKC", "down|OUTN", "", "VSS|X|XB", "",
                          "Y", "CKL", "YB"]),
     ("row",     "f",    "MX"),
     ("rail",    "p4"),
@@ -232,7 +235,7 @@ SPINES = {
 
 # Track lengths added on the left to balance a latch node against its twin.
 # OUTP's risers are shorter than OUTN's, because its track is the lower one.
-BALANCE = {("cef", "OUTP"): 6.0}
+BALANCE = {("cef", "OUTP"): 3.5}
 
 # ports with no device inside the slice: a labelled Metal3 stub
 STUBS = {"VBN": ("cb0", -8.0, -6.0), "VBR": ("cb0", -5.0, -3.0)}

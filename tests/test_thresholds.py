@@ -260,18 +260,42 @@ class Retry(unittest.TestCase):
         def run_deck(deck_path, log_path):
             calls.append(deck_path.read_text())
             outcome = outcomes[len(calls) - 1]
+            if isinstance(outcome, tuple):
+                # a stop after part of the log was written
+                log_path.write_text(outcome[1])
+                raise thresholds.RunError(outcome[0])
             if outcome.startswith("ngspice failed"):
                 raise thresholds.RunError(outcome)
             return outcome
         return run_deck, calls
 
-    def simulate(self, outcomes, text=None):
+    def simulate(self, outcomes, text=None, rest=None):
         run_deck, calls = self.fake(outcomes)
         notes = []
         with tempfile.TemporaryDirectory() as folder:
             output = thresholds.simulate(Path(folder), "sweep", text or self.TEXT, notes,
-                                         run_deck)
+                                         run_deck, rest)
         return output, notes, calls
+
+    def test_rest_of_a_stopped_sweep_is_run_alone(self):
+        seen = []
+
+        def rest(log):
+            seen.append(log)
+            return "trip1 = 1\n", self.TEXT.replace("* deck", "* rest")
+        output, notes, calls = self.simulate(
+            [("ngspice failed on sweep.sp: Timestep too small", "trip1 = 1\ntrip2 = \n"),
+             "trip2 = 2\n"], rest=rest)
+        self.assertEqual(seen, ["trip1 = 1\ntrip2 = \n"])
+        self.assertEqual(output, "trip1 = 1\ntrip2 = 2\n")
+        self.assertIn("* rest", calls[1])
+        self.assertIn(thresholds.RETRY_OPTIONS[0], calls[1])
+        self.assertIn("what was left of it", notes[0])
+
+    def test_rest_without_the_options_fails(self):
+        with self.assertRaises(thresholds.RunError):
+            self.simulate([("ngspice failed on sweep.sp: Timestep too small", ""), "trip1 = 1"],
+                          rest=lambda log: ("", "* rest\n.control\n.endc\n"))
 
     def test_clean_run_is_not_repeated(self):
         output, notes, calls = self.simulate(["trip1 = 1"])
@@ -314,6 +338,50 @@ class Retry(unittest.TestCase):
     def test_deck_without_the_options_fails(self):
         with self.assertRaises(thresholds.RunError):
             self.simulate(["trip1 = 6"], text="* deck\n.control\n.endc\n")
+
+
+class StoppedSweep(unittest.TestCase):
+    """What a stopped sweep keeps and what its retry sweeps."""
+
+    LOG = ("bias_vbn = 0.45\ntrip1 = 3.35E-06\ntrip2 = 1.11E-05\ntrip3 = 1.89E-05\n"
+           "trip4 = 2.71E-05\ntrip5 = \ntrip6 = 4.85E-05\ntrip7 = 5.63E-05\n")
+
+    def test_trips_after_the_stop_are_not_kept(self):
+        kept = thresholds.finished_trips(self.LOG, thresholds.sweep_order(False))
+        self.assertEqual(kept, ["trip1 = 3.35E-06", "trip2 = 1.11E-05",
+                                "trip3 = 1.89E-05", "trip4 = 2.71E-05"])
+
+    def test_a_gap_ends_what_is_kept(self):
+        log = self.LOG.replace("trip2 = 1.11E-05\n", "")
+        kept = thresholds.finished_trips(log, thresholds.sweep_order(False))
+        self.assertEqual(kept, ["trip1 = 3.35E-06"])
+
+    def test_nominal_order_keeps_the_pre_trim_sweep_first(self):
+        log = "".join(f"pre_trip{i} = {i}e-06\n" for i in range(1, 8)) + "trip1 = x\n"
+        kept = thresholds.finished_trips(log, thresholds.sweep_order(True))
+        self.assertEqual(len(kept), 7)
+        self.assertTrue(all(line.startswith("pre_") for line in kept))
+
+    def test_garbled_log_keeps_nothing(self):
+        self.assertEqual(thresholds.finished_trips("trip1 = 3.3.5\n",
+                                                   thresholds.sweep_order(False)), [])
+
+    def test_rest_sweeps_only_what_is_left(self):
+        lines = thresholds.sweep_script(8e-6, 7, 1, False, 1, only=["trip5", "trip6", "trip7"])
+        text = "\n".join(lines)
+        self.assertNotIn("* threshold 4", text)
+        for index in (5, 6, 7):
+            self.assertIn(f"* threshold {index}", text)
+
+    def test_nominal_rest_applies_the_code_without_the_pre_trim_sweep(self):
+        lines = thresholds.sweep_script(8e-6, 5, 1, True, 1, only=["trip6", "trip7"])
+        text = "\n".join(lines)
+        self.assertNotIn("pre_trip", text)
+        self.assertIn("alter vtrim0_src dc = $vddnum", text)
+        self.assertIn("alter vtrim1_src dc = 0", text)
+        self.assertIn("alter vhalf_src dc = $vddnum", text)
+        self.assertIn("* threshold 6", text)
+        self.assertNotIn("* threshold 5", text)
 
 
 class Command(unittest.TestCase):

@@ -208,7 +208,7 @@ xtrim tclk rst_n start t4 clk
 
 
 def sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold_factor=1,
-               steps=None):
+               steps=None, only=None):
     """Sweeps with the searched code applied through kit buffers, as after a load."""
     start = (8, 0) if nominal else (code, half)
     levels = {"trim3": start[0] >> 3 & 1, "trim2": start[0] >> 2 & 1,
@@ -221,7 +221,7 @@ def sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold_factor=
         text.append(static_line(name, level))
     text.append("\n.tran 1n 1\n")
     return "".join(text) + "\n".join(
-        sweep_script(lsb_a, code, half, nominal, hold_factor, steps)) + "\n"
+        sweep_script(lsb_a, code, half, nominal, hold_factor, steps, only)) + "\n"
 
 
 def opening(saves="", first_read_ns=START_NS + PERIOD_NS - 1.0):
@@ -286,7 +286,7 @@ def bisect(index, steps, hold):
     return out
 
 
-def sweep(lsb_a, prefix, steps, hold_factor):
+def sweep(lsb_a, prefix, steps, hold_factor, indices=range(1, 8)):
     """Bisect each threshold over +/-WINDOW_LSB in bins of 2 WINDOW_LSB / 2^steps.
     The search starts in the middle half of the window, where a threshold lies
     unless its error passes half the window, and goes on into the outer
@@ -297,7 +297,7 @@ def sweep(lsb_a, prefix, steps, hold_factor):
            f"let control = {0.5 * lsb_a / PAD_A_PER_V:.6e}",
            "alter vpadctl dc = $&control"]
     out += wait(PAD_SETTLE_CONVERSIONS)
-    for index in range(1, 8):
+    for index in indices:
         nominal_a = (index - 0.5) * lsb_a
         outer = WINDOW_LSB * lsb_a
         out.append(f"* threshold {index}")
@@ -334,18 +334,49 @@ def sweep(lsb_a, prefix, steps, hold_factor):
     return out
 
 
-def sweep_script(lsb_a, code, half, nominal, hold_factor, steps=None):
+def sweep_order(nominal):
+    """The trip figures of a sweep deck, in the order that it prints them."""
+    names = [f"trip{index}" for index in range(1, 8)]
+    return [f"pre_{name}" for name in names] + names if nominal else names
+
+
+def sweep_script(lsb_a, code, half, nominal, hold_factor, steps=None, only=None):
+    """The sweep's control script; only, a list of trip figures, leaves out the others."""
     steps = steps or (NOMINAL_STEPS if nominal else STEPS)
+    only = sweep_order(nominal) if only is None else only
+    pre = [int(name[len("pre_trip"):]) for name in only if name.startswith("pre_")]
+    post = [int(name[len("trip"):]) for name in only if name.startswith("trip")]
     lines = opening(first_read_ns=START_NS + PERIOD_NS / 2 + SWEEP_READ_NS)
     if nominal:
-        lines += sweep(lsb_a, "pre_", STEPS, hold_factor)
+        if pre:
+            lines += sweep(lsb_a, "pre_", STEPS, hold_factor, pre)
         for bit, name in enumerate(["trim0", "trim1", "trim2", "trim3"]):
             lines.append(f"alter v{name}_src dc = {'$vddnum' if code >> bit & 1 else '0'}")
         lines.append(f"alter vhalf_src dc = {'$vddnum' if half else '0'}")
         lines += wait(SETTLE_CONVERSIONS)
-    lines += sweep(lsb_a, "", steps, hold_factor)
+    if post:
+        lines += sweep(lsb_a, "", steps, hold_factor, post)
     lines += [".endc", ".end"]
     return lines
+
+
+def finished_trips(log, order):
+    """Figure lines of the trips that a stopped sweep printed, in order, up to
+    the first one that it did not finish; the trips after a stop are not
+    kept, because the run that printed them had lost its operating point."""
+    printed = {}
+    for line in log.splitlines():
+        match = re.match(r"^((?:pre_)?trip\d) = (.*)$", line.strip())
+        if match and match.group(1) not in printed:
+            printed[match.group(1)] = match.group(2).strip()
+    kept = []
+    for name in order:
+        try:
+            float(printed.get(name, ""))
+        except ValueError:
+            break
+        kept.append(f"{name} = {printed[name]}")
+    return kept
 
 
 # ----------------------------------------------------------------------------
@@ -517,21 +548,29 @@ def cosim_text(vvp):
     return text.replace("@VVP@", vvp.name)
 
 
-def simulate(run_dir, name, text, notes, run_deck=None):
+def simulate(run_dir, name, text, notes, run_deck=None, rest=None):
     """Run NAME.sp; after a "timestep too small" stop, run it again with each
     of RETRY_OPTIONS in turn and say so in a note. Any other failure, or a
-    stop in every retry, is an error."""
+    stop in every retry, is an error. With rest, a function of the stopped
+    run's log that returns the figure lines to keep and the deck for what is
+    left, the retries run that deck and their output follows the kept lines."""
     run_deck = run_deck or ngspice
     if SIM_OPTIONS not in text:
         raise RunError(f"{name}.sp does not set the simulator options")
     deck_path = run_dir / f"{name}.sp"
+    log_path = run_dir / f"{name}.log"
     deck_path.write_text(text)
     try:
-        return run_deck(deck_path, run_dir / f"{name}.log")
+        return run_deck(deck_path, log_path)
     except RunError as error:
         if "too small" not in str(error).lower():
             raise
         first = error
+    kept = ""
+    if rest is not None:
+        kept, text = rest(log_path.read_text() if log_path.exists() else "")
+        if SIM_OPTIONS not in text:
+            raise RunError(f"the rest of {name}.sp does not set the simulator options")
     for index, options in enumerate(RETRY_OPTIONS, start=1):
         retry_path = run_dir / f"{name}_retry{index}.sp"
         retry_path.write_text(text.replace(SIM_OPTIONS, options))
@@ -542,9 +581,10 @@ def simulate(run_dir, name, text, notes, run_deck=None):
                 raise
             continue
         # no '=' in a note, so that no reader takes it for a figure
+        what = "what was left of it" if kept else "again"
         notes.append(f"{name}.sp stopped on a time step too small ({name}.err) and was run "
-                     f"again as {retry_path.name} with {options.replace('=', ' ')}")
-        return output
+                     f"{what} as {retry_path.name} with {options.replace('=', ' ')}")
+        return kept + output
     raise RunError(f"{first}; the {len(RETRY_OPTIONS)} retries also stopped on a time step"
                    " too small")
 
@@ -568,13 +608,18 @@ def run(run_dir, header, netlist, column, nominal, hold_check=False):
     readings["search"] = figures
     code, ok, half = trim_from(figures)
 
-    names = [f"trip{i}" for i in range(1, 8)]
-    if nominal:
-        names += [f"pre_trip{i}" for i in range(1, 8)]
+    names = sweep_order(nominal)
+
+    def rest(log):
+        kept = finished_trips(log, names)
+        deck = sweep_deck(header, netlist, column, lsb_a, code, half, nominal,
+                          only=names[len(kept):])
+        return "".join(line + "\n" for line in kept), deck
+
     figures = parse_figures(simulate(
         run_dir, "sweep",
-        sweep_deck(header, netlist, column, lsb_a, code, half, nominal), notes),
-        names + bias_names)
+        sweep_deck(header, netlist, column, lsb_a, code, half, nominal), notes,
+        rest=rest), names + bias_names)
     readings["sweep"] = figures
     if hold_check:
         check = {}
@@ -582,7 +627,7 @@ def run(run_dir, header, netlist, column, nominal, hold_check=False):
             deck = sweep_deck(header, netlist, column, lsb_a, code, half, False, factor,
                               CHECK_STEPS)
             check[factor] = parse_figures(simulate(run_dir, f"hold{factor}", deck, notes),
-                                          names[:7] + bias_names)
+                                          sweep_order(False) + bias_names)
             readings[f"hold{factor}"] = check[factor]
     volt, current = check_same_draw(readings)
     notes.append(f"lsb, search and sweep decks hold one draw, VBN and VBP within "
