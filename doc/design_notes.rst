@@ -49,6 +49,22 @@ The 25 pF MIM capacitor on VBR slowed trim settling
    MIM capacitor was left out, and VBR settles to 0.012 LSB at tt. This
    departs from the plan's 25 pF; the plan's settling target is kept.
 
+The summing nodes' swing kicked the reference through VBP
+   ladder_kick_up and ladder_kick_down read 0.042 and -0.039 LSB at ss,
+   1.14 V, -40 C when the reference drains followed S. Attempt 1, the
+   reference and ladder-diode cascodes, brought them to 0.031 and
+   -0.033 LSB on the extracted column (ladder bench, ``signoff sim`` at ss),
+   still over the 0.03 LSB rows. Saving VBR, VBP, VCAS and VBN through the
+   0 to 7 step showed VBR rising by 0.34 mV over the 29 ns to the reading
+   and VBP falling by 0.72 mV at once, then recovering over some 200 ns:
+   each slice's follower output (node up) moves with COL, and its current
+   source's gate-drain capacitance pulls VBP, whose change the ladder's
+   sources pass into VBR. Attempt 2, 4 pF more on VCAS in a copy of the
+   column, gave 0.0306 and -0.0324 LSB, so VCAS is not the path. Attempt 3,
+   4 pF more from VBP to VDD in a copy, gave 0.0238 and -0.0250 LSB. The
+   bias block's VBP capacitor is now 72 by 72 um of MIM (7.8 pF, 3.75 pF
+   before): 0.0232 and -0.0243 LSB at ss (ladder bench, ``signoff sim``).
+
 1.3 Comparator slice
 --------------------
 
@@ -69,6 +85,25 @@ Mirror gates collapsed after large steps
    wrongly even at 0.5 LSB overdrive. Small keep-alive currents now flow
    through every mirror diode, the mirrors are smaller and the followers run
    at 3 uA.
+
+cgd had not recovered at ff after a step from code 7 to code 0
+   The pattern at ff, 1.26 V, 85 C on the extracted column read T1 high in
+   cycles 46 and 66, code 0 right after code 7 (62 of 64 codes right). With
+   slice 1's nodes saved, both code-0 decisions after a code of 7 began
+   with OUTP and OUTN within 0.04 V of each other 2 ns into evaluation, at
+   tt as well (0.07 to 0.10 V, right). At code 7 the common-gate branch is
+   off and xmk's 2 uA alone held cgd, 1.004 V; it had come down only to
+   0.919 V of its 0.913 V by the decision. Doubling xmkn and xmkc alone (in
+   a copy of the extracted netlist) did not help; doubling xmk did, with
+   OUTP and OUTN 0.44 to 0.69 V apart at that time, but each microampere
+   through xmd moves the trip, and more at ss than at ff. Balancing it
+   with xmpr (I0 plus xmk's current), or with an equal sink on nd or on
+   sinkp, left slice_trip spread 0.11 LSB or more over the corners, too
+   wide for the +/-0.05 LSB row. xmk is now 6u/16u (3 uA) and xmpr 7.1u:
+   slice_trip +0.004, +0.043 and -0.043 LSB at tt, ss and ff (slice bench
+   on the redrawn slice, ``signoff sim``), the code-0 decisions of the ff
+   copy 0.13 to 0.21 V apart 2 ns into evaluation, resolve_slice 3.56 ns
+   and decision_slack 0.76 ns at least (``signoff run signoff/slice.toml``).
 
 The clamp leaked at the trip point
    An early clamp design leaked 7 to 12 uA at the trip point, which with a
@@ -153,6 +188,22 @@ Post-trim sweeps stopped on a time step too small at PAD
    the retry and fails when every retry stops. A stopped deck's log goes on
    printing trip figures from stale vectors, which the bench never reads,
    because it fails on the stop message first.
+
+A retried sweep ran again from the start
+   The whole-deck retry of a stopped post-trim sweep ran every threshold
+   again, and in the CI run of README section 7 the ss sample 1, whose sweep
+   stopped in threshold 5's bisection, ran out of the bench's time in its
+   retries. A stopped sweep now keeps the trips it
+   finished, and its retries sweep only the rest, with the searched code
+   applied as in the first deck. The first version took the trips to keep
+   from the log alone, but a stopped deck goes on printing trips from the
+   vectors it had: on the same ss sample (``signoff sim``) the sweep stopped at
+   2.999 us in threshold 7's bisection, went on to print a stale trip 7, and
+   the retry was given nothing to sweep. Each trip is
+   now preceded by a guard that ends the deck with a sweep_stopped_at line
+   when the last time point falls short of the read time, and no trip after
+   that line is kept. tests/test_thresholds.py runs the guard in ngspice on
+   a deck whose transient ends before its second read.
 
 The three decks of a thresholds run held three different columns
    The LSB, search and sweep decks of one sample ran as three ngspice
@@ -469,3 +520,36 @@ The extracted slice tripled the cost of a thresholds sample
    extracted fingers back into one device per schematic device, with their
    wiring capacitance kept, is the next attempt; the figure stays in
    signoff/pending until then.
+
+Merging the extracted fingers
+   ``make pex`` now writes build/pex/tarcol_slice.spice from Magic's
+   netlist through tools/merge_parallel.py: dummies with all four terminals
+   on one net are left out, and fingers of one model, length and finger
+   width that share gate, bulk and the two other nets (either way round)
+   become one device with w, ng and the four diffusion figures summed. Every
+   capacitor is kept. The extracted slice goes from 198 transistors to 57
+   (22 dummies left out), the schematic's count. On the slice bench at ff,
+   1.26 V, 85 C, before CKC was moved, slice_trip read -0.0820235 LSB on the
+   merged netlist and -0.0820236 LSB on Magic's, in 99 CPU-s against about
+   158 CPU-s. tests/test_merge_parallel.py holds a known netlist with
+   reversed fingers, a dummy, and fingers that must not merge (another
+   gate, another length).
+
+Solver options do not cut the cost of a conversion
+   A copy of the pattern deck at ff, 1.26 V, 85 C, cut to 12 conversions
+   on the merged extraction, took 60 CPU-s: 2,757 equations, 1,959
+   accepted and 423 rejected time points, 9,337 Newton iterations, and
+   52.5 s of its 57.9 s of transient in loading the devices (``rusage
+   all``), so the kit's PSP model, not the matrix, sets the cost. Each
+   conversion holds about 40 time points in the nanosecond after the
+   falling clock edge, about 60 around the rising edge and its decisions,
+   and about 37 at the 1 ns maximum step. KLU as the linear solver took
+   68 CPU-s; abstol 1e-10 took 62.7 s and with vntol 1e-5 59.5 s, with
+   the same iteration count within 2 %; trtol 2 took 94 s and chgtol
+   1e-15 106 s. None is taken. The thresholds bench's own figures with the
+   merged extraction (``signoff sim`` at ss, 1.14 V, -40 C, its CPU notes):
+   819 CPU-s for the nominal run (LSB, pre-trim sweep, search, seven-step
+   post-trim sweep), 418 CPU-s for a mismatch sample, and 542 CPU-s for a
+   sample whose sweep stopped and was finished by a retry. The search is
+   about 41 conversions and a sample's sweep about 66, at about 4.5 CPU-s
+   each.

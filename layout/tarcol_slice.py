@@ -103,7 +103,7 @@ ROWS = {
         ("xmi0.b",  "n",  4,    16,   1, "S",     "bias",  "VSS",   "end"),
         ("xmnb.b",  "n",  4,    16,   1, "bias",  "bias",  "VSS",   "end"),
         ("xmdfb",   "n",  3,    8,    1, "down",  "bias",  "VSS",   "end"),
-        ("xmk",     "n",  4,    16,   1, "cgd",   "bias",  "VSS",   "end"),
+        ("xmk",     "n",  6,    16,   1, "cgd",   "bias",  "VSS",   "end"),
         ("xmdf",    "n",  12,   0.5,  3, "down",  "COL",   "VDD",   "end"),
     ])],
 
@@ -136,10 +136,10 @@ ROWS = {
         ("xmkc.a",  "p",  0.5,  2,    1, "clamp", "VBP",   "VDD",   "end"),
         ("xmkc.b",  "p",  0.5,  2,    1, "clamp", "VBP",   "VDD",   "end"),
         ("xmkn.b",  "p",  0.5,  2,    1, "nd",    "VBP",   "VDD",   "end"),
-        # 5.75u in one PCell of three fingers is off the 5 nm grid
-        ("xmpr.a",  "p",  1.915, 2,   1, "refp",  "VBP",   "VDD",   "end"),
-        ("xmpr.b",  "p",  1.92, 2,    1, "refp",  "VBP",   "VDD",   "end"),
-        ("xmpr.c",  "p",  1.915, 2,   1, "refp",  "VBP",   "VDD",   "end"),
+        # 7.1u in one PCell of three fingers is off the 5 nm grid
+        ("xmpr.a",  "p",  2.365, 2,   1, "refp",  "VBP",   "VDD",   "end"),
+        ("xmpr.b",  "p",  2.37, 2,    1, "refp",  "VBP",   "VDD",   "end"),
+        ("xmpr.c",  "p",  2.365, 2,   1, "refp",  "VBP",   "VDD",   "end"),
         ("dp1",     "p",  4,    1,    1, "VDD",   "VDD",   "VDD",   "end"),
         ("xmcopy.a", "p", 8,    1,    2, "S",     "COL",   "VDD",   "end"),
         ("xmd.a",   "p",  16,   1,    4, "cgd",   "cgd",   "VDD",   "end"),

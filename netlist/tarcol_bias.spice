@@ -26,10 +26,11 @@ xmpd   VBP   VBP   VDD VDD sg13_lv_pmos w=8u l=2u
 
 * VBP decoupling against DAC switching and the slices' kick
 * A full-scale code step swings the seven slices' follower outputs, whose
-* sources hang on VBP, and the ladder's sources turn VBP's move into a
-* reference error (0.5 mV of VBP is about 0.4 % of the reference). 3.75 pF
-* holds the kick at the next evaluation to 0.025 LSB at ss, where 0.94 pF
-* let it reach 0.032 LSB.
-xcbp   VBP   VDD            cap_cmim w=50u l=50u
+* current sources hang on VBP, and the ladder's sources turn VBP's move into
+* a reference error (0.5 mV of VBP is about 0.4 % of the reference). On the
+* cascoded, extracted column 3.75 pF let the kick at the next evaluation
+* reach 0.031 LSB at ss; 7.8 pF holds it near 0.024 LSB. MIM, which can sit over the
+* bias devices.
+xcbp   VBP   VDD            cap_cmim w=72u l=72u
 
 .ends tarcol_bias

@@ -86,11 +86,14 @@ xmpc   nd     cgd    VDD    VDD sg13_lv_pmos w=32u   l=1u ng=8
 xmnd   nd     nd     VSS    VSS sg13_lv_nmos w=3u    l=6u
 xmnl   sinkn  nd     VSS    VSS sg13_lv_nmos w=3u    l=6u
 
-* keep-alive currents, 2 uA through xmd and 1 uA through each NMOS diode
+* keep-alive currents, 3 uA through xmd and 1 uA through each NMOS diode
 * No mirror gate may collapse when its branch cuts off, or it takes longer
 * than the settle phase to recover after a large step. xmkn and xmkc are a
 * matched pair, one on each latch side; xmk is matched by the reference sink.
-xmk    cgd    bias   VSS    VSS sg13_lv_nmos w=4u    l=16u
+* With 2 uA through xmd, cgd (the gates of xmd and xmpc, 64 um2) had not
+* come back by the decision after a step from code 7 to code 0, and at ff
+* slice 1 read code 0 above threshold 1; 3 uA brings it back in time.
+xmk    cgd    bias   VSS    VSS sg13_lv_nmos w=6u    l=16u
 xmkn   nd     VBP    VDD    VDD sg13_lv_pmos w=1u    l=2u
 xmkc   clamp  VBP    VDD    VDD sg13_lv_pmos w=1u    l=2u
 
@@ -101,10 +104,10 @@ xmkc   clamp  VBP    VDD    VDD sg13_lv_pmos w=1u    l=2u
 * because the longer sink left saturation earlier while the latch nodes fell.
 * Both pairs are 3u/6u for matching. nd carries the signal, so its pair may
 * not be longer without slowing the recovery from a large step.
-* xmpr is 4 % narrower than the unit geometry, which centres the slice's
-* systematic trip error over the corners (clamp leakage and mirror
-* conductances differ between the two sides).
-xmpr   refp   VBP    VDD    VDD sg13_lv_pmos w=5.75u l=2u ng=3
+* xmpr is 1.4 % wider than I0 plus xmk's current in unit geometry, which
+* centres the slice's systematic trip error over the corners (clamp leakage,
+* mirror conductances and cgd's recovery differ between the two sides).
+xmpr   refp   VBP    VDD    VDD sg13_lv_pmos w=7.1u  l=2u ng=3
 xmnr   refp   refp   VSS    VSS sg13_lv_nmos w=3u    l=6u
 xmrp   sinkp  refp   VSS    VSS sg13_lv_nmos w=3u    l=6u
 

@@ -345,6 +345,47 @@ class StoppedSweep(unittest.TestCase):
 
     LOG = ("bias_vbn = 0.45\ntrip1 = 3.35E-06\ntrip2 = 1.11E-05\ntrip3 = 1.89E-05\n"
            "trip4 = 2.71E-05\ntrip5 = \ntrip6 = 4.85E-05\ntrip7 = 5.63E-05\n")
+    # as the guard leaves it: trip 5's bisection stopped, the deck quit
+    GUARDED = ("bias_vbn = 0.45\ntrip1 = 3.35E-06\ntrip2 = 1.11E-05\ntrip3 = 1.89E-05\n"
+               "trip4 = 2.71E-05\nsweep_stopped_at = 2.99935E-06\n")
+
+    def test_guarded_log_keeps_the_trips_before_the_stop(self):
+        kept = thresholds.finished_trips(self.GUARDED, thresholds.sweep_order(False))
+        self.assertEqual([line.split()[0] for line in kept],
+                         ["trip1", "trip2", "trip3", "trip4"])
+
+    def test_trips_after_the_guard_line_are_not_kept(self):
+        log = self.GUARDED + "trip5 = 3.49E-05\ntrip6 = 4.30E-05\ntrip7 = 5.05E-05\n"
+        kept = thresholds.finished_trips(log, thresholds.sweep_order(False))
+        self.assertEqual(len(kept), 4)
+
+    def test_every_trip_is_guarded(self):
+        lines = thresholds.sweep_script(8e-6, 7, 1, True, 1)
+        guard = thresholds.stop_guard()
+        echoes = [i for i, line in enumerate(lines) if re.match(r'echo "(pre_)?trip', line)]
+        self.assertEqual(len(echoes), 14)
+        for i in echoes:
+            self.assertEqual(lines[i - len(guard):i], guard)
+
+    def test_guard_ends_a_deck_that_stopped_short(self):
+        # an RC deck whose transient ends at 100 ns: the wait to 50 ns
+        # finishes, the wait to 200 ns stops short of its read time
+        deck = ["* guard", "v1 a 0 1", "r1 a b 1k", "c1 b 0 1p", ".tran 1n 100n",
+                ".control", "let tread = 50e-9", "stop when time = $&tread", "run"]
+        deck += thresholds.stop_guard() + ['echo "trip1 = 1"', "let tread = 200e-9",
+                                            "delete all", "stop when time = $&tread",
+                                            "resume"]
+        deck += thresholds.stop_guard() + ['echo "trip2 = 2"', ".endc", ".end"]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "guard.sp"
+            path.write_text("\n".join(deck) + "\n")
+            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                                    capture_output=True, text=True)
+        self.assertIn("trip1 = 1", result.stdout)
+        self.assertNotIn("trip2", result.stdout)
+        stopped = re.search(r"sweep_stopped_at = (\S+)", result.stdout)
+        self.assertIsNotNone(stopped)
+        self.assertAlmostEqual(float(stopped.group(1)), 100e-9, delta=1e-12)
 
     def test_trips_after_the_stop_are_not_kept(self):
         kept = thresholds.finished_trips(self.LOG, thresholds.sweep_order(False))

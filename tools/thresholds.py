@@ -35,6 +35,9 @@ HOLD = 2
 SWEEP_READ_NS = 15.0
 # Enabling the pad shares its charge with COL, so the first step waits longer.
 PAD_SETTLE_CONVERSIONS = 4
+# A sweep whose last time point lies this far short of the read time has
+# stopped; a finished wait ends on the read time itself.
+STOP_GUARD_S = 1e-10
 # The hold check sweeps the trimmed thresholds twice in 0.003 LSB bins, with
 # the holds above and with twice them, and the two must agree this closely.
 CHECK_STEPS = 9
@@ -286,6 +289,18 @@ def bisect(index, steps, hold):
     return out
 
 
+def stop_guard():
+    """After a stop on a time step too small, ngspice goes on through the
+    script with the vectors it had, so a trip printed after a stop would be
+    stale. The deck ends instead when its last time point falls short of the
+    read time, and says where it stopped."""
+    return ["let tnow = time[length(time)-1]",
+            f"if tnow lt tread - {STOP_GUARD_S:g}",
+            '  echo "sweep_stopped_at = $&tnow"',
+            "  quit",
+            "end"]
+
+
 def sweep(lsb_a, prefix, steps, hold_factor, indices=range(1, 8)):
     """Bisect each threshold over +/-WINDOW_LSB in bins of 2 WINDOW_LSB / 2^steps.
     The search starts in the middle half of the window, where a threshold lies
@@ -328,6 +343,7 @@ def sweep(lsb_a, prefix, steps, hold_factor, indices=range(1, 8)):
         out.append("end")
         out.append("end")
         out.append("let trip = (lo + hi) / 2")
+        out += stop_guard()
         out.append(f'echo "{prefix}trip{index} = $&trip"')
     out.append("alter vpadctl dc = 0")
     out.append("alter vpaden_src dc = 0")
@@ -362,10 +378,13 @@ def sweep_script(lsb_a, code, half, nominal, hold_factor, steps=None, only=None)
 
 def finished_trips(log, order):
     """Figure lines of the trips that a stopped sweep printed, in order, up to
-    the first one that it did not finish; the trips after a stop are not
-    kept, because the run that printed them had lost its operating point."""
+    the first one that it did not finish or the stop guard's line; the trips
+    after a stop are not kept, because the run that printed them had lost
+    its operating point."""
     printed = {}
     for line in log.splitlines():
+        if line.strip().startswith("sweep_stopped_at"):
+            break
         match = re.match(r"^((?:pre_)?trip\d) = (.*)$", line.strip())
         if match and match.group(1) not in printed:
             printed[match.group(1)] = match.group(2).strip()
