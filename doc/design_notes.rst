@@ -247,6 +247,41 @@ Enabling the pad moved threshold 1
    sweeps agreed within the older sweep's 0.047 LSB bins. Every sampled
    threshold-1 figure before this fix carries that error.
 
+Threshold-7 error budget at ss
+   Threshold 7 sits at 8.5 units; the trim scales every reference by the
+   error it finds at comparator four (5.5 units), so an error of comparator
+   four reaches threshold 7 times 8.5/5.5 = 1.55, and an additive error of
+   the always-on sinks times 8.5/5.5 - 1 = 0.55. The kit draws VT with
+   sigma 3.9 mV um (NMOS) and 2.2 mV um (PMOS) over the square root of WL,
+   and the current factor with 0.5 % um and 0.33 % um. gm/ID at ss, 1.14 V,
+   -40 C, code 6, from an operating point of the column deck (merged
+   extraction): 10.8 per volt for a cell sink (4u/4u, 7.67 uA), 6.9 for the
+   copy leg and the input diode (16u/1u, 65 uA), 10.7 for a reference
+   half-unit (4u/8u). The comparator's own term is what the slice bench's
+   trip spread (0.059 LSB sigma at ss, 10 samples, ``signoff sim``) leaves
+   after its copy leg and reference group.
+
+   ==================================================  =================
+   Source                                              Sigma at T7 (LSB)
+   ==================================================  =================
+   Systematic (nominal run at ss, mean, not a sigma)   -0.018
+   Copy legs, slice 7 and slice 4 scaled               0.046
+   Comparator four scaled (latch and class-AB stage)   0.072
+   Comparator seven (latch and class-AB stage)         0.047
+   DAC residue scaled (1.42 % step, HALF, uniform)     0.035
+   Cells 1 to 3 with the replica against the mean      0.022
+   Always-on sinks                                     0.008
+   Reference ratio, 17 half-units against 11           0.024
+   Root sum of squares                                 0.109
+   ==================================================  =================
+
+   Mean plus 3 sigma is then about 0.34 LSB, under the 0.5 LSB row and
+   just inside the 0.35 LSB stretch row. The largest term is comparator four's
+   own offset scaled by 1.55; a smaller slice offset is the way to the
+   stretch row, and it stays at 0.057 to 0.059 LSB sigma on the extracted
+   slice against the 0.035 LSB aimed at. The sampled result beside it is
+   the CI run's ss threshold-7 figure in README section 2.
+
 1.5 Trim controller and co-simulation
 -------------------------------------
 

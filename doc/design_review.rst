@@ -203,7 +203,9 @@ below, numbered R1 to R7 as in that review.
        voltage (0.21 to 0.28 V over the corners).
      - row threshold_nominal (every nominal threshold within 0.05 LSB at
        every corner, 0.012 LSB bisection bins); rows ladder_kick_up and
-       ladder_kick_down.
+       ladder_kick_down, met at tt, ss and ff once VBP's capacitor was
+       doubled (0.0232 and -0.0243 LSB at ss, ladder bench in
+       ``signoff sim``; design notes, section 1.2).
    * - R3
      - The comparator-four offset scales into threshold 7 by 8.5/5.5.
      - serious
@@ -220,7 +222,8 @@ below, numbered R1 to R7 as in that review.
        one axis, the sink spines hug that axis, and every other spine that
        crosses one sink track has a twin crossing the other.
      - row sink_balance in signoff/slice.toml (tools/sink_caps.py on the
-       extracted netlist, tests/test_sink_caps.py), met: 0.066 fF.
+       extracted netlist, tests/test_sink_caps.py), met: 0.0718 fF on the
+       redrawn slice (``signoff run signoff/slice.toml``).
    * - R5
      - The decision at 0.1 LSB comes 0.54 ns before CKL falls at tt on the
        schematic, and layout capacitance on OUTP and OUTN uses that up.
@@ -229,16 +232,20 @@ below, numbered R1 to R7 as in that review.
        cut OUTP's wiring from 15.8 to 8.6 fF, and the clock generator's t_d
        is made of long-channel stages and a poly-resistor stage whose corner
        errors partly cancel (3.95 to 4.73 ns).
-     - row decision_slack in signoff/slice.toml (resolve bench), met in the
-       CI run: 0.54 ns at ff, 0.83 ns at ss. The crossing ss_n40C_1v26 gave
-       0.47 ns on the slice drawn before the cascodes; listed in
-       signoff/pending.
+     - row decision_slack in signoff/slice.toml (resolve bench), met:
+       0.76 ns at least on the slice with xmk at 3 uA
+       (``signoff run signoff/slice.toml``). The crossing ss_n40C_1v26 gave
+       0.47 ns on the slice drawn before the cascodes; README section 8
+       gives the crossing runs of the present slice.
    * - R6
      - The whole signoff run does not fit a 2-core machine.
      - serious
      - The cost of a thresholds sample cut without cutting samples, rows or
        limits; the CPU time of the signoff runs printed by .ci/run.
-     - .ci/run (CPU and wall time); README, run times per bench.
+     - .ci/run (CPU and wall time); README, run times per bench. Still
+       missed: a thresholds sample costs 418 to 542 CPU-s at ss on the
+       merged extraction (design notes, section 1.6), so row ci_cpu stays in
+       signoff/pending with the CI run's figure.
    * - R7
      - xmcg in slice 7 has about 60 mV of VDS at ss with code 0; the
        bisection's 0.047 LSB bins are too coarse for a 0.05 LSB row.

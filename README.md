@@ -94,7 +94,7 @@ The tests of the project's own code (pattern generator and checker, threshold an
 make test
 ```
 
-`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. `make layout` draws the slice into `build/layout/tarcol_slice.gds` with KLayout and the kit's PCells (`make build` does so too), and `make plots` renders `doc/tarcol_slice.png` from it. `signoff extract signoff/slice.toml tarcol_slice` matches the drawn slice against its schematic and writes its extracted netlist in seconds. Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`. `make rules` measures LU.b and the wide-metal spacing rules on the drawn slice (`build/layout/tarcol_slice.gds`) with `$PYTHON_EXE`, which has the klayout module.
+`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. `make layout` draws the slice into `build/layout/tarcol_slice.gds` with KLayout and the kit's PCells (`make build` does so too), and `make plots` renders `doc/tarcol_slice.png` from it. `make pex` (part of `make build`) runs `signoff extract signoff/slice.toml tarcol_slice`, which matches the drawn slice against its schematic and writes Magic's extracted netlist, then `tools/merge_parallel.py`, which leaves out the dummies and merges each device's parallel fingers back into one device with every wiring capacitor kept, into `build/pex/tarcol_slice.spice`; the column benches simulate that netlist (design notes, section 1.6). Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`. `make rules` measures LU.b and the wide-metal spacing rules on the drawn slice (`build/layout/tarcol_slice.gds`) with `$PYTHON_EXE`, which has the klayout module.
 
 ## 4 Tools
 
@@ -102,7 +102,7 @@ The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus 
 
 ## 5 Measurement methods
 
-The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected over +/-0.75 LSB about its nominal value with 2 pF on PAD into 0.047 LSB bins in the pre-trim sweep and in mismatch samples, and into 0.012 LSB bins after trim in nominal runs. The bisection starts in the middle half of the window and goes on into an outer quarter only when every answer pointed there, so a threshold within 0.375 LSB of nominal takes one step fewer than a bisection of the whole window, in the same bins. T is read and the pad set 15 ns after the rising clock edge, once the output latches hold the decision, and each step is held for two conversions, so COL has 93 ns to settle before the decision it is judged by. The sweep waits four conversions after enabling the pad, which shares its charge with COL. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. A deck that stops with "timestep too small" (one Newton attempt gone to NaN in a long step across the CKL edge) is run again with gear at trtol 2.5, then with trapezoidal integration, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run (design notes, section 1.4).
+The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected over +/-0.75 LSB about its nominal value with 2 pF on PAD into 0.047 LSB bins in the pre-trim sweep and in mismatch samples, and into 0.012 LSB bins after trim in nominal runs. The bisection starts in the middle half of the window and goes on into an outer quarter only when every answer pointed there, so a threshold within 0.375 LSB of nominal takes one step fewer than a bisection of the whole window, in the same bins. T is read and the pad set 15 ns after the rising clock edge, once the output latches hold the decision, and each step is held for two conversions, so COL has 93 ns to settle before the decision it is judged by. The sweep waits four conversions after enabling the pad, which shares its charge with COL. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. A deck that stops with "timestep too small" (one Newton attempt gone to NaN in a long step across the CKL edge) is run again with gear at trtol 2.5, then with trapezoidal integration, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run. A sweep that stops keeps the trips it finished, and its retries sweep only the rest. Every trip is printed behind a guard that ends the deck, with a sweep_stopped_at line, when the last time point falls short of the read time, because a stopped ngspice deck goes on printing figures from stale vectors (design notes, section 1.4).
 
 The three decks of a run (LSB, search, sweep) are separate ngspice processes with one seed, and the kit draws mismatch per device in netlist order, so the column is the first instance of each. Each deck prints VBN, VBP and the seven sink currents at the operating point with every IN low, and the run fails when they differ by more than 20 uV or 0.01 %; the run's note gives the largest difference. `make thresholds_double_hold CORNER=...` runs a nominal run that also sweeps the trimmed thresholds twice in nine steps (0.003 LSB bins), with the hold and with twice it, and fails when they differ by more than 0.01 LSB.
 
