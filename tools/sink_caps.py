@@ -3,42 +3,14 @@
 # sink_caps.py : extracted capacitance of the latch sink nodes
 # ----------------------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice_text import NetlistError, number, statements  # noqa: E402,F401
+
 CELL = "tarcol_slice"
 NETS = ("sinkp", "sinkn")
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?$")
-
-
-class NetlistError(Exception):
-    pass
-
-
-def number(text):
-    match = NUMBER.match(text.lower())
-    if not match:
-        raise NetlistError(f"unparsed value {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def statements(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def cell_body(lines, cell):

@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------------
+# spice_text.py : values and statements of an extracted SPICE netlist
+# ----------------------------------------------------------------------------
+import re
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+# a value with an optional scale suffix and a trailing F of farad
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(text):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise NetlistError(f"unparsed value {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def statements(text, comments=False):
+    """Lines with their + continuations joined; comment lines only with comments."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.rstrip() if comments else raw.strip()
+        if not line.strip() or (not comments and line.startswith("*")):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines

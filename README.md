@@ -146,14 +146,16 @@ The whole of `.ci/run` was started on a clean clone of the committed design with
 
 ## 8 Crossings
 
-`make -k -j2 crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `signoff/crossings/tarcol_crossings.toml` (the column's configuration with four more corners): slow and cold at the high supply (ss_n40C_1v26), fast and hot at the low supply (ff_85C_1v14), ss devices with bcs resistors and capacitors (ss_n40C_1v14_bcs) and ff devices with wcs (ff_85C_1v26_wcs). The logs land in `build/crossings/`. The runs below are `signoff sim` runs of the committed netlists with the extracted slice; the CI run of section 7 ran beside them, so a few were stopped for CPU and are listed as not run.
+`make -k -j2 crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `signoff/crossings/tarcol_crossings.toml` (the column's configuration with four more corners): slow and cold at the high supply (ss_n40C_1v26), fast and hot at the low supply (ff_85C_1v14), ss devices with bcs resistors and capacitors (ss_n40C_1v14_bcs) and ff devices with wcs (ff_85C_1v26_wcs). The logs land in `build/crossings/`. The srlatch and cell rows come from runs before the slice was redrawn, of blocks that have not changed since; the other rows come from `make -k -j3 crossing_ladder crossing_mirror crossing_clkgen crossing_resolve crossing_slice` on the committed netlists with the redrawn slice (xmk at 3 uA, VBP's 7.8 pF).
 
 | Bench | ss_n40C_1v26 | ff_85C_1v14 | ss_n40C_1v14_bcs | ff_85C_1v26_wcs |
 |---|---|---|---|---|
 | srlatch | all rows met | all rows met | all rows met | all rows met |
 | cell | all rows met | all rows met | cell_current 7.746 uA, below the tt-only 7.76 uA limit, as at ss_n40C_1v14 where the row does not apply; others met | all rows met |
-| slice (10 samples) | all rows met; S - COL at the trip 9.5 mV, offset sigma 0.026 LSB | not run | not run | not run |
-| ladder | ladder_kick_up 0.031 LSB and ladder_kick_down -0.033 LSB, missed as at ss_n40C_1v14; others met | not run | not run | not run |
-| mirror | not run | not run | not run | not run |
+| slice (10 samples) | slice_trip +0.059 LSB, missed; others met (S - COL at the trip 11.2 mV, offset sigma 0.059 LSB) | slice_trip -0.074 LSB, missed; others met (5.9 mV, 0.056 LSB) | @SLICE_BCS@ | @SLICE_WCS@ |
+| ladder | all rows met (kick 0.0229 and -0.0237 LSB) | all rows met (0.0143 and -0.0157 LSB) | all rows met (0.0249 and -0.0256 LSB) | all rows met (0.0124 and -0.0136 LSB) |
+| mirror | all rows met (mirror_tau 5.92 ns) | mirror_tau 7.44 ns, missed; residue met | all rows met (6.02 ns) | mirror_tau 7.35 ns, missed; residue met |
+| clkgen | all rows met (t_d 4.20 ns) | all rows met (4.17 ns) | all rows met (4.32 ns) | all rows met (4.38 ns) |
+| resolve | met, 3.47 ns; decision slack 0.70 ns | met, 2.99 ns; 1.15 ns | met, 3.52 ns; 0.76 ns | met, 3.13 ns; 1.23 ns |
 
-The clock generator's delay was designed against the crossings on the slice drawn before the reference cascodes (clkgen and resolve benches, extracted slice): t_d 4.20, 4.17, 4.32 and 4.38 ns and decision slack 0.47, 1.03, 0.53 and 1.11 ns in the order of the table, so the slack at ss_n40C_1v26 is 0.03 ns short of the 0.5 ns that the decision_slack row holds at the three signoff corners (design notes, section 1.8). The runs not made stay listed in `signoff/pending`.
+The decision slack at every crossing is now over the 0.5 ns that the decision_slack row holds at the three signoff corners. The missed crossing rows stay listed in `signoff/pending`.
