@@ -130,6 +130,22 @@ Long-channel output conductance
    No change has been tried yet; a cascode on the reference legs, or a
    ladder diode biased at S's voltage, is the first attempt.
 
+COL's time constant at ff
+   mirror_tau (COL's time constant at 2 units, at most 7 ns) is missed at
+   ff, 1.26 V, 85 C, where the diode's gm/ID is lowest. Attempt 1, shorter
+   followers in the slice, took it from 7.85 to 7.35 ns (mirror bench, CI
+   run of README section 7). COL's load is mostly the seven copy legs'
+   gates (16u/1u each) beside the diode's own. Attempt 2, copy legs and
+   input diode at l = 0.75 um in a copy of the netlists and of the merged
+   extraction: 5.26 ns at ff and 4.32 ns at ss, but slice_trip at ff read
+   -0.0508 LSB, one bisection bin past the row, with tt and ss unchanged
+   at +0.004 and +0.043 LSB. Attempt 3, l = 0.85 um: 6.06 ns at ff, and
+   slice_trip again -0.0508 LSB at ff (``signoff sim``, slice and mirror
+   benches, no mismatch). The slice's trip spans 0.086 LSB over the corners
+   against the row's 0.1, so the shorter copy leg waits for a slice whose
+   trip moves less between ss and ff; mirror_tau stays in signoff/pending
+   with 7.35 ns.
+
 1.4 Measurement
 ---------------
 
@@ -279,8 +295,9 @@ Threshold-7 error budget at ss
    just inside the 0.35 LSB stretch row. The largest term is comparator four's
    own offset scaled by 1.55; a smaller slice offset is the way to the
    stretch row, and it stays at 0.057 to 0.059 LSB sigma on the extracted
-   slice against the 0.035 LSB aimed at. The sampled result beside it is
-   the CI run's ss threshold-7 figure in README section 2.
+   slice against the 0.035 LSB aimed at. Beside it, the 10 ss samples of
+   the CI run of README section 7 put threshold 7 at -0.196 to +0.252 LSB
+   (mean +/- 3 sigma, 0.047 LSB bins), a sigma of about 0.075 LSB.
 
 1.5 Trim controller and co-simulation
 -------------------------------------

@@ -22,20 +22,41 @@ All circuits are hand-written sg13_lv transistor netlists for ngspice (one block
 
 ## 2 Results
 
-The comparator slice is drawn and extracted, and every column bench now simulates the extracted slice with the reference cascodes and the new clock generator. The figures of that design come from the CI run of section 7 (marked C), which had not ended when this was written, and from `signoff sim` runs of single benches (marked S2):
+The comparator slice is drawn and extracted, and every column bench simulates the extracted slice, merged to one device per schematic device (section 3), with the reference cascodes, the clock generator, cgd's 3 uA keep-alive and VBP's 7.8 pF. The figures below come from the whole `.ci/run` of section 7 on a clean clone of that design (marked C), whose column configuration ended SIGNOFF OPEN and slice configuration SIGNOFF PASS, and from `signoff sim` runs of single benches of the same netlists (marked S).
 
 | Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
 |---|---|---|---|---|---|
-| Pattern codes right (20 MS/s) | 64 of 64 | 64 C | 64 C | 60 C, missed | pattern |
-| Power over the pattern | at most 2.4 mW | 1.188 mW C | 1.059 mW C | 1.337 mW C | pattern |
-| Resolve 0.1 LSB from CKC rising, extracted slice | at most 8 ns | | 3.87 ns C | | resolve (slice configuration) |
-| Decision ahead of CKL falling, extracted slice | at least 0.5 ns | | 0.83 ns C | 0.54 ns C | resolve (slice configuration) |
-| COL time constant at 2 units | at most 7 ns | | 6.20 ns S2 | | mirror |
-| VBR 200 ns after an MSB trim step | +/-0.02 LSB | | 0.004 LSB S2 | | ladder |
-| VBR after a 0 to 7 code step | +/-0.03 LSB | | 0.031 LSB S2, missed | | ladder |
-| S - COL at the trip point | at most 30 mV | | 19.5 mV S2 | | slice |
-| Slice trip spread, sigma of 10 samples | at most 0.09 LSB | | 0.027 LSB S2 | | slice |
-| Thresholds 1 to 7 after trim, tt samples 1 to 7 | +/-0.5 LSB | -0.117 to +0.117 LSB C (0.047 LSB bins) | | | thresholds |
+| Pattern codes right (20 MS/s) | 64 of 64 | 64 C | 64 C | 64 C | pattern |
+| Power over the pattern | at most 2.4 mW | 1.234 mW C | 1.103 mW S | 1.386 mW S | pattern |
+| Pattern codes right (40 MS/s, stretch) | 64 of 64 | 17 C, missed | 17 S | 17 S | pattern |
+| Trim code after search, nominal | 1 to 14 | 7 with HALF C | 7 with HALF C | 7 with HALF C | thresholds |
+| Threshold 4 error after trim, nominal | +/-0.15 LSB | -0.029 LSB C | -0.006 LSB C | -0.053 LSB C | thresholds |
+| Largest threshold error after trim, nominal (0.012 LSB bins) | +/-0.05 LSB | -0.029 LSB C | -0.018 LSB C | -0.053 LSB C, missed | thresholds |
+| Resolve 0.1 LSB from CKC rising | at most 8 ns | | 3.52 ns C | | resolve |
+| COL time constant at 2 units | at most 7 ns | 6.78 ns C | 6.02 ns C | 7.35 ns C, missed | mirror |
+| COL residue 23 ns after a 9 to 2 step | +/-0.2 LSB | 0.115 LSB C | 0.077 LSB C | 0.146 LSB C | mirror |
+| VBR 200 ns after an MSB trim step | +/-0.02 LSB | | | 0.012 LSB C (worst) | ladder |
+| VBR after a 0 to 7 and a 7 to 0 code step | +/-0.03 LSB | 0.018, -0.020 LSB C | 0.023, -0.024 LSB C | 0.014, -0.015 LSB C | ladder |
+| S - COL at the trip point | at most 30 mV | 16.9 mV C | 21.1 mV C | 4.1 mV C | slice |
+| Slice trip against its reference | +/-0.05 LSB | +0.004 LSB C | +0.043 LSB C | -0.043 LSB C | slice |
+| CKL falls t_d after CKC rises | 3 to 5 ns | 4.16 ns C | 4.73 ns C | 3.95 ns C | clkgen |
+
+Mismatch samples, 10 at each corner (C), mean +/- 3 sigma of the post-trim errors in 0.047 LSB bins:
+
+| Threshold | Limit (stretch) | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | +/-0.5 (0.35) LSB | -0.059 to +0.077 | -0.070 to +0.117 | -0.108 to +0.052 |
+| 2 | +/-0.5 (0.35) LSB | -0.112 to +0.168 | -0.152 to +0.218 | -0.120 to +0.120 |
+| 3 | +/-0.5 (0.35) LSB | -0.196 to +0.252 | -0.206 to +0.262 | -0.178 to +0.178 |
+| 4 | +/-0.5 (0.35) LSB | -0.086 to +0.104 | -0.120 to +0.120 | -0.099 to +0.061 |
+| 5 | +/-0.5 (0.35) LSB | -0.123 to +0.207 | -0.170 to +0.254 | -0.164 to +0.211 |
+| 6 | +/-0.5 (0.35) LSB | -0.228 to +0.303 | -0.287 to +0.334 | -0.185 to +0.223 |
+| 7 | +/-0.5 (0.35) LSB | -0.198 to +0.301 | -0.196 to +0.252 | -0.176 to +0.232 |
+| Trim code | 1 to 14 | 5.30 to 9.50 | 4.47 to 9.73 | 5.30 to 9.50 |
+
+Every threshold row and every stretch threshold row is met at every corner; the threshold-7 budget at ss in the design notes (section 1.4) gives about 0.34 LSB against the sampled -0.196 to +0.252 LSB. The slice trip spread is 0.057 LSB sigma at tt (C, 10 samples) and 0.059 LSB at ss (S).
+
+The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. In the CI run it ended SIGNOFF PASS: DRC found no error, LVS matched, the planted layout fault was caught, resolve_slice read 3.56 ns at ss, the decision came 0.90, 1.13 and 0.76 ns before CKL fell at tt, ss and ff, sinkp and sinkn differed by 0.0718 fF, and LU.b and the wide-metal spacing rules found no violation. The slice measures 14,562 um2.
 
 The tables below are of the column as first built, on the schematic with estimated wire loads, before the slice was drawn. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of that design; that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
 
@@ -70,15 +91,6 @@ Mismatch samples, 10 at each corner (W):
 
 Threshold errors from the bisection are quantised to 0.047 LSB (five steps over a 1.5 LSB window), so a printed error of +/-0.023 LSB means the threshold lies within 0.047 LSB of its nominal value. In that run the ss nominal post-trim sweep stopped on a time step too small and was run again with trapezoidal integration, as section 5 describes; its log names the retry.
 
-The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. The figures below come from one whole `signoff run -j 2 signoff/slice.toml` of the committed layout, which ended SIGNOFF OPEN (LVS and decision_slack open, see `signoff/pending`). DRC found no error and the planted layout fault was caught.
-
-| Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
-|---|---|---|---|---|---|
-| Resolve 0.1 LSB from CKC rising, extracted | at most 8 ns | 3.37 ns | 3.75 ns | 3.21 ns | resolve |
-| Decision ahead of CKL falling, extracted | at least 0.5 ns | 0.15 ns, missed | 0.31 ns, missed | -0.09 ns, missed | resolve |
-| sinkp less sinkn capacitance, extracted | +/-0.2 fF | 0.066 fF | 0.066 fF | 0.066 fF | sink_caps |
-
-The resolve times at tt and ff come from the same runs, which the slack row needs; resolve_slice judges ss alone.
 
 ## 3 Setting up and running
 
@@ -138,11 +150,25 @@ The thresholds bench's decks were then timed on their own at ss, 1.14 V, -40 C, 
 | search (co-simulated) | about 260 s | 141 s | analog default trtol for XSPICE, controller clock from a digital oscillator |
 | sweep of a sample | 243 s (35 steps of two conversions) | about 200 s (28 steps, estimated from the per-step cost) | middle half of the window first |
 
-On the extracted column a tt mismatch sample took about 1,050 CPU-s in the CI run of section 7 (the run's own note), because the extraction splits every finger into a device of its own (design notes, section 1.6). Each thresholds run prints its CPU time in a note.
+On the extracted column as Magic writes it, a tt mismatch sample took about 1,050 CPU-s, because the extraction splits every finger into a device of its own. The column benches now simulate the merged extraction (design notes, section 1.6). CPU times of the present design, each from the run named:
+
+| Run | CPU time | Source |
+|---|---|---|
+| thresholds, nominal run (LSB, pre-trim sweep, search, seven-step post-trim sweep) | 904 to 976 CPU-s at each corner | CI run of section 7, the runs' notes |
+| thresholds, mismatch sample (LSB, search, five-step sweep) | 463 to 559 CPU-s in 29 samples; 1,024 CPU-s for the one whose sweep was retried | CI run of section 7, the runs' notes |
+| thresholds, all 33 runs | 18,574 CPU-s | CI run of section 7, sum of the notes |
+| thresholds, ss nominal and one ss sample | 819 and 418 CPU-s | `signoff sim` of two samples, the runs' notes |
+| pattern, one corner, 20 and 40 MS/s | about 850 CPU-s | `signoff sim` beside other runs |
+| slice bench, one corner with 10 mismatch samples | about 1,400 CPU-s | `signoff sim` beside other runs |
+| ladder, one corner | about 170 CPU-s | `signoff sim` |
+| mirror, one corner | about 145 CPU-s | `signoff sim` |
+| `signoff run signoff/slice.toml` | about 230 CPU-s | scratch run of the redrawn slice |
+
+In the CI run every thresholds run found its code in 39 polls, and one sample's sweep (tt, sample 7) stopped on a time step too small and was finished by its retry. The whole signoff run took 23,657 CPU-s, of which the thresholds bench took 79 %; that is about twice the 12,000 CPU-s that a 2-core machine allows in CI's 120 minutes, and stays listed in `signoff/pending` (ci_cpu).
 
 ## 7 CI
 
-The whole of `.ci/run` was started on a clean clone of the committed design with an empty HOME on this machine's 8 cores, with the extracted slice in the column. Its slice configuration ended SIGNOFF PASS. Its column configuration had not ended when this was written, as its thresholds bench costs about three times what it cost on the schematic slice; the figures it had printed are in section 2, each named as from that run. The previous whole run, on the schematic slice, took 3077 s of wall time and ended SIGNOFF OPEN with exit 0.
+The whole of `.ci/run` was run on a clean clone of the committed design with an empty HOME on this machine's 8 cores. It exited 0 after 3298 s of wall time and 23,722 CPU-s in all; the signoff runs took 3218 s of wall time and 23,657 CPU-s (user and system time of the children, as `.ci/run` prints them). `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/tarcol.toml` SIGNOFF OPEN: what failed was the real-number model and the OpenROAD flow, which are not built yet, mirror_tau at ff (7.35 ns) and threshold_nominal at ff (-0.053 LSB), all on `signoff/pending`. Both planted circuit and logic faults of the column and the layout fault of the slice were caught.
 
 ## 8 Crossings
 
@@ -152,7 +178,7 @@ The whole of `.ci/run` was started on a clean clone of the committed design with
 |---|---|---|---|---|
 | srlatch | all rows met | all rows met | all rows met | all rows met |
 | cell | all rows met | all rows met | cell_current 7.746 uA, below the tt-only 7.76 uA limit, as at ss_n40C_1v14 where the row does not apply; others met | all rows met |
-| slice (10 samples) | slice_trip +0.059 LSB, missed; others met (S - COL at the trip 11.2 mV, offset sigma 0.059 LSB) | slice_trip -0.074 LSB, missed; others met (5.9 mV, 0.056 LSB) | @SLICE_BCS@ | @SLICE_WCS@ |
+| slice (10 samples) | slice_trip +0.059 LSB, missed; others met (S - COL at the trip 11.2 mV, offset sigma 0.059 LSB) | slice_trip -0.074 LSB, missed; others met (5.9 mV, 0.056 LSB) | all rows met (slice_trip +0.043 LSB, 21.1 mV, 0.058 LSB) | all rows met (slice_trip -0.043 LSB, 4.1 mV, 0.055 LSB) |
 | ladder | all rows met (kick 0.0229 and -0.0237 LSB) | all rows met (0.0143 and -0.0157 LSB) | all rows met (0.0249 and -0.0256 LSB) | all rows met (0.0124 and -0.0136 LSB) |
 | mirror | all rows met (mirror_tau 5.92 ns) | mirror_tau 7.44 ns, missed; residue met | all rows met (6.02 ns) | mirror_tau 7.35 ns, missed; residue met |
 | clkgen | all rows met (t_d 4.20 ns) | all rows met (4.17 ns) | all rows met (4.32 ns) | all rows met (4.38 ns) |
