@@ -170,7 +170,7 @@ In the CI run every thresholds run found its code in 39 polls, and one sample's 
 
 The whole of `.ci/run` was run on a clean clone of the committed design with an empty HOME on this machine's 8 cores. It exited 0 after 3298 s of wall time and 23,722 CPU-s in all; the signoff runs took 3218 s of wall time and 23,657 CPU-s (user and system time of the children, as `.ci/run` prints them). `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/tarcol.toml` SIGNOFF OPEN: what failed was the real-number model and the OpenROAD flow, which are not built yet, mirror_tau at ff (7.35 ns) and threshold_nominal at ff (-0.053 LSB), all on `signoff/pending`. Both planted circuit and logic faults of the column and the layout fault of the slice were caught.
 
-A second whole `.ci/run` on a clean clone of the next commit, which changed only documents and the reasons in `signoff/pending`, exited 0 after 2864 s of wall time and 21,324 CPU-s in all (signoff runs 21,269 CPU-s), with the same verdicts and the same failed rows, all on `signoff/pending`. Its lower CPU time is the machine's load: nothing else ran beside it.
+A second whole `.ci/run` on a clean clone of the next commit, which changed only documents and the reasons in `signoff/pending`, exited 0 after 2864 s of wall time and 21,324 CPU-s in all (signoff runs 21,269 CPU-s), with the same verdicts and the same failed rows, all on `signoff/pending`. The first run shared the machine with the slice crossing runs of section 8 for its first minutes; the second ran alone.
 
 ## 8 Crossings
 
