@@ -48,9 +48,8 @@ falling edge of CLK, and COL settles while CLK is low. During that phase both
 nodes of every comparator latch are precharged to VDD and equalised, and CKL
 holds the SR latches in their unstable state (Y = YB = 1), so the output
 latches hold T. When CLK rises the comparators regenerate, CKL falls 3.95 to
-4.73 ns later (clkgen bench at ff and ss, schematic clock generator,
-signoff sim runs of that bench)
-and the output latches take the new code. The host captures T on the next
+4.73 ns later (clkgen bench at ff and ss, schematic clock generator, CI run
+of the README, section 7) and the output latches take the new code. The host captures T on the next
 falling edge, as the pattern bench does. A weight written in a cycle takes part in that cycle's
 conversion.
 
@@ -96,7 +95,11 @@ then be at least 2 (2 pF + C) / 2 pF conversions.
 =========
 
 The measured figures, each with the run that made it, are in the README's
-results table. Every figure is from the schematic with estimated wire loads.
+results table, section 2. Its first tables come from the CI run of the
+README, section 7, and from ``signoff sim`` runs, with the comparator slice
+extracted from its layout and every other block on its schematic; the
+tables after them are of the column as first built, on the schematic with
+estimated wire loads.
 
 6 Comparator slice layout
 =========================
@@ -115,15 +118,16 @@ top. The picture below is made by ``make plots`` from the drawn layout.
    :width: 60 %
 
 The slice's extracted figures are given in the following table, from the
-run of its own configuration in the whole CI run (README, section 7), which
-ended SIGNOFF PASS. The area is the drawn layout's bounding box.
+run of its own configuration (``signoff/slice.toml``, extracted slice) in
+the whole CI run of the README, section 7, which ended SIGNOFF PASS. The
+area is the drawn layout's bounding box.
 
 ==============================================  ============  =============
 Figure                                          Limit         Worst
 ==============================================  ============  =============
-Area                                                          14320 um2
-Resolve 0.1 LSB from CKC rising                 at most 8     3.87 ns, ss
-Decision ahead of CKL falling                   at least 0.5  0.54 ns, ff
-sinkp less sinkn capacitance                    +/-0.2        0.072 fF
+Area                                                          14562 um2
+Resolve 0.1 LSB from CKC rising                 at most 8     3.56 ns, ss
+Decision ahead of CKL falling                   at least 0.5  0.76 ns, ff
+sinkp less sinkn capacitance                    +/-0.2        0.0718 fF
 LU.b and wide-metal spacing violations          0             0
 ==============================================  ============  =============

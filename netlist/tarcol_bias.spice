@@ -29,8 +29,8 @@ xmpd   VBP   VBP   VDD VDD sg13_lv_pmos w=8u l=2u
 * current sources hang on VBP, and the ladder's sources turn VBP's move into
 * a reference error (0.5 mV of VBP is about 0.4 % of the reference). On the
 * cascoded, extracted column 3.75 pF let the kick at the next evaluation
-* reach 0.031 LSB at ss; 7.8 pF holds it near 0.024 LSB. MIM, which can sit over the
-* bias devices.
+* reach 0.031 LSB at ss; 7.8 pF holds it to 0.023 LSB. MIM, which can sit
+* over the bias devices.
 xcbp   VBP   VDD            cap_cmim w=72u l=72u
 
 .ends tarcol_bias

@@ -24,7 +24,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_text import NetlistError, number, statements  # noqa: E402,F401
+from spice_text import NetlistError, cell_span, number, statements  # noqa: E402,F401
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "as", "ad", "ps", "pd")
@@ -78,27 +78,14 @@ def merged_line(group):
 
 
 def merge(text, cell):
-    lines = statements(text, comments=True)
-    start = end = None
-    for index, line in enumerate(lines):
-        fields = line.lower().split()
-        if start is None and fields[:2] == [".subckt", cell]:
-            start = index
-        elif start is not None and fields and fields[0] == ".ends":
-            end = index
-            break
-    if start is None:
-        raise NetlistError(f"no subcircuit {cell}")
-    if end is None:
-        raise NetlistError(f"subcircuit {cell} has no .ends")
+    lines = statements(text)
+    start, end = cell_span(lines, cell)
 
     groups = {}
     order = []
     others = []
     dummies = 0
     for line in lines[start + 1:end]:
-        if line.lstrip().startswith("*"):
-            continue
         dev = mos(line)
         if dev is None:
             others.append(line)

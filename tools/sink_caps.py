@@ -7,23 +7,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_text import NetlistError, number, statements  # noqa: E402,F401
+from spice_text import NetlistError, cell_body, number, statements  # noqa: E402,F401
 
 CELL = "tarcol_slice"
 NETS = ("sinkp", "sinkn")
-
-
-def cell_body(lines, cell):
-    start = None
-    for index, line in enumerate(lines):
-        fields = line.lower().split()
-        if start is None and fields[:2] == [".subckt", cell]:
-            start = index + 1
-        elif start is not None and fields[0] == ".ends":
-            return lines[start:index]
-    if start is None:
-        raise NetlistError(f"no subcircuit {cell}")
-    raise NetlistError(f"subcircuit {cell} has no .ends")
 
 
 # ----------------------------------------------------------------------------

@@ -20,12 +20,12 @@ def number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def statements(text, comments=False):
-    """Lines with their + continuations joined; comment lines only with comments."""
+def statements(text):
+    """Lines with their + continuations joined, comment lines left out."""
     lines = []
     for raw in text.splitlines():
-        line = raw.rstrip() if comments else raw.strip()
-        if not line.strip() or (not comments and line.startswith("*")):
+        line = raw.strip()
+        if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
@@ -34,3 +34,22 @@ def statements(text, comments=False):
         else:
             lines.append(line)
     return lines
+
+
+def cell_span(lines, cell):
+    """Indices of a subcircuit's .subckt and .ends statements."""
+    start = None
+    for index, line in enumerate(lines):
+        fields = line.lower().split()
+        if start is None and fields[:2] == [".subckt", cell]:
+            start = index
+        elif start is not None and fields[0] == ".ends":
+            return start, index
+    if start is None:
+        raise NetlistError(f"no subcircuit {cell}")
+    raise NetlistError(f"subcircuit {cell} has no .ends")
+
+
+def cell_body(lines, cell):
+    start, end = cell_span(lines, cell)
+    return lines[start + 1:end]

@@ -174,7 +174,7 @@ A second whole `.ci/run` on a clean clone of the next commit, which changed only
 
 ## 8 Crossings
 
-`make -k -j2 crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `signoff/crossings/tarcol_crossings.toml` (the column's configuration with four more corners): slow and cold at the high supply (ss_n40C_1v26), fast and hot at the low supply (ff_85C_1v14), ss devices with bcs resistors and capacitors (ss_n40C_1v14_bcs) and ff devices with wcs (ff_85C_1v26_wcs). The logs land in `build/crossings/`. The srlatch and cell rows come from runs before the slice was redrawn, of blocks that have not changed since; the other rows come from `make -k -j3 crossing_ladder crossing_mirror crossing_clkgen crossing_resolve crossing_slice` on the committed netlists with the redrawn slice (xmk at 3 uA, VBP's 7.8 pF).
+`make -k -j2 crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `signoff/crossings/tarcol_crossings.toml` (the column's configuration with four more corners): slow and cold at the high supply (ss_n40C_1v26), fast and hot at the low supply (ff_85C_1v14), ss devices with bcs resistors and capacitors (ss_n40C_1v14_bcs) and ff devices with wcs (ff_85C_1v26_wcs). The logs land in `build/crossings/`. The srlatch and cell rows come from runs before the slice was redrawn, of blocks that have not changed since; the other rows come from `make -k -j3 crossing_ladder crossing_mirror crossing_clkgen crossing_resolve crossing_slice` on the committed netlists with the redrawn slice extracted (xmk at 3 uA, VBP's 7.8 pF) and every other block on its schematic.
 
 | Bench | ss_n40C_1v26 | ff_85C_1v14 | ss_n40C_1v14_bcs | ff_85C_1v26_wcs |
 |---|---|---|---|---|
