@@ -10,6 +10,7 @@ CORNER  ?= $(TT)
 PYTHON  ?= python3
 BUILD   := build
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SLICE   := $(BUILD)/layout/tarcol_slice.gds
 
@@ -20,7 +21,7 @@ CROSSINGS      := signoff/crossings/tarcol_crossings.toml
 CROSSING_CORNERS := ss_n40C_1v26 ff_85C_1v14 ss_n40C_1v14_bcs ff_85C_1v26_wcs
 CROSSING_RUNS  := $(addprefix crossing_,srlatch cell mirror ladder slice clkgen resolve)
 
-.PHONY: all build layout pex plots generated test rules signoff pending $(BENCHES) \
+.PHONY: all build layout pex plots generated flow test rules signoff pending $(BENCHES) \
         thresholds_double_hold crossings $(CROSSING_RUNS) clean
 
 all: build
@@ -57,6 +58,10 @@ generated:
 	$(PYTHON) tools/gen_column.py netlist/tarcol_column.spice
 	$(PYTHON) tools/pattern.py .
 	$(PYTHON) tests/cases/make_pattern_cases.py
+
+# Trim controller placed and routed by ORFS at 100 MHz, into build/flow
+flow:
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) bash flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Tests of the project's own code
