@@ -21,7 +21,7 @@ CROSSING_CORNERS := ss_n40C_1v26 ff_85C_1v14 ss_n40C_1v14_bcs ff_85C_1v26_wcs
 CROSSING_RUNS  := $(addprefix crossing_,srlatch cell mirror ladder slice clkgen resolve)
 
 .PHONY: all build layout pex plots generated test rules signoff pending $(BENCHES) \
-        thresholds_double_hold crossings $(CROSSING_RUNS) clean
+        thresholds_double_hold crossings $(CROSSING_RUNS) trim_yield clean
 
 all: build
 
@@ -95,6 +95,33 @@ $(CROSSING_RUNS): crossing_%: build
 	    signoff sim $(CROSSINGS) $* --corner $$corner > $$log 2>&1; status=$$?; \
 	    cat $$log; [ $$status = 0 ] || failed=1; \
 	done; [ -z "$$failed" ]
+
+# ----------------------------------------------------------------------------
+# Trim yield of the column model
+# ----------------------------------------------------------------------------
+
+# The trim controller's search and a pad sweep on each mismatch draw of the
+# real-number model; the report lands in build/yield/trim_yield.txt. Draws
+# come from one seeded stream, so YIELD_FIRST=N YIELD_DRAWS=1 runs draw N
+# again alone.
+MODEL_PARAMS  ?= model/params_tt_27C_1v20.txt
+MODEL_SPREADS ?= model/spreads_tt_27C_1v20.txt
+YIELD_DRAWS   ?= 1000
+YIELD_FIRST   ?= 0
+YIELD         := $(BUILD)/yield
+
+trim_yield:
+	mkdir -p $(YIELD)
+	rm -f $(YIELD)/trim_yield.txt $(YIELD)/trim_yield_draws.csv $(YIELD)/trim_yield.log
+	iverilog -g2012 -Wall -o $(YIELD)/tarcol_yield_tb.vvp -s tarcol_yield_tb \
+	    rtl/tarcol_trim.sv model/tarcol_column.sv model/tarcol_yield_tb.sv
+	vvp -n $(YIELD)/tarcol_yield_tb.vvp +params=$(MODEL_PARAMS) +spreads=$(MODEL_SPREADS) \
+	    +draws=$(YIELD_DRAWS) +first=$(YIELD_FIRST) \
+	    +report=$(YIELD)/trim_yield.txt +table=$(YIELD)/trim_yield_draws.csv \
+	    > $(YIELD)/trim_yield.log 2>&1; status=$$?; cat $(YIELD)/trim_yield.log; [ $$status = 0 ]
+	grep -qx 'bench complete' $(YIELD)/trim_yield.log
+	grep -qx 'report complete' $(YIELD)/trim_yield.txt
+	cat $(YIELD)/trim_yield.txt
 
 signoff: build
 	signoff run $(CONFIG)

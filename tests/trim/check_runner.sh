@@ -83,5 +83,37 @@ for mode in "" --figures; do
   fi
 done
 
+# A copy of the script in a tree without the model's parameters file
+mkdir -p "$work/tree/tests/trim"
+cp "$here/run.sh" "$work/tree/tests/trim/run.sh"
+for mode in "" --figures; do
+  output=$("$work/tree/tests/trim/run.sh" $mode "$work/build_tree")
+  got=$?
+  if [ "$got" -eq 2 ] && [[ $output == *"no model parameters file"* ]]; then
+    echo "PASS missing parameters file is an error ${mode}"
+  else
+    echo "FAIL missing parameters file is an error ${mode}: exit $got, expected 2"
+    failed=$((failed + 1))
+  fi
+done
+
+# The same tree with a parameters file that the model can't read
+root=$(cd "$here/../.." && pwd)
+mkdir -p "$work/tree/rtl" "$work/tree/model"
+cp "$root/rtl/tarcol_trim.sv" "$work/tree/rtl/"
+cp "$root/model/tarcol_column.sv" "$work/tree/model/"
+cp "$here/tarcol_trim_tb.sv" "$work/tree/tests/trim/"
+cp "$root/tests/cases/model_params_garbled.txt" "$work/tree/model/params_tt_27C_1v20.txt"
+for mode in "" --figures; do
+  output=$("$work/tree/tests/trim/run.sh" $mode "$work/build_garbled")
+  got=$?
+  if [ "$got" -eq 2 ] && [[ $output == *"vvp exited"* ]]; then
+    echo "PASS unreadable parameters file is an error ${mode}"
+  else
+    echo "FAIL unreadable parameters file is an error ${mode}: exit $got, expected 2"
+    failed=$((failed + 1))
+  fi
+done
+
 echo "failures = $failed"
 [ "$failed" -eq 0 ]

@@ -75,6 +75,10 @@ for tool in iverilog vvp; do
   command -v "$tool" > /dev/null || { echo "error: $tool not found"; exit 2; }
 done
 
+# The column model's parameters at tt, written by the model bench
+params=$root/model/params_tt_27C_1v20.txt
+[ -r "$params" ] || { echo "error: no model parameters file $params"; exit 2; }
+
 # work folder given, or a temporary one
 if [ -n "${1:-}" ]; then
   work=$1
@@ -85,7 +89,8 @@ else
 fi
 
 iverilog -g2012 -Wall -o "$work/tarcol_trim_tb.vvp" -s tarcol_trim_tb \
-  "$root/rtl/tarcol_trim.sv" "$here/tarcol_trim_tb.sv" > "$work/build.log" 2>&1
+  "$root/rtl/tarcol_trim.sv" "$root/model/tarcol_column.sv" "$here/tarcol_trim_tb.sv" \
+  > "$work/build.log" 2>&1
 status=$?
 cat "$work/build.log"
 if [ $status -ne 0 ]; then
@@ -93,7 +98,7 @@ if [ $status -ne 0 ]; then
   exit 2
 fi
 
-vvp -n "$work/tarcol_trim_tb.vvp" > "$work/sim.log" 2>&1
+vvp -n "$work/tarcol_trim_tb.vvp" +params="$params" > "$work/sim.log" 2>&1
 status=$?
 cat "$work/sim.log"
 if [ $status -ne 0 ]; then

@@ -8,8 +8,8 @@ module tarcol_trim_tb;
 
   localparam int  SETTLE      = 20;
   localparam real CLK_PERIOD  = 10.0;
-  localparam real EVAL_DELAY  = 12.0;         // conv rise to T[4]
   localparam real TIMEOUT     = 20000.0;      // per search
+  localparam real LADDER_TAU  = 20.0;         // VBR after a code change
 
   // --------------------------------------------------------------------------
   // Device under test
@@ -36,6 +36,34 @@ module tarcol_trim_tb;
   logic       ok;
 
   tarcol_trim #(.SETTLE(SETTLE)) dut (.*);
+
+  // --------------------------------------------------------------------------
+  // Column model
+  // --------------------------------------------------------------------------
+
+  logic [7:1] column_t;
+  logic [7:1] wwl   = '0;
+  logic       wd    = 1'b0;
+  logic       paden = 1'b0;
+  real        pad   = 0.0;
+  real        idd;
+
+  tarcol_column_model model (
+    .CLK   (conv),
+    .PADEN (paden),
+    .PAD   (pad),
+    .IN    (in),
+    .WWL   (wwl),
+    .WD    (wd),
+    .TEST  (test),
+    .REP   (rep),
+    .TRIM  (trim),
+    .HALF  (half),
+    .T     (column_t),
+    .IDD   (idd)
+  );
+
+  assign cmp4 = column_t[4];
 
   // --------------------------------------------------------------------------
   // Clocks
@@ -71,63 +99,105 @@ module tarcol_trim_tb;
   endtask
 
   // --------------------------------------------------------------------------
-  // Behavioural column and comparator four
+  // Known answers from the ladder table
   // --------------------------------------------------------------------------
 
-  // Threshold in units, linear in code + half_gain * half with an optional
-  // per-code error (codes). The reference moves to a new code with time
-  // constant tau, and T[4] is decided from the reference at conv's rising
-  // edge, so a read of an early conversion sees the old code.
-  real target_code;
-  real step_units = 0.1;
-  real half_gain  = 0.5;
-  real tau        = 20.0;
-  real code_error [0:15];
+  // Comparator four's readings are worked out here from the parameters
+  // file's table and the shifts this testbench has drawn, not from the
+  // model's own functions. A target position p places the threshold at code
+  // p on the HALF = 0 ladder, interpolated between codes, through comparator
+  // four's offset.
+  localparam int FOUR_HALVES = 11;
 
-  real     ref_start;
-  real     ref_final;
-  realtime ref_time;
+  real offset4_shift;
+  real cell_shift  [1:3];
+  real entry_shift [0:15][0:1];
 
-  function automatic real threshold(input logic [3:0] code, input logic half_on);
-    real position;
-    position = code + code_error[code] + (half_on ? half_gain : 0.0);
-    return 5.5 + step_units * (position - target_code);
+  function automatic real ladder(input int code, input int half_on);
+    return model.ref_half_ua[code][half_on] + entry_shift[code][half_on];
   endfunction
 
-  function automatic real reference_at(input realtime t);
-    return ref_final + (ref_start - ref_final) * $exp(-(t - ref_time) / tau);
+  function automatic real ladder_step(input int code);
+    int low;
+    low = (code < 0) ? 0 : (code > 14) ? 14 : code;
+    return ladder(low + 1, 0) - ladder(low, 0);
   endfunction
 
-  function automatic real column_units();
-    real units;
-    units = 2.0 + (rep ? 0.5 : 0.0);
-    for (int i = 1; i <= 7; i++)
-      if (in[i] && test) units += 1.0;
-    return units;
+  function automatic real ladder_at(input real position);
+    int low;
+    low = $floor(position);
+    low = (low < 0) ? 0 : (low > 14) ? 14 : low;
+    return ladder(low, 0) + (position - low) * ladder_step(low);
+  endfunction
+
+  // Cells 1 to 3, the replica and the always-on sink: 5.5 units
+  function automatic real search_current();
+    real current;
+    current = model.aon_ua + model.replica_ua;
+    for (int k = 1; k <= 3; k++) current += model.cell_ua[k] + cell_shift[k];
+    return current;
+  endfunction
+
+  function automatic real comparator4_margin(input int code, input int half_on);
+    return model.mirror_gain[4] * search_current()
+           - FOUR_HALVES * ladder(code, half_on) - (model.slice_offset_ua[4] + offset4_shift);
   endfunction
 
   function automatic logic settled_reading(input logic [3:0] code, input logic half_on);
-    return threshold(code, half_on) < 5.5;
+    return comparator4_margin(code, half_on) > 0.0;
   endfunction
 
-  task automatic settle_model();
-    ref_start = threshold(trim, half);
-    ref_final = ref_start;
-    ref_time  = $realtime;
+  task automatic shift_offset4(input real delta_ua);
+    model.draw_offset(4, delta_ua);
+    offset4_shift += delta_ua;
   endtask
 
-  always @(trim or half) begin
-    if (!$isunknown({trim, half})) begin
-      ref_start = reference_at($realtime);
-      ref_final = threshold(trim, half);
-      ref_time  = $realtime;
-    end
-  end
+  task automatic shift_cell(input int k, input real delta_ua);
+    model.draw_cell(k, delta_ua);
+    cell_shift[k] += delta_ua;
+  endtask
 
-  initial cmp4 = 1'bx;
+  task automatic shift_entry(input int code, input int half_on, input real delta_ua);
+    model.draw_reference(code, half_on, delta_ua);
+    entry_shift[code][half_on] += delta_ua;
+  endtask
 
-  always @(posedge conv)
-    cmp4 <= #(EVAL_DELAY) (reference_at($realtime) < column_units());
+  task automatic clear_shifts();
+    model.clear_draw();
+    offset4_shift = 0.0;
+    for (int k = 1; k <= 3; k++) cell_shift[k] = 0.0;
+    for (int c = 0; c <= 15; c++)
+      for (int h = 0; h <= 1; h++) entry_shift[c][h] = 0.0;
+  endtask
+
+  task automatic place_target(input real position);
+    shift_offset4(comparator4_margin(0, 0) + FOUR_HALVES * (ladder(0, 0) - ladder_at(position)));
+  endtask
+
+  // Comparator four's settled margin at a code, HALF = 0
+  task automatic place_margin(input logic [3:0] code, input real margin_ua);
+    shift_offset4(comparator4_margin(code, 0) - margin_ua);
+  endtask
+
+  // HALF as a share of each code's step
+  task automatic set_half_share(input real share);
+    for (int c = 0; c <= 15; c++)
+      shift_entry(c, 1, ladder(c, 0) + share * ladder_step(c) - ladder(c, 1));
+  endtask
+
+  // The ladder's residue is under 1e-8 of its last step after 20 time constants
+  task automatic settle_ladder();
+    #(20.0 * LADDER_TAU);
+  endtask
+
+  // Comparator four's margin that a reference falling from the old code
+  // crosses 195 ns after the change
+  function automatic real close_above(input logic [3:0] old_code, input logic old_half,
+                                      input logic [3:0] new_code);
+    real drop;
+    drop = FOUR_HALVES * (ladder(old_code, old_half) - ladder(new_code, 0));
+    return drop * $exp(-(SETTLE * CLK_PERIOD - 5.0) / LADDER_TAU);
+  endfunction
 
   // --------------------------------------------------------------------------
   // Reporting
@@ -146,21 +216,24 @@ module tarcol_trim_tb;
     end
   endtask
 
-  // Every output bit ever unknown once reset has been asserted
-  logic [15:0] outputs;
-  logic [15:0] unknown_seen = '0;
-  logic        watch_unknown = 1'b0;
+  // Every controller output and T bit ever unknown once reset has been
+  // asserted
+  localparam int WATCHED = 23;
 
-  assign outputs = {in, test, rep, half, trim, busy, ok};
+  logic [WATCHED-1:0] outputs;
+  logic [WATCHED-1:0] unknown_seen = '0;
+  logic               watch_unknown = 1'b0;
+
+  assign outputs = {column_t, in, test, rep, half, trim, busy, ok};
 
   always @(outputs or posedge clk or negedge clk)
     if (watch_unknown)
-      for (int i = 0; i < 16; i++)
+      for (int i = 0; i < WATCHED; i++)
         if ($isunknown(outputs[i])) unknown_seen[i] = 1'b1;
 
-  function automatic int count_unknown(input logic [15:0] value);
+  function automatic int count_unknown(input logic [WATCHED-1:0] value);
     int n = 0;
-    for (int i = 0; i < 16; i++)
+    for (int i = 0; i < WATCHED; i++)
       if ($isunknown(value[i])) n++;
     return n;
   endfunction
@@ -178,7 +251,6 @@ module tarcol_trim_tb;
   int         shortest_search = 1 << 30;
   logic       lines_wrong;
   logic       ok_while_busy;
-  logic       half_early;
 
   always @(posedge busy) busy_rises++;
 
@@ -316,30 +388,35 @@ module tarcol_trim_tb;
     return reads_expected() * (SETTLE + 2 * $ceil(conv_period / CLK_PERIOD) + 5) + SETTLE + 3;
   endfunction
 
-  // Distance above the new code at which a reference falling from the old
-  // code crosses 195 ns after the change
-  function automatic real close_above(input logic [3:0] old_code, input logic old_half,
-                                      input logic [3:0] new_code);
-    real drop;
-    drop = old_code + (old_half ? half_gain : 0.0) - new_code;
-    return drop * $exp(-(SETTLE * CLK_PERIOD - 5.0) / tau);
+  // Comparator four's reading in a conversion sampled a given time after a
+  // code change from old to new, made by a load while idle. The column
+  // clock is restarted at the change so that CKL falls at that time.
+  task automatic reading_after_change(input logic [3:0] old_code, input logic old_half,
+                                      input logic [3:0] new_code, input real after_ns,
+                                      output logic reading);
+    host_trim = old_code;
+    host_half = old_half;
+    pulse_load();
+    settle_ladder();
+    host_trim = new_code;
+    host_half = 1'b0;
+    @(negedge clk) load = 1'b1;
+    @(trim or half);
+    restart_conv(after_ns - model.clkgen_td_ns);
+    @(negedge clk) load = 1'b0;
+    @(posedge conv);
+    @(negedge conv);
+    reading = cmp4;
+  endtask
+
+  // The threshold of comparator four at the code lies below 5.5 units, and
+  // at the next code above them.
+  function automatic logic brackets(input logic [3:0] code);
+    return settled_reading(code, 1'b0) && (code == 4'd15 || !settled_reading(code + 4'd1, 1'b0));
   endfunction
 
-  // Reading of a conversion started a given time after the code change
-  function automatic logic early_reading(input logic [3:0] old_code, input logic old_half,
-                                         input logic [3:0] new_code, input real after,
-                                         input real base);
-    real drop;
-    real reference;
-    drop      = old_code + (old_half ? half_gain : 0.0) - new_code;
-    reference = new_code + drop * $exp(-after / tau);
-    return reference < base + close_above(old_code, old_half, new_code);
-  endfunction
-
-  task automatic search_case(input string name, input real target, input int code, input logic ok_expected);
+  task automatic search_case(input string name, input int code, input logic ok_expected);
     logic finished;
-    target_code = target;
-    settle_model();
     run_search(finished);
     check({name, " finishes"}, finished);
     check({name, " code"}, trim === 4'(code) && half === 1'b1,
@@ -347,10 +424,18 @@ module tarcol_trim_tb;
     check({name, " ok"}, ok === ok_expected, $sformatf("ok %b expected %b", ok, ok_expected));
     check({name, " steps"}, sequence_matches() && expected_code == 4'(code) && expected_ok == ok_expected,
           sequence_text());
+    if (ok_expected)
+      check({name, " brackets 5.5 units"}, brackets(4'(code)),
+            $sformatf("margins %.4f and %.4f uA", comparator4_margin(code, 0), comparator4_margin(code + 1, 0)));
     check({name, " column lines"}, !lines_wrong);
     check({name, " ok low while busy"}, !ok_while_busy);
     check({name, " length"}, search_cycles >= shortest_allowed() && search_cycles <= longest_allowed(),
           $sformatf("%0d cycles, allowed %0d to %0d", search_cycles, shortest_allowed(), longest_allowed()));
+  endtask
+
+  task automatic search_at(input string name, input real position, input int code, input logic ok_expected);
+    place_target(position);
+    search_case(name, code, ok_expected);
   endtask
 
   // --------------------------------------------------------------------------
@@ -358,6 +443,7 @@ module tarcol_trim_tb;
   // --------------------------------------------------------------------------
 
   logic       finished;
+  logic       reading;
   logic [3:0] kept_trim;
   logic       kept_half;
   logic       kept_reading;
@@ -365,10 +451,9 @@ module tarcol_trim_tb;
   int         phase_index;
   real        phase;
   real        period;
+  real        step;
 
   initial begin
-    for (int i = 0; i < 16; i++) code_error[i] = 0.0;
-    target_code = 8.0;
     rst_n     = 1'b1;
     start     = 1'b0;
     load      = 1'b0;
@@ -378,7 +463,11 @@ module tarcol_trim_tb;
     host_trim = 4'd3;
     host_half = 1'b1;
 
-    // reset, with cmp4 and conv still unknown
+    wait (model.loaded);
+    clear_shifts();
+    model.set_ladder_tau(LADDER_TAU);
+
+    // reset, with conv still unknown
     #1 rst_n = 1'b0;
     #1 watch_unknown = 1'b1;
     #(3 * CLK_PERIOD);
@@ -387,9 +476,17 @@ module tarcol_trim_tb;
           $sformatf("trim %0d half %b ok %b busy %b", trim, half, ok, busy));
     @(negedge clk) rst_n = 1'b1;
     #(10 * CLK_PERIOD);
-    check("idle outputs known with cmp4 and conv unknown", count_unknown(outputs) == 0,
+    check("idle outputs known with conv unknown", count_unknown(outputs) == 0,
           $sformatf("%b", outputs));
     check("idle after reset", busy === 1'b0 && trim === 4'd8 && half === 1'b0);
+
+    // weights 1, 2, 5 and 6 written before the column clock runs
+    for (int k = 1; k <= 7; k++) begin
+      wd = (k == 1 || k == 2 || k == 5 || k == 6);
+      #1 wwl[k] = 1'b1;
+      #3 wwl[k] = 1'b0;
+    end
+    wd = 1'b0;
 
     // host lines pass through while idle; trim and half hold
     for (int i = 0; i < 9; i++) begin
@@ -417,36 +514,50 @@ module tarcol_trim_tb;
     host_rep  = 1'b0;
 
     // targets between codes
-    search_case("between 11 and 12", 11.3, 11, 1'b1);
+    search_at("between 11 and 12", 11.3, 11, 1'b1);
     restart_conv(13.1);
-    search_case("between 4 and 5", 4.6, 4, 1'b1);
+    search_at("between 4 and 5", 4.6, 4, 1'b1);
     restart_conv(27.9);
-    search_case("between 7 and 8", 7.5, 7, 1'b1);
+    search_at("between 7 and 8", 7.5, 7, 1'b1);
     restart_conv(41.3);
-    search_case("between 8 and 9", 8.2, 8, 1'b1);
+    search_at("between 8 and 9", 8.2, 8, 1'b1);
     restart_conv(6.6);
-    search_case("between 1 and 2", 1.3, 1, 1'b1);
+    search_at("between 1 and 2", 1.3, 1, 1'b1);
     restart_conv(33.3);
-    search_case("between 14 and 15", 14.7, 14, 1'b1);
+    search_at("between 14 and 15", 14.7, 14, 1'b1);
+
+    // The cells carry the target too: cells 1 to 3 take the current that
+    // moves comparator four's crossing from code 8.2 down to 5.6.
+    place_target(8.2);
+    for (int k = 1; k <= 3; k++)
+      shift_cell(k, -FOUR_HALVES * (ladder_at(8.2) - ladder_at(5.6)) / model.mirror_gain[4] / 3.0);
+    search_case("cells move the target", 5, 1'b1);
+    clear_shifts();
 
     // ends of the range
-    search_case("between 0 and 1", 0.4, 0, 1'b0);
-    search_case("below code 0", -2.0, 0, 1'b0);
-    search_case("between 15 and 16", 15.6, 15, 1'b0);
-    search_case("above code 15", 18.0, 15, 1'b0);
+    search_at("between 0 and 1", 0.4, 0, 1'b0);
+    search_at("below code 0", -2.0, 0, 1'b0);
+    search_at("between 15 and 16", 15.6, 15, 1'b0);
+    search_at("above code 15", 18.0, 15, 1'b0);
 
-    // failing final checks
-    half_gain = 1.5;
-    search_case("half too large", 11.3, 11, 1'b0);
-    half_gain = -0.5;
-    search_case("half reversed", 11.7, 11, 1'b0);
-    half_gain = 0.5;
-    code_error[12] = -0.8;
-    search_case("code 12 below code 11", 11.4, 12, 1'b0);
-    code_error[12] = 0.0;
+    // failing final checks, with the ladder changed after the target is placed
+    place_target(11.3);
+    set_half_share(1.5);
+    search_case("half too large", 11, 1'b0);
+    clear_shifts();
+    place_target(11.7);
+    set_half_share(-0.5);
+    search_case("half reversed", 11, 1'b0);
+    clear_shifts();
+    place_target(11.4);
+    step = ladder_step(11);
+    shift_entry(12, 0, -0.8 * step);
+    shift_entry(12, 1, -0.8 * step);
+    search_case("code 12 below code 11", 12, 1'b0);
+    clear_shifts();
 
     // ok holds, then load clears it
-    search_case("before hold", 6.4, 6, 1'b1);
+    search_at("before hold", 6.4, 6, 1'b1);
     #(2000.0);
     check("ok and code hold while idle", ok === 1'b1 && trim === 4'd6 && half === 1'b1 && busy === 1'b0);
     host_trim = 4'd6;
@@ -456,8 +567,6 @@ module tarcol_trim_tb;
     check("load clears ok", ok === 1'b0 && trim === 4'd6 && half === 1'b1);
 
     // start and load ignored while busy; start held past the end
-    target_code = 6.4;
-    settle_model();
     clear_record();
     host_trim     = 4'd3;
     host_half     = 1'b0;
@@ -492,12 +601,12 @@ module tarcol_trim_tb;
     host_in   = 7'b0000111;
     host_test = 1'b1;
     host_rep  = 1'b1;
-    search_case("before reset", 9.35, 9, 1'b1);
+    search_at("before reset", 9.35, 9, 1'b1);
     kept_trim      = trim;
     kept_half      = half;
-    kept_threshold = threshold(trim, half);
+    kept_threshold = model.threshold_error_lsb(4, trim, half);
     @(posedge conv);
-    #(EVAL_DELAY + 1.0);
+    @(negedge conv);
     kept_reading   = cmp4;
     apply_reset();
     #1;
@@ -505,19 +614,19 @@ module tarcol_trim_tb;
     host_trim = kept_trim;
     host_half = kept_half;
     pulse_load();
-    #(SETTLE * CLK_PERIOD);
+    settle_ladder();
     @(posedge conv);
-    #(EVAL_DELAY + 1.0);
+    @(negedge conv);
     check("load restores the threshold",
-          trim === kept_trim && half === kept_half && threshold(trim, half) == kept_threshold && cmp4 === kept_reading,
+          trim === kept_trim && half === kept_half && model.TRIM === kept_trim && model.HALF === kept_half &&
+          model.threshold_error_lsb(4, model.TRIM, model.HALF) == kept_threshold && cmp4 === kept_reading,
           $sformatf("trim %0d half %b", trim, half));
 
     // reset during a search
-    host_in     = 7'b1111000;
-    host_test   = 1'b0;
-    host_rep    = 1'b0;
-    target_code = 3.3;
-    settle_model();
+    host_in   = 7'b1111000;
+    host_test = 1'b0;
+    host_rep  = 1'b0;
+    place_target(3.3);
     pulse_start();
     #(900.0);
     @(negedge clk) rst_n = 1'b0;
@@ -526,19 +635,33 @@ module tarcol_trim_tb;
     #(2 * CLK_PERIOD);
     @(negedge clk) rst_n = 1'b1;
     #(5 * CLK_PERIOD);
-    search_case("after reset during search", 3.3, 3, 1'b1);
+    search_case("after reset during search", 3, 1'b1);
 
-    // Synchroniser and two-edge wait. The target sits just above a trial
-    // code that the reference reaches from above, so a conversion started
-    // less than 195 ns after the change reads 0. Only the second conv edge
-    // counted after the settle wait is safe, for any phase and period.
-    // After a read the next code change follows a conv edge by a fixed
-    // latency, so the first trial (from code 15 with half) and unusual
+    // Synchroniser and two-edge wait. Comparator four's margin sits just
+    // above a trial code that the reference reaches from above, so a
+    // conversion sampled less than 195 ns after the change reads 0. Only the
+    // second conv edge counted after the settle wait is safe, for any phase
+    // and period. After a read the next code change follows a conv edge by a
+    // fixed latency, so the first trial (from code 15 with half) and unusual
     // periods are where an early conversion can be met.
-    check("sync model wrong 180 ns after 8 to 4", !early_reading(4'd8, 1'b0, 4'd4, 180.0, 4.0));
-    check("sync model right 200 ns after 8 to 4", early_reading(4'd8, 1'b0, 4'd4, 200.0, 4.0));
-    check("sync model wrong 180 ns after 15.5 to 8", !early_reading(4'd15, 1'b1, 4'd8, 180.0, 8.0));
-    check("sync model right 200 ns after 15.5 to 8", early_reading(4'd15, 1'b1, 4'd8, 200.0, 8.0));
+    host_in   = 7'b0000111;
+    host_test = 1'b1;
+    host_rep  = 1'b1;
+    place_margin(4'd4, close_above(4'd8, 1'b0, 4'd4));
+    reading_after_change(4'd8, 1'b0, 4'd4, 180.0, reading);
+    check("ladder reads 0 180 ns after 8 to 4", reading === 1'b0);
+    reading_after_change(4'd8, 1'b0, 4'd4, 200.0, reading);
+    check("ladder reads 1 200 ns after 8 to 4", reading === 1'b1);
+    clear_shifts();
+    place_margin(4'd8, close_above(4'd15, 1'b1, 4'd8));
+    reading_after_change(4'd15, 1'b1, 4'd8, 180.0, reading);
+    check("ladder reads 0 180 ns after 15.5 to 8", reading === 1'b0);
+    reading_after_change(4'd15, 1'b1, 4'd8, 200.0, reading);
+    check("ladder reads 1 200 ns after 15.5 to 8", reading === 1'b1);
+    clear_shifts();
+    host_in   = 7'b1111000;
+    host_test = 1'b0;
+    host_rep  = 1'b0;
 
     for (int p = 0; p < 5; p++) begin
       for (phase_index = 0; phase_index < 10; phase_index++) begin
@@ -547,10 +670,11 @@ module tarcol_trim_tb;
         host_trim = 4'd8;
         host_half = 1'b0;
         pulse_load();
-        settle_model();
+        settle_ladder();
+        clear_shifts();
+        place_margin(4'd4, close_above(4'd8, 1'b0, 4'd4));
         restart_conv(phase, period);
-        search_case($sformatf("sync at 4, period %0.1f phase %0.2f", period, phase),
-                    4.0 + close_above(4'd8, 1'b0, 4'd4), 4, 1'b1);
+        search_case($sformatf("sync at 4, period %0.1f phase %0.2f", period, phase), 4, 1'b1);
       end
     end
 
@@ -559,10 +683,11 @@ module tarcol_trim_tb;
       host_trim = 4'd15;
       host_half = 1'b1;
       pulse_load();
-      settle_model();
+      settle_ladder();
+      clear_shifts();
+      place_margin(4'd8, close_above(4'd15, 1'b1, 4'd8));
       restart_conv(phase);
-      search_case($sformatf("sync at 8 from 15, phase %0.2f", phase),
-                  8.0 + close_above(4'd15, 1'b1, 4'd8), 8, 1'b1);
+      search_case($sformatf("sync at 8 from 15, phase %0.2f", phase), 8, 1'b1);
     end
 
     #(100.0);

@@ -100,13 +100,15 @@ The main job runs the 64-cycle pattern on the whole column at typical, with the 
 make pattern CORNER=tt_27C_1v20
 ```
 
-The tests of the project's own code (pattern generator and checker, threshold and LSB measurement, kit rule script, trim controller testbench):
+The tests of the project's own code (pattern generator and checker, threshold and LSB measurement, kit rule script, column model, trim controller testbench):
 
 ```
 make test
 ```
 
 `.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. `make layout` draws the slice into `build/layout/tarcol_slice.gds` with KLayout and the kit's PCells (`make build` does so too), and `make plots` renders `doc/tarcol_slice.png` from it. `make pex` (part of `make build`) runs `signoff extract signoff/slice.toml tarcol_slice`, which matches the drawn slice against its schematic and writes Magic's extracted netlist, then `tools/merge_parallel.py`, which leaves out the dummies and merges each device's parallel fingers back into one device with every wiring capacitor kept, into `build/pex/tarcol_slice.spice`; the column benches simulate that netlist (design notes, section 1.6). Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`. `make rules` measures LU.b and the wide-metal spacing rules on the drawn slice (`build/layout/tarcol_slice.gds`) with `$PYTHON_EXE`, which has the klayout module.
+
+The real-number model of the column (`model/tarcol_column.sv`, Icarus) reads its currents, gains, offsets and times from a parameters file given with `+params=FILE`. The trim controller's testbench runs the RTL around it at tt (`model/params_tt_27C_1v20.txt`), with a 20 ns time constant for VBR after each code change, which the testbench sets because the file carries none. `make trim_yield` runs the controller's search and a pad sweep in 0.01 LSB bins on 1,000 seeded mismatch draws of the model, with the spreads of `model/spreads_tt_27C_1v20.txt`, and writes `build/yield/trim_yield.txt` and one row a draw in `build/yield/trim_yield_draws.csv`; `make trim_yield YIELD_FIRST=N YIELD_DRAWS=1` runs draw N again alone. Both files in `model/` are placeholders with typed-in example values until the model bench writes them, so the yield they give is no figure of the column.
 
 ## 4 Tools
 
