@@ -14,6 +14,13 @@ FLOW_HOME ?= /opt/orfs/flow
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SLICE   := $(BUILD)/layout/tarcol_slice.gds
 
+# Signoff run that the datasheet's plots and tables are made from, and its
+# name in their captions (default: the date of its report.json)
+SIGNOFF_RUN ?= $(BUILD)/signoff/tarcol
+RUN_NAME    ?=
+RUN_OPTION   = $(if $(RUN_NAME),--run "$(RUN_NAME)")
+PLOT_OPTIONS ?=
+
 BENCHES := srlatch cell mirror ladder slice clkgen resolve pattern thresholds
 
 # Each block's shortest bench at the crossings of the specification's ranges
@@ -21,8 +28,8 @@ CROSSINGS      := signoff/crossings/tarcol_crossings.toml
 CROSSING_CORNERS := ss_n40C_1v26 ff_85C_1v14 ss_n40C_1v14_bcs ff_85C_1v26_wcs
 CROSSING_RUNS  := $(addprefix crossing_,srlatch cell mirror ladder slice clkgen resolve)
 
-.PHONY: all build layout pex plots generated flow test rules signoff pending $(BENCHES) \
-        thresholds_double_hold crossings $(CROSSING_RUNS) clean
+.PHONY: all build layout pex plots datasheet_tables generated flow test rules signoff pending \
+        $(BENCHES) thresholds_double_hold crossings $(CROSSING_RUNS) clean
 
 all: build
 
@@ -49,9 +56,15 @@ pex: layout
 	mkdir -p $(dir $(PEX))
 	$(PYTHON) tools/merge_parallel.py $(BUILD)/extracted/tarcol_slice.spice $(PEX) tarcol_slice
 
-# Committed picture of the drawn slice
+# Committed pictures: the drawn slice, then the plots of a signoff run
+# (PLOT_OPTIONS="--leave-out thresholds_trim" and so on leaves one out)
 plots: layout
 	$(KLAYOUT) -rd gds=$(SLICE) -rd png=doc/tarcol_slice.png -r layout/plot_slice.py
+	$(PYTHON) tools/plots.py $(SIGNOFF_RUN) $(RUN_OPTION) --config $(CONFIG) $(PLOT_OPTIONS)
+
+# Committed characteristics tables of the datasheet, from a signoff run
+datasheet_tables:
+	$(PYTHON) tools/datasheet_tables.py $(SIGNOFF_RUN) $(RUN_OPTION) --config $(CONFIG)
 
 # Typed-out netlists and decks; the tests check that they match their scripts.
 generated:

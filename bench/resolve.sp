@@ -154,15 +154,24 @@ set trip = "$&trip"
 * after which the SR latch no longer follows the comparator. On the extracted
 * slice it agreed within 5 ps with the clkgen bench's td_ns less time_ns at
 * every corner, and grew with t_d when the delay line was lengthened.
+* Both runs' waveforms are written to resolve_plus.dat and resolve_minus.dat
+* in the run folder for the datasheet's plot (tools/plots.py).
 set wrong = 0
 set slowest = 0
 set least = 1e3
+set wr_singlescale
+set wr_vecnames
 foreach sign 1 -1
   let drive = $trip + $sign * 0.8e-6
   set drive = "$&drive"
   alterparam ipad = $drive
   reset
   tran 20p 50n
+  if $sign gt 0
+    wrdata resolve_plus.dat v(ckc) v(ckl) v(y7) v(yb7)
+  else
+    wrdata resolve_minus.dat v(ckc) v(ckl) v(y7) v(yb7)
+  end
   meas tran ya find v(y7) at=49n
   meas tran yba find v(yb7) at=49n
   if $sign gt 0
