@@ -29,7 +29,8 @@ CROSSING_CORNERS := ss_n40C_1v26 ff_85C_1v14 ss_n40C_1v14_bcs ff_85C_1v26_wcs
 CROSSING_RUNS  := $(addprefix crossing_,srlatch cell mirror ladder slice clkgen resolve)
 
 .PHONY: all build layout pex plots datasheet_tables generated flow test rules signoff pending \
-        $(BENCHES) thresholds_double_hold crossings $(CROSSING_RUNS) trim_yield clean
+        $(BENCHES) thresholds_double_hold crossings $(CROSSING_RUNS) trim_yield model_params \
+        model_spreads clean
 
 all: build
 
@@ -95,7 +96,7 @@ $(BENCHES): build
 # Nominal thresholds run that also sweeps the trimmed thresholds with single
 # and double holds in 0.003 LSB bins; it fails when they differ by 0.01 LSB.
 thresholds_double_hold: build
-	signoff sim $(CONFIG) thresholds --corner $(CORNER) --at hold_check=1
+	signoff sim $(CONFIG) thresholds --corner $(CORNER) --samples 0 --at hold_check=1
 
 # LU.b and wide-metal spacing on the drawn slice
 rules: layout
@@ -117,6 +118,19 @@ $(CROSSING_RUNS): crossing_%: build
 # ----------------------------------------------------------------------------
 # Trim yield of the column model
 # ----------------------------------------------------------------------------
+
+# The model's parameters at tt from the model bench, and their mismatch
+# spreads from its block simulations on ten mismatch samples (about 700 CPU-s)
+MODEL_RUN := $(BUILD)/model_run
+
+model_params: build
+	signoff sim $(CONFIG) model --corner $(TT) --out $(MODEL_RUN)
+	( echo "# Made by make model_params (signoff sim of the model bench at $(TT))."; \
+	  cat $(MODEL_RUN)/spec/model/$(TT)/model_params.txt ) > model/params_$(TT).txt
+
+model_spreads: model_params
+	$(PYTHON) tools/model_spreads.py $(MODEL_RUN)/spec/model/$(TT) $(MODEL_RUN)/spice \
+	    model/spreads_$(TT).txt --samples 10
 
 # The trim controller's search and a pad sweep on each mismatch draw of the
 # real-number model; the report lands in build/yield/trim_yield.txt. Draws

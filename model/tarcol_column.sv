@@ -35,10 +35,11 @@ module tarcol_column_model (
   real decide_tau_ns;
   real decide_od_ua;
   real outlatch_ns;
+  real ladder_tau_ns;
   real idd_static_ua;
   real conv_charge_pc;
 
-  localparam int SETTINGS = 63;
+  localparam int SETTINGS = 64;
 
   string setting_name  [0:SETTINGS-1];
   real   setting_value [0:SETTINGS-1];
@@ -61,6 +62,7 @@ module tarcol_column_model (
     setting_name[n++] = "decide_tau_ns";
     setting_name[n++] = "decide_od_ua";
     setting_name[n++] = "outlatch_ns";
+    setting_name[n++] = "ladder_tau_ns";
     setting_name[n++] = "idd_static_ua";
     setting_name[n++] = "conv_charge_pc";
     if (n != SETTINGS) $fatal(1, "tarcol_column_model: %0d names listed, %0d expected", n, SETTINGS);
@@ -172,6 +174,7 @@ module tarcol_column_model (
     decide_tau_ns  = setting("decide_tau_ns");
     decide_od_ua   = setting("decide_od_ua");
     outlatch_ns    = setting("outlatch_ns");
+    ladder_tau_ns  = setting("ladder_tau_ns");
     idd_static_ua  = setting("idd_static_ua");
     conv_charge_pc = setting("conv_charge_pc");
     for (int i = 1; i <= 7; i++) begin
@@ -188,6 +191,8 @@ module tarcol_column_model (
 
   // A zero or negative current, gain or time would give a column that
   // cannot exist, so such a file stops the simulation like a garbled one.
+  // The conversion charge may be negative, because the evaluation phase
+  // draws less than the reset phase.
   task automatic check_ranges(input string path);
     string wrong = "";
     if (!(vdd_v > 0.0))         wrong = {wrong, " vdd_v"};
@@ -198,8 +203,8 @@ module tarcol_column_model (
     if (decide_t0_ns < 0.0)     wrong = {wrong, " decide_t0_ns"};
     if (decide_tau_ns < 0.0)    wrong = {wrong, " decide_tau_ns"};
     if (outlatch_ns < 0.0)      wrong = {wrong, " outlatch_ns"};
+    if (ladder_tau_ns < 0.0)    wrong = {wrong, " ladder_tau_ns"};
     if (idd_static_ua < 0.0)    wrong = {wrong, " idd_static_ua"};
-    if (conv_charge_pc < 0.0)   wrong = {wrong, " conv_charge_pc"};
     for (int i = 1; i <= 7; i++) begin
       if (!(cell_ua[i] > 0.0))     wrong = {wrong, $sformatf(" cell_ua_%0d", i)};
       if (!(mirror_gain[i] > 0.0)) wrong = {wrong, $sformatf(" mirror_gain_%0d", i)};
@@ -347,17 +352,11 @@ module tarcol_column_model (
     return ref_half_ua[code][half] * (1.0 + half_delta_rel) + reference_shift_ua[code][half];
   endfunction
 
-  // The parameters carry no settling of VBR, so the reference follows a new
-  // code at once. A testbench that checks waits after a code change sets a
-  // time constant here; the step still to settle then decays from each change.
-  real        ladder_tau_ns  = 0.0;
+  // VBR settles to a new code with ladder_tau_ns; the step still to settle
+  // decays from each change.
   real        ladder_step_ua = 0.0;
   realtime    ladder_time    = 0.0;
   logic [4:0] ladder_code    = 'x;
-
-  task automatic set_ladder_tau(input real tau_ns);
-    ladder_tau_ns = tau_ns;
-  endtask
 
   function automatic real ladder_residue();
     if (ladder_tau_ns <= 0.0) return 0.0;
@@ -464,9 +463,11 @@ module tarcol_column_model (
     end
   endtask
 
-  // CKL falls, the column current is sampled and each latch resolves in its
-  // own time. Slices are taken in order of their decisions, and once CLK has
-  // fallen every slice still deciding is a metastable miss that keeps its T.
+  // The column current is taken as CLK rises and each comparator resolves in
+  // its own time. While CKL is high the SR latch passes a decision on at
+  // once; a comparator still undecided when CKL falls leaves the SR latch to
+  // resolve from its unstable state, which follows the overdrive's sign.
+  // Slices are taken in order of their decisions.
   task automatic convert(input int falls_at_rise);
     real        column_ua;
     real        half_ua;
@@ -477,16 +478,14 @@ module tarcol_column_model (
     bit         known;
     int         next;
 
-    #(clkgen_td_ns);
-    if (falls != falls_at_rise) return;
-
     known     = column_known() && all_known({HALF, TRIM});
     column_ua = column_current();
     half_ua   = ladder_half_unit();
     for (int j = 1; j <= 7; j++) begin
       drive[j]     = overdrive(j, column_ua, half_ua);
       decision[j]  = known ? (drive[j] > 0.0) : 1'bx;
-      decide_at[j] = $realtime + decision_time(drive[j]);
+      decide_at[j] = $realtime + ((decision_time(drive[j]) < clkgen_td_ns) ?
+                                  decision_time(drive[j]) : clkgen_td_ns);
     end
 
     waiting = '1;

@@ -211,15 +211,22 @@ class KnownAnswers(unittest.TestCase):
 
     def test_decision_times(self):
         p = self.column.p
-        base = p["clkgen_td_ns"] + p["decide_t0_ns"] + p["outlatch_ns"]
+        base = p["decide_t0_ns"] + p["outlatch_ns"]
         self.assertAlmostEqual(self.figure("delay_od"), base, delta=0.002)
         self.assertAlmostEqual(self.figure("delay_od_100"), base + p["decide_tau_ns"] * math.log(100), delta=0.002)
         self.assertAlmostEqual(self.figure("delay6_od_10"), base + p["decide_tau_ns"] * math.log(10), delta=0.002)
 
-    def test_late_decision_keeps_t(self):
+    def test_undecided_comparator_leaves_it_to_the_sr_latch(self):
+        p = self.column.p
+        self.assertGreater(p["decide_t0_ns"] + p["decide_tau_ns"] * math.log(p["decide_od_ua"] / 1e-12),
+                           p["clkgen_td_ns"])
+        self.assertAlmostEqual(self.figure("delay_floor"), p["clkgen_td_ns"] + p["outlatch_ns"],
+                               delta=0.002)
+        self.assertEqual(self.figures["floor_after"], "0")
+
+    def test_short_high_phase_keeps_t(self):
         self.assertEqual(self.figures["miss_before"], "1")
         self.assertEqual(self.figures["miss_after"], "1")
-        self.assertEqual(self.figures["fast_after"], "0")
 
     def test_supply_current(self):
         p = self.column.p

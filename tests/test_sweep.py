@@ -18,7 +18,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LSB = 8e-6
 TRIPS = [0.61, 1.43, 2.52, 3.47, 4.56, 5.38, 6.59]
 RESOLUTION = 2 * thresholds.WINDOW_LSB / 2 ** thresholds.NOMINAL_STEPS
-PRE_RESOLUTION = 2 * thresholds.WINDOW_LSB / 2 ** thresholds.STEPS
+SAMPLE_RESOLUTION = 2 * thresholds.WINDOW_LSB / 2 ** thresholds.STEPS
 
 
 def scale(code, half):
@@ -44,18 +44,25 @@ class Sweep(unittest.TestCase):
         deck.write_text(thresholds.sweep_deck(cls.folder / "header.spice",
                                               cls.folder / "cells.spice",
                                               CASES / "column_standin.spice",
-                                              LSB, 14, 1, True))
-        names = [f"trip{i}" for i in range(1, 8)] + [f"pre_trip{i}" for i in range(1, 8)] \
-            + list(thresholds.BIAS_PROBES)
+                                              LSB, 14, 1, thresholds.NOMINAL_STEPS))
+        names = [f"trip{i}" for i in range(1, 8)] + list(thresholds.BIAS_PROBES)
         cls.figures = thresholds.parse_figures(
             thresholds.ngspice(deck, cls.folder / "sweep.log"), names)
+        code8 = cls.folder / "code8.sp"
+        code8.write_text(thresholds.sweep_deck(cls.folder / "header.spice",
+                                               cls.folder / "cells.spice",
+                                               CASES / "column_standin.spice",
+                                               LSB, 8, 0, thresholds.STEPS))
+        cls.code8 = thresholds.parse_figures(
+            thresholds.ngspice(code8, cls.folder / "code8.log"),
+            [f"trip{i}" for i in range(1, 8)] + list(thresholds.BIAS_PROBES))
         # code 3 without HALF scales the trips by 0.9, which puts thresholds 4
         # to 7 below the middle half of their windows
         low = cls.folder / "low.sp"
         low.write_text(thresholds.sweep_deck(cls.folder / "header.spice",
                                              cls.folder / "cells.spice",
                                              CASES / "column_standin.spice",
-                                             LSB, 3, 0, False))
+                                             LSB, 3, 0, thresholds.STEPS))
         cls.low = thresholds.parse_figures(
             thresholds.ngspice(low, cls.folder / "low.log"),
             [f"trip{i}" for i in range(1, 8)] + list(thresholds.BIAS_PROBES))
@@ -64,10 +71,10 @@ class Sweep(unittest.TestCase):
     def tearDownClass(cls):
         shutil.rmtree(cls.folder, ignore_errors=True)
 
-    def test_pre_trim_trips_at_code_8(self):
+    def test_trips_at_code_8(self):
         for index, trip in enumerate(TRIPS, 1):
-            found = self.figures[f"pre_trip{index}"] / LSB
-            self.assertLess(abs(found - trip), PRE_RESOLUTION / 2, f"threshold {index}")
+            found = self.code8[f"trip{index}"] / LSB
+            self.assertLess(abs(found - trip), SAMPLE_RESOLUTION / 2, f"threshold {index}")
 
     def test_post_trim_trips_at_the_applied_code(self):
         # code 14 with HALF, so 1.13 times the code 8 trips; a swapped bit order
@@ -82,15 +89,15 @@ class Sweep(unittest.TestCase):
         # lower quarter; threshold 1 (+0.049) and 3 (-0.232) stay inside
         for index, trip in enumerate(TRIPS, 1):
             found = self.low[f"trip{index}"] / LSB
-            self.assertLess(abs(found - trip * scale(3, 0)), PRE_RESOLUTION / 2,
+            self.assertLess(abs(found - trip * scale(3, 0)), SAMPLE_RESOLUTION / 2,
                             f"threshold {index}")
         self.assertEqual(thresholds.window_edges(self.low, LSB), [])
 
     def test_errors_keep_their_sign_and_index(self):
-        errors = thresholds.errors_from(self.figures, LSB, "pre_")
-        self.assertAlmostEqual(errors["pre_error1"], 0.11, delta=PRE_RESOLUTION / 2)
-        self.assertAlmostEqual(errors["pre_error4"], -0.03, delta=PRE_RESOLUTION / 2)
-        self.assertAlmostEqual(errors["pre_error7"], 0.09, delta=PRE_RESOLUTION / 2)
+        errors = thresholds.errors_from(self.code8, LSB)
+        self.assertAlmostEqual(errors["error1"], 0.11, delta=SAMPLE_RESOLUTION / 2)
+        self.assertAlmostEqual(errors["error4"], -0.03, delta=SAMPLE_RESOLUTION / 2)
+        self.assertAlmostEqual(errors["error7"], 0.09, delta=SAMPLE_RESOLUTION / 2)
 
     def test_bias_fingerprint_reads_the_column(self):
         self.assertAlmostEqual(self.figures["bias_vbn"], 0.45, delta=1e-6)

@@ -19,8 +19,8 @@ LSB = 7.9e-6
 OFFSETS = [0.11, -0.07, 0.03, -0.21, 0.05, 0.3, -0.4]
 
 
-def trips(prefix=""):
-    return {f"{prefix}trip{j}": (j - 0.5 + OFFSETS[j - 1]) * LSB for j in range(1, 8)}
+def trips():
+    return {f"trip{j}": (j - 0.5 + OFFSETS[j - 1]) * LSB for j in range(1, 8)}
 
 
 class Parsing(unittest.TestCase):
@@ -69,10 +69,6 @@ class Figures(unittest.TestCase):
     def test_lsb_factor_of_two_shows(self):
         errors = thresholds.errors_from(trips(), 2 * LSB)
         self.assertLess(errors["error7"], -3)
-
-    def test_pre_trim_prefix(self):
-        errors = thresholds.errors_from(trips("pre_"), LSB, "pre_")
-        self.assertAlmostEqual(errors["pre_error6"], 0.3, places=9)
 
     def test_window_edges(self):
         figures = trips()
@@ -171,7 +167,7 @@ class SameDraw(unittest.TestCase):
         column = CASES / "column_standin.spice"
         texts = {"lsb": thresholds.lsb_deck("h", "n", column),
                  "search": thresholds.search_deck("h", "n", column, "* cosim"),
-                 "sweep": thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False)}
+                 "sweep": thresholds.sweep_deck("h", "n", column, LSB, 9, 1, thresholds.STEPS)}
         for deck, text in texts.items():
             for name in thresholds.BIAS_PROBES:
                 self.assertIn(f'echo "{name} = ', text, deck)
@@ -193,26 +189,30 @@ class NominalFigures(unittest.TestCase):
 
     def test_nominal_runs_bisect_finer(self):
         column = CASES / "column_standin.spice"
-        nominal = thresholds.sweep_deck("h", "n", column, LSB, 8, 0, True)
-        sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False)
-        self.assertEqual(inner_steps(nominal), thresholds.STEPS + thresholds.NOMINAL_STEPS - 2)
+        nominal = thresholds.sweep_deck("h", "n", column, LSB, 8, 0, thresholds.NOMINAL_STEPS)
+        sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, thresholds.STEPS)
+        self.assertEqual(inner_steps(nominal), thresholds.NOMINAL_STEPS - 1)
         self.assertEqual(inner_steps(sample), thresholds.STEPS - 1)
         self.assertLessEqual(2 * thresholds.WINDOW_LSB / 2 ** thresholds.NOMINAL_STEPS, 0.02)
 
     def test_hold_and_its_factor(self):
         column = CASES / "column_standin.spice"
         for factor in [1, 2]:
-            sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False, factor)
+            sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, thresholds.STEPS,
+                                           factor)
             counts = waits(sample)
             self.assertEqual(counts[0], thresholds.PAD_SETTLE_CONVERSIONS)
             self.assertEqual(set(counts[1:]), {thresholds.HOLD * factor})
 
     def test_sweeps_read_after_the_decision(self):
         column = CASES / "column_standin.spice"
-        sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False)
+        sample = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, thresholds.STEPS)
         search = thresholds.search_deck("h", "n", column, "* cosim")
-        rising = thresholds.START_NS + thresholds.PERIOD_NS / 2
+        rising = thresholds.START_NS + thresholds.SWEEP_PERIOD_NS / 2
         self.assertIn(f"let tread = {rising + thresholds.SWEEP_READ_NS}e-9", sample)
+        self.assertIn(f".param tper={thresholds.SWEEP_PERIOD_NS}n", sample)
+        self.assertIn(f"let tper = {thresholds.SWEEP_PERIOD_NS}e-9", sample)
+        self.assertIn(f".param tper={thresholds.PERIOD_NS}n", search)
         self.assertIn(f"let tread = {thresholds.START_NS + thresholds.PERIOD_NS - 1.0}e-9",
                       search)
 
@@ -240,8 +240,7 @@ class HoldCheck(unittest.TestCase):
 
     def test_check_sweeps_use_fine_bins_and_double_holds(self):
         column = CASES / "column_standin.spice"
-        deck = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, False, 2,
-                                     thresholds.CHECK_STEPS)
+        deck = thresholds.sweep_deck("h", "n", column, LSB, 9, 1, thresholds.CHECK_STEPS, 2)
         self.assertEqual(inner_steps(deck), thresholds.CHECK_STEPS - 1)
         self.assertEqual(set(waits(deck)[1:]), {2 * thresholds.HOLD})
         self.assertLess(2 * thresholds.WINDOW_LSB / 2 ** thresholds.CHECK_STEPS,
@@ -350,20 +349,20 @@ class StoppedSweep(unittest.TestCase):
                "trip4 = 2.71E-05\nsweep_stopped_at = 2.99935E-06\n")
 
     def test_guarded_log_keeps_the_trips_before_the_stop(self):
-        kept = thresholds.finished_trips(self.GUARDED, thresholds.sweep_order(False))
+        kept = thresholds.finished_trips(self.GUARDED, thresholds.sweep_order())
         self.assertEqual([line.split()[0] for line in kept],
                          ["trip1", "trip2", "trip3", "trip4"])
 
     def test_trips_after_the_guard_line_are_not_kept(self):
         log = self.GUARDED + "trip5 = 3.49E-05\ntrip6 = 4.30E-05\ntrip7 = 5.05E-05\n"
-        kept = thresholds.finished_trips(log, thresholds.sweep_order(False))
+        kept = thresholds.finished_trips(log, thresholds.sweep_order())
         self.assertEqual(len(kept), 4)
 
     def test_every_trip_is_guarded(self):
-        lines = thresholds.sweep_script(8e-6, 7, 1, True, 1)
+        lines = thresholds.sweep_script(8e-6, 7, 1)
         guard = thresholds.stop_guard()
-        echoes = [i for i, line in enumerate(lines) if re.match(r'echo "(pre_)?trip', line)]
-        self.assertEqual(len(echoes), 14)
+        echoes = [i for i, line in enumerate(lines) if re.match(r'echo "trip', line)]
+        self.assertEqual(len(echoes), 7)
         for i in echoes:
             self.assertEqual(lines[i - len(guard):i], guard)
 
@@ -388,41 +387,35 @@ class StoppedSweep(unittest.TestCase):
         self.assertAlmostEqual(float(stopped.group(1)), 100e-9, delta=1e-12)
 
     def test_trips_after_the_stop_are_not_kept(self):
-        kept = thresholds.finished_trips(self.LOG, thresholds.sweep_order(False))
+        kept = thresholds.finished_trips(self.LOG, thresholds.sweep_order())
         self.assertEqual(kept, ["trip1 = 3.35E-06", "trip2 = 1.11E-05",
                                 "trip3 = 1.89E-05", "trip4 = 2.71E-05"])
 
     def test_a_gap_ends_what_is_kept(self):
         log = self.LOG.replace("trip2 = 1.11E-05\n", "")
-        kept = thresholds.finished_trips(log, thresholds.sweep_order(False))
+        kept = thresholds.finished_trips(log, thresholds.sweep_order())
         self.assertEqual(kept, ["trip1 = 3.35E-06"])
-
-    def test_nominal_order_keeps_the_pre_trim_sweep_first(self):
-        log = "".join(f"pre_trip{i} = {i}e-06\n" for i in range(1, 8)) + "trip1 = x\n"
-        kept = thresholds.finished_trips(log, thresholds.sweep_order(True))
-        self.assertEqual(len(kept), 7)
-        self.assertTrue(all(line.startswith("pre_") for line in kept))
 
     def test_garbled_log_keeps_nothing(self):
         self.assertEqual(thresholds.finished_trips("trip1 = 3.3.5\n",
-                                                   thresholds.sweep_order(False)), [])
+                                                   thresholds.sweep_order()), [])
 
     def test_rest_sweeps_only_what_is_left(self):
-        lines = thresholds.sweep_script(8e-6, 7, 1, False, 1, only=["trip5", "trip6", "trip7"])
+        lines = thresholds.sweep_script(8e-6, thresholds.STEPS, 1, only=["trip5", "trip6", "trip7"])
         text = "\n".join(lines)
         self.assertNotIn("* threshold 4", text)
         for index in (5, 6, 7):
             self.assertIn(f"* threshold {index}", text)
 
-    def test_nominal_rest_applies_the_code_without_the_pre_trim_sweep(self):
-        lines = thresholds.sweep_script(8e-6, 5, 1, True, 1, only=["trip6", "trip7"])
-        text = "\n".join(lines)
-        self.assertNotIn("pre_trip", text)
-        self.assertIn("alter vtrim0_src dc = $vddnum", text)
-        self.assertIn("alter vtrim1_src dc = 0", text)
-        self.assertIn("alter vhalf_src dc = $vddnum", text)
-        self.assertIn("* threshold 6", text)
-        self.assertNotIn("* threshold 5", text)
+    def test_rest_keeps_the_searched_code(self):
+        deck = thresholds.sweep_deck("h", "n", CASES / "column_standin.spice", 8e-6, 5, 1,
+                                     thresholds.STEPS, only=["trip6", "trip7"])
+        self.assertIn("vtrim0_src trim0_src 0 dc {1*vdd}", deck)
+        self.assertIn("vtrim1_src trim1_src 0 dc {0*vdd}", deck)
+        self.assertIn("vtrim2_src trim2_src 0 dc {1*vdd}", deck)
+        self.assertIn("vhalf_src half_src 0 dc {1*vdd}", deck)
+        self.assertIn("* threshold 6", deck)
+        self.assertNotIn("* threshold 5", deck)
 
 
 class Command(unittest.TestCase):

@@ -22,19 +22,21 @@ RESET_NS = 30.0
 WINDOW_LSB = 0.75
 STEPS = 5
 # Nominal runs bisect the trimmed thresholds to 0.012 LSB bins, so a nominal
-# threshold can be held within 0.05 LSB; pre-trim sweeps and mismatch samples
-# keep the 0.047 LSB bins.
+# threshold can be held within 0.05 LSB; mismatch samples keep the 0.047 LSB
+# bins.
 NOMINAL_STEPS = 7
-# Conversions held at each bisection step. One conversion at the later steps
-# moved three thresholds of an ss sample by a bin (design notes, section 1.4).
-HOLD = 2
+# The sweeps run CLK at 10 MS/s and hold each bisection step for one
+# conversion. COL then has the same 93 ns to settle before the decision that
+# is judged as with two conversions at 20 MS/s, for half the clock edges; an
+# ss sample gave the same seven trips to the digit (design notes, section 1.7).
+SWEEP_PERIOD_NS = 100.0
+HOLD = 1
 # The sweeps read T and set the pad this long after the rising clock edge,
 # once CKL has fallen (3 to 5 ns) and the output latches have taken the
-# decision, so COL has 93 ns to settle before the next decision it is judged
-# by.
+# decision.
 SWEEP_READ_NS = 15.0
 # Enabling the pad shares its charge with COL, so the first step waits longer.
-PAD_SETTLE_CONVERSIONS = 4
+PAD_SETTLE_CONVERSIONS = 2
 # A sweep whose last time point lies this far short of the read time has
 # stopped; a finished wait ends on the read time itself.
 STOP_GUARD_S = 1e-10
@@ -43,7 +45,6 @@ STOP_GUARD_S = 1e-10
 CHECK_STEPS = 9
 HOLD_AGREEMENT_LSB = 0.01
 SEARCH_POLLS = 120
-SETTLE_CONVERSIONS = 6
 # The co-simulated controller runs at 50 MHz, so SETTLE = 10 gives the same
 # 200 ns wait as SETTLE = 20 at 100 MHz. Each logic event costs the analog
 # solver a restart, and 50 MHz still samples the 20 MHz column clock twice in
@@ -90,13 +91,13 @@ class RunError(Exception):
 # Deck text
 # ----------------------------------------------------------------------------
 
-def common(header, netlist, column):
+def common(header, netlist, column, period_ns=PERIOD_NS):
     return f"""* thresholds run
 .include {header}
 .include {netlist}
 .include {column}
 
-.param tper={PERIOD_NS}n
+.param tper={period_ns}n
 .param tstart={START_NS}n
 
 vdd   vdd  0 {{vdd}}
@@ -210,30 +211,27 @@ xtrim tclk rst_n start t4 clk
     return "".join(text) + "\n".join(search_script()) + "\n"
 
 
-def sweep_deck(header, netlist, column, lsb_a, code, half, nominal, hold_factor=1,
-               steps=None, only=None):
+def sweep_deck(header, netlist, column, lsb_a, code, half, steps, hold_factor=1, only=None):
     """Sweeps with the searched code applied through kit buffers, as after a load."""
-    start = (8, 0) if nominal else (code, half)
-    levels = {"trim3": start[0] >> 3 & 1, "trim2": start[0] >> 2 & 1,
-              "trim1": start[0] >> 1 & 1, "trim0": start[0] & 1, "half": start[1]}
-    text = [common(header, netlist, column), column_instance(), CLOCK,
+    levels = {"trim3": code >> 3 & 1, "trim2": code >> 2 & 1,
+              "trim1": code >> 1 & 1, "trim0": code & 1, "half": half}
+    text = [common(header, netlist, column, SWEEP_PERIOD_NS), column_instance(), CLOCK,
             static_line("paden", 0),
             held_low(["wd", "test", "rep"] + [f"in{row}" for row in range(1, 8)]
                      + [f"wwl{row}" for row in range(1, 8)])]
     for name, level in levels.items():
         text.append(static_line(name, level))
     text.append("\n.tran 1n 1\n")
-    return "".join(text) + "\n".join(
-        sweep_script(lsb_a, code, half, nominal, hold_factor, steps, only)) + "\n"
+    return "".join(text) + "\n".join(sweep_script(lsb_a, steps, hold_factor, only)) + "\n"
 
 
-def opening(saves="", first_read_ns=START_NS + PERIOD_NS - 1.0):
+def opening(saves="", first_read_ns=START_NS + PERIOD_NS - 1.0, period_ns=PERIOD_NS):
     return ["", ".control", "set num_threads=1", SIM_OPTIONS,
             "save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd)" + saves
             + " " + " ".join(BIAS_PROBES.values()),
             # first read in conversion 1; by default just before its falling edge
             f"let tread = {first_read_ns}e-9",
-            f"let tper = {PERIOD_NS}e-9",
+            f"let tper = {period_ns}e-9",
             "stop when time = $&tread",
             "run"] + bias_reading_at_start() + [
             "let vddv = v(vdd)[length(v(vdd))-1]",
@@ -301,7 +299,7 @@ def stop_guard():
             "end"]
 
 
-def sweep(lsb_a, prefix, steps, hold_factor, indices=range(1, 8)):
+def sweep(lsb_a, steps, hold_factor, indices=range(1, 8)):
     """Bisect each threshold over +/-WINDOW_LSB in bins of 2 WINDOW_LSB / 2^steps.
     The search starts in the middle half of the window, where a threshold lies
     unless its error passes half the window, and goes on into the outer
@@ -344,34 +342,24 @@ def sweep(lsb_a, prefix, steps, hold_factor, indices=range(1, 8)):
         out.append("end")
         out.append("let trip = (lo + hi) / 2")
         out += stop_guard()
-        out.append(f'echo "{prefix}trip{index} = $&trip"')
+        out.append(f'echo "trip{index} = $&trip"')
     out.append("alter vpadctl dc = 0")
     out.append("alter vpaden_src dc = 0")
     return out
 
 
-def sweep_order(nominal):
+def sweep_order():
     """The trip figures of a sweep deck, in the order that it prints them."""
-    names = [f"trip{index}" for index in range(1, 8)]
-    return [f"pre_{name}" for name in names] + names if nominal else names
+    return [f"trip{index}" for index in range(1, 8)]
 
 
-def sweep_script(lsb_a, code, half, nominal, hold_factor, steps=None, only=None):
+def sweep_script(lsb_a, steps, hold_factor, only=None):
     """The sweep's control script; only, a list of trip figures, leaves out the others."""
-    steps = steps or (NOMINAL_STEPS if nominal else STEPS)
-    only = sweep_order(nominal) if only is None else only
-    pre = [int(name[len("pre_trip"):]) for name in only if name.startswith("pre_")]
-    post = [int(name[len("trip"):]) for name in only if name.startswith("trip")]
-    lines = opening(first_read_ns=START_NS + PERIOD_NS / 2 + SWEEP_READ_NS)
-    if nominal:
-        if pre:
-            lines += sweep(lsb_a, "pre_", STEPS, hold_factor, pre)
-        for bit, name in enumerate(["trim0", "trim1", "trim2", "trim3"]):
-            lines.append(f"alter v{name}_src dc = {'$vddnum' if code >> bit & 1 else '0'}")
-        lines.append(f"alter vhalf_src dc = {'$vddnum' if half else '0'}")
-        lines += wait(SETTLE_CONVERSIONS)
-    if post:
-        lines += sweep(lsb_a, "", steps, hold_factor, post)
+    only = sweep_order() if only is None else only
+    indices = [int(name[len("trip"):]) for name in only]
+    lines = opening(first_read_ns=START_NS + SWEEP_PERIOD_NS / 2 + SWEEP_READ_NS,
+                    period_ns=SWEEP_PERIOD_NS)
+    lines += sweep(lsb_a, steps, hold_factor, indices)
     lines += [".endc", ".end"]
     return lines
 
@@ -385,7 +373,7 @@ def finished_trips(log, order):
     for line in log.splitlines():
         if line.strip().startswith("sweep_stopped_at"):
             break
-        match = re.match(r"^((?:pre_)?trip\d) = (.*)$", line.strip())
+        match = re.match(r"^(trip\d) = (.*)$", line.strip())
         if match and match.group(1) not in printed:
             printed[match.group(1)] = match.group(2).strip()
     kept = []
@@ -434,17 +422,17 @@ def lsb_from(figures):
     return sum(currents) / len(currents)
 
 
-def errors_from(figures, lsb_a, prefix=""):
-    return {f"{prefix}error{index}": figures[f"{prefix}trip{index}"] / lsb_a - (index - 0.5)
+def errors_from(figures, lsb_a):
+    return {f"error{index}": figures[f"trip{index}"] / lsb_a - (index - 0.5)
             for index in range(1, 8)}
 
 
-def window_edges(figures, lsb_a, prefix="", steps=STEPS):
+def window_edges(figures, lsb_a, steps=STEPS):
     """Thresholds whose bisection ended in a window's last step, so lie outside it."""
     resolution = 2 * WINDOW_LSB / 2 ** steps
     edges = []
     for index in range(1, 8):
-        offset = abs(figures[f"{prefix}trip{index}"] / lsb_a - (index - 0.5))
+        offset = abs(figures[f"trip{index}"] / lsb_a - (index - 0.5))
         if offset > WINDOW_LSB - resolution:
             edges.append(index)
     return edges
@@ -627,26 +615,26 @@ def run(run_dir, header, netlist, column, nominal, hold_check=False):
     readings["search"] = figures
     code, ok, half = trim_from(figures)
 
-    names = sweep_order(nominal)
+    names = sweep_order()
+    steps = NOMINAL_STEPS if nominal else STEPS
 
     def rest(log):
         kept = finished_trips(log, names)
-        deck = sweep_deck(header, netlist, column, lsb_a, code, half, nominal,
+        deck = sweep_deck(header, netlist, column, lsb_a, code, half, steps,
                           only=names[len(kept):])
         return "".join(line + "\n" for line in kept), deck
 
     figures = parse_figures(simulate(
         run_dir, "sweep",
-        sweep_deck(header, netlist, column, lsb_a, code, half, nominal), notes,
+        sweep_deck(header, netlist, column, lsb_a, code, half, steps), notes,
         rest=rest), names + bias_names)
     readings["sweep"] = figures
     if hold_check:
         check = {}
         for factor in [1, 2]:
-            deck = sweep_deck(header, netlist, column, lsb_a, code, half, False, factor,
-                              CHECK_STEPS)
+            deck = sweep_deck(header, netlist, column, lsb_a, code, half, CHECK_STEPS, factor)
             check[factor] = parse_figures(simulate(run_dir, f"hold{factor}", deck, notes),
-                                          sweep_order(False) + bias_names)
+                                          sweep_order() + bias_names)
             readings[f"hold{factor}"] = check[factor]
     volt, current = check_same_draw(readings)
     notes.append(f"lsb, search and sweep decks hold one draw, VBN and VBP within "
@@ -657,11 +645,8 @@ def run(run_dir, header, netlist, column, nominal, hold_check=False):
     errors = errors_from(figures, lsb_a)
     result.update(errors)
     result["error_max"] = worst_error(errors)
-    steps = NOMINAL_STEPS if nominal else STEPS
     notes += [f"threshold {i} outside the sweep window"
               for i in window_edges(figures, lsb_a, steps=steps)]
-    if nominal:
-        result.update(errors_from(figures, lsb_a, "pre_"))
     if hold_check:
         difference, index = hold_difference(check[1], check[2], lsb_a)
         result["hold_difference"] = difference

@@ -99,17 +99,20 @@ module tarcol_model_tb;
     time_decision(6, model.decide_od_ua / 10.0, delay);
     $display("delay6_od_10 = %.6f", delay);
 
-    // Overdrive at the floor decides 6.5 ns after CKL, so a 9 ns high phase
-    // misses it, while 8 uA decides in time.
+    // An overdrive at the floor is still undecided when CKL falls, so the SR
+    // latch resolves then, by the overdrive's sign. A high phase shorter than
+    // the decision ends the conversion first, and T keeps its value.
+    time_decision(1, 1.0e-12, delay);
+    $display("delay_floor = %.6f", delay);
     PAD = pad_for_overdrive(1, 5.0);
     convert();
     $display("miss_before = %b", T[1]);
+    PAD = pad_for_overdrive(1, -model.decide_od_ua);
+    convert(model.decide_t0_ns - 0.5, 50.5 - model.decide_t0_ns);
+    $display("miss_after = %b", T[1]);
     PAD = pad_for_overdrive(1, -1.0e-12);
     convert(9.0, 41.0);
-    $display("miss_after = %b", T[1]);
-    PAD = pad_for_overdrive(1, -model.decide_od_ua);
-    convert(9.0, 41.0);
-    $display("fast_after = %b", T[1]);
+    $display("floor_after = %b", T[1]);
     PAD = 0.0;
 
     // supply current, running and stopped

@@ -9,7 +9,6 @@ module tarcol_trim_tb;
   localparam int  SETTLE      = 20;
   localparam real CLK_PERIOD  = 10.0;
   localparam real TIMEOUT     = 20000.0;      // per search
-  localparam real LADDER_TAU  = 20.0;         // VBR after a code change
 
   // --------------------------------------------------------------------------
   // Device under test
@@ -187,7 +186,7 @@ module tarcol_trim_tb;
 
   // The ladder's residue is under 1e-8 of its last step after 20 time constants
   task automatic settle_ladder();
-    #(20.0 * LADDER_TAU);
+    #(20.0 * model.ladder_tau_ns);
   endtask
 
   // Comparator four's margin that a reference falling from the old code
@@ -196,7 +195,7 @@ module tarcol_trim_tb;
                                       input logic [3:0] new_code);
     real drop;
     drop = FOUR_HALVES * (ladder(old_code, old_half) - ladder(new_code, 0));
-    return drop * $exp(-(SETTLE * CLK_PERIOD - 5.0) / LADDER_TAU);
+    return drop * $exp(-(SETTLE * CLK_PERIOD - 5.0) / model.ladder_tau_ns);
   endfunction
 
   // --------------------------------------------------------------------------
@@ -402,7 +401,7 @@ module tarcol_trim_tb;
     host_half = 1'b0;
     @(negedge clk) load = 1'b1;
     @(trim or half);
-    restart_conv(after_ns - model.clkgen_td_ns);
+    restart_conv(after_ns);
     @(negedge clk) load = 1'b0;
     @(posedge conv);
     @(negedge conv);
@@ -465,7 +464,6 @@ module tarcol_trim_tb;
 
     wait (model.loaded);
     clear_shifts();
-    model.set_ladder_tau(LADDER_TAU);
 
     // reset, with conv still unknown
     #1 rst_n = 1'b0;
