@@ -65,7 +65,8 @@ plots: layout
 
 # Committed characteristics tables of the datasheet, from a signoff run
 datasheet_tables:
-	$(PYTHON) tools/datasheet_tables.py $(SIGNOFF_RUN) $(RUN_OPTION) --config $(CONFIG)
+	$(PYTHON) tools/datasheet_tables.py $(SIGNOFF_RUN) $(RUN_OPTION) --config $(CONFIG) \
+	    --readme README.md
 
 # Typed-out netlists and decks; the tests check that they match their scripts.
 generated:

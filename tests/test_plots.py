@@ -393,6 +393,36 @@ class Tables(unittest.TestCase):
                           "LSB", SOURCE, "met"])
 
 
+class ReadmeResults(unittest.TestCase):
+
+    README = ("# Project\n\n## 2 Results\n\n" + datasheet_tables.README_BEGIN
+              + "\nold table\n" + datasheet_tables.README_END + "\n\n## 3 Next\n")
+
+    def test_block_replaced_between_the_markers(self):
+        text = datasheet_tables.replace_results(self.README, "new table\n")
+        self.assertEqual(text, "# Project\n\n## 2 Results\n\n" + datasheet_tables.README_BEGIN
+                         + "\nnew table\n" + datasheet_tables.README_END + "\n\n## 3 Next\n")
+
+    def test_missing_repeated_or_swapped_markers_fail(self):
+        for readme in [self.README.replace(datasheet_tables.README_END, ""),
+                       self.README + datasheet_tables.README_BEGIN,
+                       "a " + datasheet_tables.README_END + " b " + datasheet_tables.README_BEGIN]:
+            with self.assertRaises(RunError):
+                datasheet_tables.replace_results(readme, "new\n")
+
+    def test_markdown_rows(self):
+        groups, _ = table_lines()
+        text = datasheet_tables.markdown_document(groups, read_config(CONFIG)["corners"],
+                                                  "CI run of README section 7")
+        row = next(line for line in text.splitlines()
+                   if line.startswith("| threshold 1 error"))
+        self.assertEqual([cell.strip() for cell in row.strip("|").split("|")],
+                         ["threshold 1 error after trim, mean +/- 3 sigma", "+/-0.5",
+                          "0.0200 +/- 0.0300", "0.000 +/- 0.120", "0.0900 +/- 0.0900",
+                          "LSB", SOURCE, "met"])
+        self.assertIn("from the CI run of README section 7", text)
+
+
 class TableRefusals(CopiedRun):
 
     def test_missing_values(self):

@@ -317,6 +317,52 @@ def document(groups, corners, run):
 
 
 # ----------------------------------------------------------------------------
+# README results
+# ----------------------------------------------------------------------------
+
+README_BEGIN = "<!-- results: begin, written by tools/datasheet_tables.py -->"
+README_END = "<!-- results: end -->"
+
+
+def markdown_escape(text):
+    return text.replace("|", "\\|")
+
+
+def markdown_document(groups, corners, run):
+    """The same tables in Markdown, for the README's results section."""
+    names = column_names(corners)
+    text = [f"Every row of the configuration, from the {run}. A blank corner is one at "
+            "which the row is not judged.", ""]
+    for title, lines in groups.items():
+        if not lines:
+            continue
+        text.append(f"{title}:")
+        text.append("")
+        header = HEADER + names + TRAILER
+        text.append("| " + " | ".join(header) + " |")
+        text.append("|" + "---|" * len(header))
+        for line in lines:
+            cells = ["not measured" if absent else cell_text(cell)
+                     for cell, absent in zip(line["cells"], line["not_measured"])]
+            row = [line["parameter"], line["limit"]] + cells + [line["unit"], line["source"],
+                                                                line["status"]]
+            text.append("| " + " | ".join(markdown_escape(cell) for cell in row) + " |")
+        text.append("")
+    return "\n".join(text).rstrip("\n") + "\n"
+
+
+def replace_results(readme, block):
+    """README text with the block between the results markers replaced."""
+    if readme.count(README_BEGIN) != 1 or readme.count(README_END) != 1:
+        raise RunError("the README must hold each results marker exactly once")
+    begin = readme.index(README_BEGIN)
+    end = readme.index(README_END)
+    if end < begin:
+        raise RunError("the README's results markers are out of order")
+    return f"{readme[:begin]}{README_BEGIN}\n{block}{readme[end:]}"
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -329,6 +375,8 @@ def main(argv):
     parser.add_argument("--config", default=ROOT / "signoff" / "tarcol.toml",
                         help="configuration that the run judged")
     parser.add_argument("--out", default=ROOT / "doc" / "characteristics.rst")
+    parser.add_argument("--readme", help="also write the tables into this README's results "
+                        "section, between its markers")
     arguments = parser.parse_args(argv[1:])
     try:
         config = read_config(arguments.config)
@@ -338,6 +386,14 @@ def main(argv):
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1
     out = Path(arguments.out)
+    if arguments.readme:
+        try:
+            readme = Path(arguments.readme)
+            readme.write_text(replace_results(readme.read_text(),
+                                              markdown_document(groups, config["corners"], run)))
+        except (RunError, OSError) as error:
+            print(f"datasheet_tables: {error}", file=sys.stderr)
+            return 1
     out.write_text(document(groups, config["corners"], run))
     count = sum(len(lines) for lines in groups.values())
     print(f"datasheet_tables: {out}, {count} rows in "
