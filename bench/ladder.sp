@@ -69,8 +69,8 @@ xout5  y5 yb5 out5 vdd 0 tarcol_outlatch
 xout6  y6 yb6 out6 vdd 0 tarcol_outlatch
 xout7  y7 yb7 out7 vdd 0 tarcol_outlatch
 cwvbr  vbr 0 40f
-cwckc  ckc 0 30f
-cwckl  ckl 0 30f
+cwckc  ckc 0 110f
+cwckl  ckl 0 110f
 
 * column lines through kit buffers
 vclk   clk_src 0 pulse(0 {clock_on*vdd} 25n 100p 100p 24.9n 50n)

@@ -605,3 +605,144 @@ Solver options do not cut the cost of a conversion
    sample whose sweep stopped and was finished by a retry. The search is
    about 41 conversions and a sample's sweep about 66, at about 4.5 CPU-s
    each.
+
+1.9 Simulation time of the sweeps and the search
+------------------------------------------------
+
+The figures below were measured on copies of the thresholds bench's decks of
+the CI run of the README, section 7 (ss, 1.14 V, -40 C, mismatch sample of
+seed 3, merged extraction), three decks at a time on this machine, unless a
+run is named.
+
+Sweeps at 10 MS/s
+   A sweep holds each bisection step until COL has settled (section 1.4).
+   The deck with two conversions a step at 20 MS/s took 270 CPU-s. With
+   CLK at 10 MS/s and one conversion a step, which leaves COL the same
+   93 ns before the decision that is judged, it took 157 CPU-s and gave the
+   same seven trips to the digit. One conversion a step at 20 MS/s took
+   167 CPU-s but moved trips 1 and 4 by one 0.047 LSB bin, so it is not
+   taken. The thresholds bench and the model bench now sweep at 10 MS/s.
+   In a ``signoff sim`` of the thresholds bench at ss with two samples,
+   beside three other runs, the nominal run read the same errors to the
+   digit as the CI run, in 442 CPU-s against 706 CPU-s (the pre-trim sweep
+   now runs in the model bench), and the samples took 379 and 367 CPU-s
+   against 366 CPU-s in the CI run. The samples' sweep decks took 175 s of
+   wall time against 202 s, while their search decks, which did not change,
+   took 195 s against 161 s, so the machine ran about a fifth slower than
+   in CI and a sample's sweep saves about a quarter.
+
+A bisection step from the operating point costs more
+   Each step as its own transient from the operating point at the pad's
+   current (``tran`` after ``alter``), as the slice bench bisects, gives a
+   settled COL without a hold. The seven trips agreed with the sweep's
+   within a bin, but the 35 steps took 229 CPU-s, 6.5 CPU-s a step, because
+   the column's operating point with gmin stepping costs more than a
+   conversion.
+
+The maximum step and the logic clock do not set the cost
+   A 5 ns or 12 ns maximum time step took the sweep deck to 275 and
+   276 CPU-s against 270 CPU-s. A 40 MHz controller clock whose edges come
+   1 ns after the column clock's (SETTLE = 8) took the search to 197 CPU-s
+   in 44 polls against 175 CPU-s in 39 polls, the same cost a poll. The
+   search at 10 MS/s with a 25 MHz controller clock (SETTLE = 5) took
+   162 CPU-s in 26 polls and found the same code; the 8 % is not taken,
+   because it halves the controller's sampling of CLK's phases.
+
+The settle wait cannot be shortened
+   The search spends 1.4 us of its 2 us in the controller's 200 ns settle
+   waits. The ladder bench, with the residue also read 100 ns after each
+   MSB step, gave -0.034, -0.063 and -0.101 LSB at ss, tt and ff at
+   threshold 7 against the 0.02 LSB that the 200 ns wait meets, so SETTLE
+   stays at 200 ns.
+
+The CPU time of the whole signoff run is given in the README, section 6.
+It stays over the 12,000 CPU-s that a 2-core machine allows, and is listed
+as ci_cpu in signoff/pending.
+
+1.10 Real-number model
+----------------------
+
+The model's figures below come from ``signoff sim`` of the model bench at
+each corner on the merged extraction, unless a run is named.
+
+The decision comes before CKL falls
+   The model first took its decision times from CKL falling, as the SR
+   latch's timing suggests, but the slice bench's waveforms at ss put Y's
+   fall 2.2 ns before CKL falls at 1 LSB of overdrive and 1.2 ns before at
+   0.1 LSB. While CKL is high the SR latch's input NANDs follow OUTP and
+   OUTN, so the decision passes through at once, and CKL's fall only
+   freezes it. The model now counts the decision time from CLK rising, and
+   a comparator still undecided when CKL falls leaves the SR latch to
+   resolve by the overdrive's sign.
+
+The evaluation draws less than the reset
+   The charge per conversion came out negative (-1.35 pC at tt), because
+   the precharge and equalising switches of the reset phase draw a static
+   current that stops during evaluation. The model's supply current allows
+   a negative charge.
+
+The slice deck's stand-in legs are in its supply
+   The slice deck puts six stand-in copy legs and a copy-leg device for the
+   gain on COL, and their currents were first counted as the slice's own,
+   which gave a static supply of 2.66 mA at ss. Their drain currents are
+   now read through zero-volt sources and taken out; the static supply is
+   544 uA at tt.
+
+Slice 7's deck stopped on a time step too small
+   At tt one bisection step of slice 7 stopped as the thresholds decks do
+   (section 1.4), and the retry with trtol 2.5 finished it. The model bench
+   uses the thresholds bench's retry.
+
+The bins set the agreement
+   The model and the column are both swept in 0.023 LSB bins at code 8, and
+   every threshold landed in the same bin or the next one: the largest gap
+   was 0.023 LSB at tt, ss and ff. The slice decks' own trips, bisected in
+   0.012 LSB bins, lay within 0.03 LSB of the column's at ss.
+
+1.11 Clock wires
+----------------
+
+The column's clock wires were estimated at 30 fF each
+   The column's schematic carried 30 fF on CKC and on CKL, about 300 um of
+   wire, while seven drawn slices of 121 um pitch need about 850 um from
+   the clock generator to slice 7. The estimate is now 110 fF each, about
+   0.13 fF/um of 1 um Metal3 with its neighbours. The clock generator bench
+   at ss, 1.14 V, -40 C then gave t_d 4.82 ns against 4.73 ns and the
+   reset lead 0.37 ns against 0.29 ns (``signoff sim`` on a copy of the
+   column netlist).
+
+Skew along the wires
+   The clock skew bench (bench/clkskew.sp) wires the seven slices to the
+   clock generator through seven segments of 12.5 Ohm (121 um of 1 um
+   Metal3 at its wcs sheet resistance of 0.103 Ohm/sq) and 16 fF. At ss,
+   1.14 V, -40 C, slice 7's edges trailed slice 1's by 5.8 ps (CKC rising)
+   to 8.8 ps (CKL rising), against the plan's 50 ps (row clkgen_skew).
+   The figure holds only as long as the drawn column's wires are no worse
+   than that estimate.
+
+1.12 Trim residue at ff
+-----------------------
+
+Comparator four's threshold at code 8 lies on the search's target at ff
+   In the CI run of the README, section 7, the ff search ended on code 7
+   with HALF and left every threshold at -0.053 LSB, past the +/-0.05 LSB of
+   row threshold_nominal. The model bench's figures at ff explain it. The
+   search's target, cells 1 to 3, the replica and the always-on sink, is
+   5.4895 LSB, because the replica carries 0.4895 of a unit, and comparator
+   four's threshold at code 8 lies 0.007 LSB below it, so the decision at
+   code 8 is a near tie. Code 8 with HALF would leave comparator four at
+   +0.022 LSB by the model. A DAC step is 1.35 % of the reference, 0.074 LSB
+   at comparator four and 0.115 LSB at threshold 7, so half a step at
+   threshold 7 (0.057 LSB) already passes the row's 0.05 LSB wherever a
+   corner's threshold falls midway between two codes.
+
+Centring the replica on half a unit (first attempt)
+   The replica's two series devices widened from 4u to 4.07u carried 0.4995
+   to 0.5017 of a unit in the model bench's cell deck. The thresholds bench
+   at ff then ended on code 8 with HALF: comparator four read +0.029 LSB,
+   but the thresholds rose from -0.018 LSB (threshold 1) to +0.076 LSB
+   (threshold 7), because the slices' offsets at ff grow with the
+   threshold. The row's worst figure got worse, so the replica stays at 4u.
+   The hold check at ss (make thresholds_double_hold, one and two
+   conversions a step at 10 MS/s in 0.003 LSB bins) differed by 0.0029 LSB
+   at most, against the 0.01 LSB it allows.

@@ -64,7 +64,7 @@ yet is named as such and its part is listed in signoff/pending.
        0.09 LSB.
      - serious
      - Design targets of 0.09 LSB sigma and 0.05 LSB mean.
-     - threshold1 to threshold7 (not yet run with samples, pending).
+     - threshold1 to threshold7, each with ten samples at tt, ss and ff.
    * - 6
      - COL settling counted with square-law gm is 30 % optimistic.
      - serious
@@ -76,31 +76,33 @@ yet is named as such and its part is listed in signoff/pending.
        residue.
      - margin
      - HALF source, off during the search and on after it.
-     - tests/trim (target between two codes, expected code and HALF);
-       trim_comparator4.
+     - logic bench around the real-number model (target between two codes,
+       expected code and HALF); trim_comparator4.
    * - 8
      - T[4] sampled before VBR settled decides a trial code wrongly.
      - serious
      - After each code change the controller waits SETTLE cycles, then two
        rising edges of the column clock, then reads T[4] through two flops.
-     - tests/trim (comparator that updates only at conversions and settles
-       with a time constant; an early read gives wrong codes);
-       trim_converges.
+     - logic bench around the real-number model, whose comparators decide
+       only at conversions and whose VBR settles with the ladder's
+       characterised time constant; the planted fault trim_one_edge (an
+       early read) fails it; trim_converges.
    * - 9
      - Unused reference half-units leak about 0.04 LSB at ff, 85 C.
      - margin
      - Each group has its own gate and drain port; the column ties unused
        groups' gates and drains to VSS.
      - netlist/tarcol_column.spice (generator and its test); threshold rows
-       at ff_85C_1v26 (pending).
+       at ff_85C_1v26.
    * - 10
      - The pad's capacitance slows COL during a sweep and a bisection step
        judged too early cannot be recovered.
      - serious
-     - 2 pF on PAD in every bench that uses it; each bisection step is held
-       for two conversions; the datasheet gives the tester's hold.
-     - thresholds bench; the run with twice the hold (make target
-       thresholds-hold, result in the README).
+     - 2 pF on PAD in every bench that uses it; each bisection step is judged
+       93 ns after the pad is set (one conversion at 10 MS/s, the same as two
+       at 20 MS/s); the datasheet gives the tester's hold.
+     - thresholds bench; make thresholds_double_hold (one and two
+       conversions a step, design notes, section 1.9).
    * - 11
      - Cycles judged on weights not yet written are undefined.
      - serious
@@ -111,14 +113,14 @@ yet is named as such and its part is listed in signoff/pending.
    * - 12
      - The CPU time of the thresholds bench was undercounted.
      - serious
-     - Pre-trim sweep in nominal runs only; post-trim window of 0.75 LSB;
-       rate measured on the thresholds bench itself.
+     - Pre-trim sweep at code 8 in the model bench only; post-trim window of
+       0.75 LSB; rate measured on the thresholds bench itself.
      - README section on run times; CI wall time in every closing note.
    * - 13
      - The trim controller and the host both drive IN, TEST and REP.
      - minor
      - The controller takes the host's lines as inputs and selects.
-     - tests/trim (pass-through while idle, reset test with no unknown
+     - logic bench (pass-through while idle, reset test with no unknown
        output); logic_reset.
    * - 14
      - The DAC span was not tied to the pre-trim spread.
@@ -250,6 +252,8 @@ below, numbered R1 to R7 as in that review.
      - xmcg in slice 7 has about 60 mV of VDS at ss with code 0; the
        bisection's 0.047 LSB bins are too coarse for a 0.05 LSB row.
      - minor
-     - Nominal runs bisect in seven steps (0.012 LSB bins); xmcg's recovery
-       is looked at in the crossing runs.
-     - row threshold_nominal; the crossing runs in the README.
+     - Nominal runs bisect in seven steps (0.012 LSB bins), and the model
+       bench sweeps the model and the column in six (0.023 LSB bins);
+       xmcg's recovery is looked at in the crossing runs.
+     - rows threshold_nominal and model_thresholds; the crossing runs in the
+       README.

@@ -48,7 +48,9 @@ xout6   Y6 YB6 T6 VDD VSS tarcol_outlatch
 xout7   Y7 YB7 T7 VDD VSS tarcol_outlatch
 
 * wire load estimates
-cwckc   CKC VSS 30f
-cwckl   CKL VSS 30f
+* Each clock runs past seven slices at a 121 um pitch, about 850 um of 1 um
+* Metal3 at about 0.13 fF/um with its neighbours.
+cwckc   CKC VSS 110f
+cwckl   CKL VSS 110f
 
 .ends tarcol_column

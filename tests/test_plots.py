@@ -88,6 +88,10 @@ class PlotReaders(unittest.TestCase):
         self.assertEqual(plots.post_trim(RUN, FF)["errors"],
                          [0.031, 0.032, 0.033, 0.034, 0.035, 0.036, 0.037])
 
+    def test_model_thresholds_are_the_models(self):
+        self.assertEqual(plots.model_thresholds(RUN, TT),
+                         [0.101, 0.102, 0.103, 0.104, 0.105, 0.106, 0.107])
+
     def test_pre_trim_is_the_column_not_the_model(self):
         self.assertEqual(plots.pre_trim(RUN, TT), [0.11, 0.12, 0.13, 0.14, 0.15, 0.16, 0.17])
         self.assertEqual(plots.pre_trim(RUN, SS),

@@ -55,8 +55,10 @@ xclk    CLK CKC CKL VDD VSS tarcol_clkgen
                      f"T{slice_index} VDD VSS tarcol_outlatch")
     lines.append("""
 * wire load estimates
-cwckc   CKC VSS 30f
-cwckl   CKL VSS 30f
+* Each clock runs past seven slices at a 121 um pitch, about 850 um of 1 um
+* Metal3 at about 0.13 fF/um with its neighbours.
+cwckc   CKC VSS 110f
+cwckl   CKL VSS 110f
 
 .ends tarcol_column""")
     return "\n".join(lines) + "\n"

@@ -41,10 +41,12 @@ LADDER_STEP_NS = 50.0
 LADDER_READS_NS = (100.0, 200.0, 350.0)
 REFERENCE_HALF_UNITS = 77
 # Stand-in loads of the six slices that a slice deck leaves out: their copy
-# legs on COL and their clock pins, as the slice bench estimates them
+# legs on COL and their clock pins, as the slice bench estimates them, and
+# the column's estimate for each clock wire
 OTHER_SLICES = 6
 CKC_LOAD_PER_SLICE_F = 11e-15
 CKL_LOAD_PER_SLICE_F = 16e-15
+CLOCK_WIRE_F = 110e-15
 
 
 def half_units(index):
@@ -218,8 +220,10 @@ ct     t      0      5f
     for other in range(OTHER_SLICES):
         text.append(f"xcp{other} stand col vdd vdd sg13_lv_pmos w=16u l=1u ng=4\n")
     text.append("vstand stand  0      0\n")
-    text.append(f"cckc   ckc    0      {OTHER_SLICES * CKC_LOAD_PER_SLICE_F:.3g}\n")
-    text.append(f"cckl   ckl    0      {OTHER_SLICES * CKL_LOAD_PER_SLICE_F:.3g}\n")
+    text.append(f"cckc   ckc    0      "
+                f"{OTHER_SLICES * CKC_LOAD_PER_SLICE_F + CLOCK_WIRE_F:.3g}\n")
+    text.append(f"cckl   ckl    0      "
+                f"{OTHER_SLICES * CKL_LOAD_PER_SLICE_F + CLOCK_WIRE_F:.3g}\n")
     text.append("""
 * copy-leg geometry with its drain held at S, for the mirror's gain
 xgain  dgain  col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
@@ -511,8 +515,7 @@ def run(run_dir, header, netlist, column, sweep_column=True):
 def main(argv):
     parser = argparse.ArgumentParser(
         description="model bench: block simulations, the model's sweep in Icarus and a "
-                    "column sweep at code 8; with column_sweep = 0 among the bench's "
-                    "parameters (SIGNOFF_COLUMN_SWEEP) it leaves out the column sweep")
+                    "column sweep at code 8")
     parser.parse_args(argv[1:])
     try:
         run_dir = Path(os.environ["SIGNOFF_DIR"])
@@ -521,14 +524,9 @@ def main(argv):
     except KeyError as missing:
         print(f"model_bench: {missing} is not set", file=sys.stderr)
         return 2
-    try:
-        sweep_column = float(os.environ.get("SIGNOFF_COLUMN_SWEEP", "1")) != 0
-    except ValueError:
-        print("model_bench: SIGNOFF_COLUMN_SWEEP is not a number", file=sys.stderr)
-        return 2
     column = ROOT / "netlist" / "tarcol_column.spice"
     try:
-        result, notes = run(run_dir, header, netlist, column, sweep_column)
+        result, notes = run(run_dir, header, netlist, column)
     except (RunError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -62,6 +62,11 @@ def pre_trim(run, corner):
     return errors(command_figures(path), "column_error", path)
 
 
+def model_thresholds(run, corner):
+    path = bench_folder(run, "model", corner) / "command.log"
+    return errors(command_figures(path), "model_error", path)
+
+
 def post_trim(run, corner):
     path = bench_folder(run, "thresholds", corner) / "command.log"
     figures = command_figures(path)
@@ -204,6 +209,7 @@ def netlist_label(run, values, row, bench, corners):
 
 def trim_inputs(run, values, config):
     before = {corner: pre_trim(run, corner) for corner in CORNERS}
+    model = {corner: model_thresholds(run, corner) for corner in CORNERS}
     after = {corner: post_trim(run, corner) for corner in CORNERS}
     before_label = netlist_label(run, values, "model_thresholds", "model", CORNERS)
     after_label = netlist_label(run, values, "threshold_nominal", "thresholds", CORNERS)
@@ -212,7 +218,7 @@ def trim_inputs(run, values, config):
     else:
         source = (f"transistor column, before trim {before_label}, "
                   f"after trim {after_label}")
-    return {"before": before, "after": after, "source": source,
+    return {"before": before, "model": model, "after": after, "source": source,
             "limits": threshold_limits(config)}
 
 
@@ -279,6 +285,8 @@ def draw_thresholds_trim(inputs, run, path):
         axes.plot(x, inputs["before"][corner], linestyle=":", marker=MARKERS[corner],
                   markerfacecolor="none", color=COLOURS[corner],
                   label=f"{corner_label(corner)}, before trim")
+        axes.plot(x, inputs["model"][corner], linestyle="none", marker="x", markersize=5,
+                  color=COLOURS[corner], label=f"{corner_label(corner)}, model before trim")
         axes.plot(x, after["errors"], linestyle="-", marker=MARKERS[corner],
                   color=COLOURS[corner], label=f"{corner_label(corner)}, after trim ({code})")
     limits = inputs["limits"]

@@ -28,7 +28,7 @@ NOMINAL_STEPS = 7
 # The sweeps run CLK at 10 MS/s and hold each bisection step for one
 # conversion. COL then has the same 93 ns to settle before the decision that
 # is judged as with two conversions at 20 MS/s, for half the clock edges; an
-# ss sample gave the same seven trips to the digit (design notes, section 1.7).
+# ss sample gave the same seven trips to the digit (design notes, section 1.9).
 SWEEP_PERIOD_NS = 100.0
 HOLD = 1
 # The sweeps read T and set the pad this long after the rising clock edge,
