@@ -746,3 +746,15 @@ Centring the replica on half a unit (first attempt)
    The hold check at ss (make thresholds_double_hold, one and two
    conversions a step at 10 MS/s in 0.003 LSB bins) differed by 0.0029 LSB
    at most, against the 0.01 LSB it allows.
+
+A stopped search deck hung the whole run
+   In a whole signoff run, the search deck of the ss sample of seed 10
+   stopped on a time step too small at 849 ns. ngspice went on through the
+   script, and the next poll's resume started the transient again, which
+   Icarus refused ("This VVP simulation has already run"), so the deck
+   waited on the co-simulated controller until signoff's 40-minute limit
+   failed the bench. The search now carries the sweeps' stop guard after
+   every wait: a deck whose last time point falls short of the poll quits
+   with a search_stopped_at line, and the run's retries take it from there.
+   tests/test_thresholds.py ends a co-simulated search deck's transient at
+   400 ns and checks that it quits there.

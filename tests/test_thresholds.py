@@ -2,6 +2,7 @@
 # test_thresholds.py : parsing and figures of the thresholds bench
 # ----------------------------------------------------------------------------
 import os
+import shutil
 import re
 import subprocess
 import sys
@@ -416,6 +417,39 @@ class StoppedSweep(unittest.TestCase):
         self.assertIn("vhalf_src half_src 0 dc {1*vdd}", deck)
         self.assertIn("* threshold 6", deck)
         self.assertNotIn("* threshold 5", deck)
+
+
+class StoppedSearch(unittest.TestCase):
+    """A search deck whose transient ends short of a poll quits at once: its
+    next resume would start the transient again, which the co-simulated
+    controller cannot follow, and the deck would hang."""
+
+    def test_search_quits_where_it_stopped(self):
+        for tool in ["ngspice", "iverilog"]:
+            if shutil.which(tool) is None:
+                self.fail(f"{tool} is needed by this test")
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            models = kit / "libs.tech" / "ngspice" / "models"
+            (folder / "header.spice").write_text(
+                f".lib {models}/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n.temp 27\n")
+            (folder / "cells.spice").write_text(
+                f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n")
+            shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+            deck = thresholds.search_deck(folder / "header.spice", folder / "cells.spice",
+                                          CASES / "column_standin.spice",
+                                          thresholds.cosim_text(thresholds.build_logic(folder)))
+            self.assertIn("\n.tran 1n 1\n", deck)
+            # the transient ends at 400 ns, in the middle of the search
+            (folder / "search.sp").write_text(deck.replace("\n.tran 1n 1\n", "\n.tran 1n 400n\n"))
+            environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+            result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=folder, env=environment,
+                                    capture_output=True, text=True, timeout=300)
+        stopped = re.search(r"search_stopped_at = (\S+)", result.stdout)
+        self.assertIsNotNone(stopped)
+        self.assertAlmostEqual(float(stopped.group(1)), 400e-9, delta=1e-12)
+        self.assertNotIn("search_polls", result.stdout)
 
 
 class Command(unittest.TestCase):

@@ -250,12 +250,14 @@ def wait(conversions):
 def search_script():
     lines = opening(" v(busy) v(ok) v(half) v(trim3) v(trim2) v(trim1) v(trim0)")
     lines.insert(lines.index(SIM_OPTIONS), XSPICE_TRTOL)
+    lines += stop_guard("search")
     lines.append("alter vstart dc = $vddnum")
     lines += wait(1)
+    lines += stop_guard("search")
     lines.append("alter vstart dc = 0")
     lines.append("let polls = 0")
     lines.append(f"while polls lt {SEARCH_POLLS}")
-    lines += ["  " + line for line in wait(1)]
+    lines += ["  " + line for line in wait(1) + stop_guard("search")]
     lines.append("  let busyv = v(busy)[length(v(busy))-1]")
     lines.append("  if busyv lt vmid")
     lines.append("    break")
@@ -287,14 +289,16 @@ def bisect(index, steps, hold):
     return out
 
 
-def stop_guard():
+def stop_guard(deck="sweep"):
     """After a stop on a time step too small, ngspice goes on through the
     script with the vectors it had, so a trip printed after a stop would be
-    stale. The deck ends instead when its last time point falls short of the
-    read time, and says where it stopped."""
+    stale, and its next resume starts the transient again, which the
+    co-simulated controller cannot follow. The deck ends instead when its
+    last time point falls short of the read time, and says where it
+    stopped."""
     return ["let tnow = time[length(time)-1]",
             f"if tnow lt tread - {STOP_GUARD_S:g}",
-            '  echo "sweep_stopped_at = $&tnow"',
+            f'  echo "{deck}_stopped_at = $&tnow"',
             "  quit",
             "end"]
 
