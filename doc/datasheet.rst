@@ -2,9 +2,9 @@
 .. datasheet.rst : TARCOL column datasheet
 .. ---------------------------------------------------------------------------
 
-===============
+================
 TARCOL datasheet
-===============
+================
 
 1 Description
 =============
@@ -13,8 +13,11 @@ TARCOL converts the multiply-accumulate result of seven weight cells into a
 3-bit thermometer code at 20 MS/s. The column current is 2 + k units of 8 uA
 for a result k. Seven current comparators compare copies of it with trimmed
 references of 2.5 to 8.5 units, each comparator ending in an SR latch forced
-into its unstable state during reset. The column runs from 1.14 to 1.26 V
-over -40 to 85 C on sg13_lv devices.
+into its unstable state during reset. A 4-bit DAC with a half step trims
+the references, and the trim controller tarcol_trim searches its code in
+production test. The column runs from 1.14 to 1.26 V over -40 to 85 C on
+sg13_lv devices. A real-number model of the column (model/tarcol_column.sv)
+takes its parameters from block simulations at each corner.
 
 2 Pins
 ======
@@ -36,28 +39,108 @@ PADEN        input      connects PAD to COL
 PAD          analog     tester's current sink in test mode
 TRIM[3:0]    input      ladder DAC code, 8 nominal
 HALF         input      adds half a DAC step
-T[7:1]       output     thermometer code, taken when CKL falls after CLK
-                        rises and held until the next such edge
+T[7:1]       output     thermometer code, valid from the decision after CLK
+                        rises until the next decision
 ===========  =========  ======================================================
 
-3 Operation
-===========
+The trim controller's ports are given in the following table. Its clock
+runs at 100 MHz, and cmp4 and conv are synchronised by two flops each.
+
+==============  =========  ===================================================
+Port            Direction  Function
+==============  =========  ===================================================
+clk             input      100 MHz controller clock
+rst_n           input      asynchronous reset, active low
+start           input      a rising edge starts a search
+cmp4            input      T[4] of the column
+conv            input      CLK of the column
+host_in[7:1]    input      host's IN, passed through while idle
+host_test       input      host's TEST, passed through while idle
+host_rep        input      host's REP, passed through while idle
+host_trim[3:0]  input      code copied by load while idle
+host_half       input      HALF copied by load while idle
+load            input      copies host_trim and host_half
+in[7:1], test   output     column's IN and TEST
+rep, half       output     column's REP and HALF
+trim[3:0]       output     column's TRIM
+busy            output     search in progress
+ok              output     the last search converged and passed both checks
+==============  =========  ===================================================
+
+3 Operation and timing
+======================
 
 A conversion takes one CLK period. The host launches IN, WWL and WD on the
 falling edge of CLK, and COL settles while CLK is low. During that phase both
 nodes of every comparator latch are precharged to VDD and equalised, and CKL
 holds the SR latches in their unstable state (Y = YB = 1), so the output
-latches hold T. When CLK rises the comparators regenerate, CKL falls 3.95 to
-4.73 ns later (clkgen bench at ff and ss, schematic clock generator, CI run
-of the README, section 7) and the output latches take the new code. The host captures T on the next
-falling edge, as the pattern bench does. A weight written in a cycle takes part in that cycle's
-conversion.
+latches hold T. When CLK rises the comparators regenerate. While CKL is
+still high, each SR latch passes its comparator's decision on at once, so T
+changes as soon as the comparator decides. CKL falls t_d after CLK rises and
+freezes the SR latches. A comparator still undecided then would leave its SR
+latch to resolve from the unstable state, so every decision at 0.1 LSB of
+overdrive must come at least 0.5 ns before CKL falls. The host captures T on
+the next falling edge of CLK, as the pattern bench does. A weight written in
+a cycle takes part in that cycle's conversion.
 
-4 Trim procedure
+The timing is given in the following table, from the CI run of the README,
+section 7. The clock delay and the decision times come from the model
+bench's slice decks (schematic clock generator, extracted slice), the
+column's t_d from the clock generator bench, and the resolution and
+decision slack from the slice's own configuration (signoff/slice.toml).
+
+==================================================  =======  =======  =======
+Figure                                              tt       ss       ff
+==================================================  =======  =======  =======
+CKL falls after CLK rises (model bench)             4.39 ns  5.03 ns  4.13 ns
+CKL falls after CKC rises, column (clkgen bench)    4.22 ns  4.82 ns  4.00 ns
+Decision after CLK rises, 1 LSB overdrive           2.56 ns  2.72 ns  2.46 ns
+Decision after CLK rises, 0.1 LSB overdrive         3.35 ns  3.71 ns  3.27 ns
+Regeneration time constant                          0.35 ns  0.43 ns  0.35 ns
+Decision to T                                       0.11 ns  0.15 ns  0.07 ns
+0.1 LSB resolved after CKC rises (extracted slice)  3.22 ns  3.53 ns  3.15 ns
+Decision ahead of CKL falling, 0.1 LSB (extracted)  1.00 ns  1.28 ns  0.84 ns
+CKC and CKL skew, slice 7 against slice 1           9.9 ps   8.8 ps   10.6 ps
+==================================================  =======  =======  =======
+
+The skew comes from the clock skew bench, which wires the seven slices to
+the clock generator through an estimate of 850 um of Metal3 (design notes,
+section 1.11).
+
+4 Electrical characteristics
+============================
+
+.. include:: characteristics.rst
+
+The thresholds before trim (code 8, the model bench's column sweep) and
+after trim (the thresholds bench's nominal runs) at each corner are plotted
+below, with the model's own thresholds at code 8. The plots are made by
+``make plots`` from the same run.
+
+.. image:: thresholds_trim.png
+   :width: 80 %
+
+The post-trim errors of the ten mismatch samples at each corner are plotted
+below.
+
+.. image:: thresholds_samples.png
+   :width: 80 %
+
+The comparator's decision at 0.1 LSB of overdrive at ss, 1.14 V, -40 C
+(resolve bench, extracted slice) is plotted below.
+
+.. image:: resolve_decision.png
+   :width: 80 %
+
+Noise is not simulated. ngspice has no periodic noise analysis, and its
+devices are silent in transient, so no figure of this datasheet carries
+noise.
+
+5 Trim procedure
 ================
 
-The trim controller (tarcol_trim) searches the DAC code in production test.
-Its registers are given in the following table.
+The trim controller searches the DAC code in production test. Its registers
+are given in the following table.
 
 =============  =====  ==========================================================
 Register       Reset  Function
@@ -70,38 +153,120 @@ ok             0      the last search converged and passed both checks
 
 The tester runs the following steps.
 
-1. Apply VDD, IBIAS and CLK, and release rst_n with start, load and the host
-   lines low.
+1. Apply VDD, IBIAS and CLK at 20 MHz, and release rst_n with start, load
+   and the host lines low.
 2. Pulse start. The controller selects cells 1 to 3 and the replica in test
-   mode (5.5 units, comparator four's threshold) and sets the DAC bits from
-   the MSB down. After each code change it waits SETTLE clk cycles (200 ns)
-   for VBR, then two rising edges of CLK, and reads T[4] through a two-flop
+   mode (5.5 units, comparator four's threshold), clears HALF and sets the
+   DAC bits from the MSB down, keeping a bit while T[4] stays high. After
+   each code change it waits SETTLE = 20 clk cycles (200 ns) for VBR, then
+   two rising edges of CLK, and reads T[4] through its two-flop
    synchroniser.
 3. The search checks code c - 1 and code c + 1, both with HALF on, which must
-   read 1 and 0. It then leaves code c with HALF on.
-4. Wait for busy to fall and read ok. A search that ends at code 0 or 15, or
-   fails a check, leaves ok low and the part is rejected.
+   read 1 and 0. It then leaves code c with HALF on and waits SETTLE again.
+4. Wait for busy to fall, about 2 us after start (39 conversions at 20 MS/s
+   in every thresholds run of the CI run), and read ok. A search that ends
+   at code 0 or 15, or fails a check, leaves ok low and the part is
+   rejected.
 5. Store trim[3:0] and half in the product's non-volatile memory. After every
    reset or power-up the host restores them with host_trim, host_half and a
    load pulse while the controller is idle.
 
-For threshold sweeps through PAD, each bisection step must be held until COL
-has settled to 0.01 LSB. With the pad's and ESD's 2 pF this takes two
-conversions: one conversion after a 3-unit step the trip read 0.16 LSB off
-(thresholds bench at tt, schematic; design notes, section 1.4). A tester channel adds its own capacitance C, and the hold must
-then be at least 2 (2 pF + C) / 2 pF conversions.
+The ladder settles after a code change with a time constant of 33 to 38 ns
+(model bench, CI run), so the 200 ns wait leaves under 0.02 LSB of the
+largest step of the search (four codes) at comparator four. The
+controller's flow figures (100 MHz, 5 % derate, slow and fast Liberty) are
+in section 4.
 
-5 Results
-=========
+6 Threshold sweeps through PAD
+==============================
 
-The measured figures, each with the run that made it, are in the README's
-results table, section 2. Its first tables come from the CI run of the
-README, section 7, and from ``signoff sim`` runs, with the comparator slice
-extracted from its layout and every other block on its schematic; the
-tables after them are of the column as first built, on the schematic with
-estimated wire loads.
+A threshold is the PAD current at which its comparator toggles, with TEST,
+REP and every IN low and PADEN high, so the column carries the always-on
+two units and the pad's current. Its error in LSB is that current over the
+LSB less (j - 0.5) for threshold j. The LSB is the mean measured unit-cell
+current. On the tester it comes from the null method of the plan (the shift
+of comparator four's toggle current when a group of three cells is
+selected); the benches read the seven sink devices' currents directly at
+comparator four's operating point.
 
-6 Comparator slice layout
+The benches bisect each threshold within +/-0.75 LSB of nominal, with CLK
+at 10 MHz, and set the pad 15 ns after CLK rises, once T has taken the
+decision. Each step is judged on the next conversion, so COL has 93 ns to
+settle with the pad's and ESD's 2 pF, the same as two conversions at
+20 MHz. On the ss sample of seed 3 the seven trips came out the same to the
+digit with one conversion at 10 MHz as with two at 20 MHz, while one
+conversion at 20 MHz moved two trips by a bin (design notes, section 1.9).
+A tester channel adds its own capacitance C, and the settling time must then
+be at least 93 ns x (2 pF + C) / 2 pF. Mismatch samples are bisected in
+0.047 LSB bins, the nominal runs in 0.012 LSB bins and the model bench's
+column sweep in 0.023 LSB bins.
+
+7 Real-number model
+===================
+
+The model (model/tarcol_column.sv, Icarus) follows the column's equations.
+The column current is the always-on sink, each cell whose input is high and
+whose weight (or TEST) is set, the replica with REP and the pad with PADEN.
+Slice j decides T[j] = 1 when its copy of the column current, g_j I_col,
+exceeds its reference of 2j + 3 half-units at the trim code and HALF plus its
+offset. The decision comes after a time t0 + tau ln(I_0 / abs(overdrive)) from
+CLK rising, or when CKL falls for a comparator still undecided, and VBR
+follows a code change with the ladder's time constant. The supply current
+is a static part, the column current in the diode and the seven copy legs,
+and a charge per conversion.
+
+The model bench characterises the blocks at each corner: the cells, replica
+and always-on sink into the input mirror (operating points), the ladder's
+diode current at all 32 codes and its settling after an MSB step, and each
+slice alone on the mirror and ladder at code 8, whose trip is bisected
+through the pad to 0.012 LSB and gives the mirror's gain and the slice's
+offset, with the decision time at 1 and 0.1 LSB of overdrive. It writes the
+parameters file, sweeps the model in Icarus through the pad as the
+thresholds bench does, and sweeps the transistor column at code 8 in the
+same run. The model's agreement is given in the following table, from the
+CI run of the README, section 7.
+
+=================================  ==================  ==================  ==================
+Figure                             tt                  ss                  ff
+=================================  ==================  ==================  ==================
+Largest gap, model against column  0.023               0.023               0.023
+Model thresholds at code 8         +0.012              +0.012 to +0.035    -0.012 to +0.012
+Column thresholds at code 8        -0.012 to +0.035    +0.012 to +0.035    -0.035 to +0.012
+Model bench CPU time               184 CPU-s            181 CPU-s            177 CPU-s
+=================================  ==================  ==================  ==================
+
+The figures are in LSB, in the 0.023 LSB bins of both sweeps, so a gap of
+0.023 LSB is one bin. The model bench's parameters of the tt run are
+committed as model/params_tt_27C_1v20.txt (``make model_params``).
+
+The trim procedure was run on the model over 1,000 seeded mismatch draws
+(``make trim_yield``, 47 CPU-s) with the tt parameters (``make
+model_params``) and spreads from ten mismatch samples of the model bench's
+block simulations at tt (``make model_spreads``). The spreads are 1.0 % for
+a cell, 0.89 % for the replica, 1.0 % for the always-on sink and 1.3 % for
+the ladder's half-unit, and 0.30 uA for a slice's trip referred to its copy
+leg, which carries the copy leg's gain mismatch. The results are given in
+the following table.
+
+=====================================  ====================================
+Figure                                 Result
+=====================================  ====================================
+Searches that ended ok                 1000 of 1000
+Within +/-0.5 LSB after trim           1000 of 1000
+Within +/-0.35 LSB after trim          1000 of 1000
+Codes after the search (with HALF)     4: 4, 5: 45, 6: 162, 7: 356, 8: 288,
+                                       9: 118, 10: 25, 11: 2
+Sigma before trim (code 8)             0.054 (threshold 1) to 0.123 LSB
+                                       (threshold 7)
+Sigma after trim                       0.026 (threshold 4) to 0.078 LSB
+                                       (threshold 7)
+Worst error after trim                 -0.265 LSB (threshold 7)
+=====================================  ====================================
+
+No draw failed. The transistor column's mismatch samples of the CI run
+landed on codes 6 to 8, each with HALF, inside the model's histogram.
+
+8 Comparator slice layout
 =========================
 
 One layout of the comparator slice serves all seven slices. The reference
@@ -119,15 +284,42 @@ top. The picture below is made by ``make plots`` from the drawn layout.
 
 The slice's extracted figures are given in the following table, from the
 run of its own configuration (``signoff/slice.toml``, extracted slice) in
-the whole CI run of the README, section 7, which ended SIGNOFF PASS. The
-area is the drawn layout's bounding box.
+the CI run of the README, section 7. The area is the drawn layout's
+bounding box.
 
 ==============================================  ============  =============
 Figure                                          Limit         Worst
 ==============================================  ============  =============
 Area                                                          14562 um2
-Resolve 0.1 LSB from CKC rising                 at most 8     3.56 ns, ss
-Decision ahead of CKL falling                   at least 0.5  0.76 ns, ff
-sinkp less sinkn capacitance                    +/-0.2        0.0718 fF
+Resolve 0.1 LSB from CKC rising                 at most 8 ns  3.53 ns, ss
+Decision ahead of CKL falling                   at least 0.5  0.84 ns, ff
+sinkp less sinkn capacitance                    +/-0.2 fF     0.0718 fF
 LU.b and wide-metal spacing violations          0             0
 ==============================================  ============  =============
+
+9 Pending checks
+================
+
+The checks below are not met or not built, each with its reason. They are
+listed in signoff/pending, which CI prints.
+
+=====================  ========================================================
+Item                   Figure and reason
+=====================  ========================================================
+threshold_nominal      -0.053 LSB at ff against +/-0.05 LSB. Comparator four's
+                       code-8 threshold lies 0.007 LSB from the search's
+                       target at ff, so the search ends on code 7 with HALF,
+                       and half a DAC step is 0.057 LSB at threshold 7. One
+                       attempt is recorded (design notes, section 1.12).
+mirror_tau             7.35 ns at ff against 7 ns. After three recorded
+                       attempts shorter copy legs meet it but move the slice
+                       trip at ff past its row (design notes, section 1.3).
+stretch_40msps         17 of 64 codes right at 40 MS/s (stretch). The 12.5 ns
+                       settle phase is under two of COL's 6 to 7 ns time
+                       constants.
+crossing_mirror_tau    mirror_tau 7.44 and 7.35 ns at two crossings of the
+                       specification's ranges (README, section 8).
+crossing_slice_trip    slice_trip +0.059 and -0.074 LSB at two crossings.
+ci_cpu                 The whole signoff run took 13,407 CPU-s against
+                       the 12,000 CPU-s aim (README, section 6).
+=====================  ========================================================

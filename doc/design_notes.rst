@@ -756,5 +756,9 @@ A stopped search deck hung the whole run
    failed the bench. The search now carries the sweeps' stop guard after
    every wait: a deck whose last time point falls short of the poll quits
    with a search_stopped_at line, and the run's retries take it from there.
+   Run alone with the guard, that search stopped at 849.42 ns again, its
+   first retry (gear, trtol 2.5) at the same time point, 4.4 ns after CLK
+   rose and just before CKL fell, and the trapezoidal retry finished: 39
+   polls, code 6 with HALF, ok.
    tests/test_thresholds.py ends a co-simulated search deck's transient at
    400 ns and checks that it quits there.

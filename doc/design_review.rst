@@ -245,9 +245,10 @@ below, numbered R1 to R7 as in that review.
      - The cost of a thresholds sample cut without cutting samples, rows or
        limits; the CPU time of the signoff runs printed by .ci/run.
      - .ci/run (CPU and wall time); README, run times per bench. Still
-       missed: a thresholds sample costs 418 to 542 CPU-s at ss on the
-       merged extraction (design notes, section 1.6), so row ci_cpu stays in
-       signoff/pending with the CI run's figure.
+       missed: the whole signoff run took 13,407 CPU-s and 1,928 s on 8
+       cores in the CI run of the README, section 7, with a thresholds
+       sample at 254 to 373 CPU-s after the sweeps moved to 10 MS/s (design
+       notes, sections 1.6 and 1.9), so ci_cpu stays in signoff/pending.
    * - R7
      - xmcg in slice 7 has about 60 mV of VDS at ss with code 0; the
        bisection's 0.047 LSB bins are too coarse for a 0.05 LSB row.

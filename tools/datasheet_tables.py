@@ -28,7 +28,7 @@ GROUPS = (
      "The thresholds, swept through the pad, and the trim search are given in the following "
      "table."),
     ("Comparator and blocks", {"srlatch", "cell", "mirror", "ladder", "slice", "clkgen",
-                               "resolve"},
+                               "resolve", "clkskew"},
      "The comparator and the other blocks are judged by the rows in the following table."),
     ("Model, logic and flow", {"model", "logic", "flow"},
      "The real-number model, the trim logic and its place-and-route flow are judged by the "

@@ -22,75 +22,97 @@ All circuits are hand-written sg13_lv transistor netlists for ngspice (one block
 
 ## 2 Results
 
-The comparator slice is drawn and extracted, and every column bench simulates the extracted slice, merged to one device per schematic device (section 3), with the reference cascodes, the clock generator, cgd's 3 uA keep-alive and VBP's 7.8 pF. The figures below come from the whole `.ci/run` of section 7 on a clean clone of that design (marked C), whose column configuration ended SIGNOFF OPEN and slice configuration SIGNOFF PASS, and from `signoff sim` runs of single benches of the same netlists (marked S).
+The comparator slice is drawn and extracted, and every column bench simulates the extracted slice, merged to one device per schematic device (section 3); every other block is simulated on its schematic. The table below carries every row of `signoff/tarcol.toml` with its limit, its value at each corner, its source and its status, and is written by `make datasheet_tables` from the whole signoff run that it names. A row judged on mismatch samples gives the mean +/- 3 sigma of its ten samples. The datasheet (`doc/datasheet.rst`, section 4) holds the same tables.
 
-| Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
-|---|---|---|---|---|---|
-| Pattern codes right (20 MS/s) | 64 of 64 | 64 C | 64 C | 64 C | pattern |
-| Power over the pattern | at most 2.4 mW | 1.234 mW C | 1.103 mW S | 1.386 mW S | pattern |
-| Pattern codes right (40 MS/s, stretch) | 64 of 64 | 17 C, missed | 17 S | 17 S | pattern |
-| Trim code after search, nominal | 1 to 14 | 7 with HALF C | 7 with HALF C | 7 with HALF C | thresholds |
-| Threshold 4 error after trim, nominal | +/-0.15 LSB | -0.029 LSB C | -0.006 LSB C | -0.053 LSB C | thresholds |
-| Largest threshold error after trim, nominal (0.012 LSB bins) | +/-0.05 LSB | -0.029 LSB C | -0.018 LSB C | -0.053 LSB C, missed | thresholds |
-| Resolve 0.1 LSB from CKC rising | at most 8 ns | | 3.52 ns C | | resolve |
-| COL time constant at 2 units | at most 7 ns | 6.78 ns C | 6.02 ns C | 7.35 ns C, missed | mirror |
-| COL residue 23 ns after a 9 to 2 step | +/-0.2 LSB | 0.115 LSB C | 0.077 LSB C | 0.146 LSB C | mirror |
-| VBR 200 ns after an MSB trim step | +/-0.02 LSB | | | 0.012 LSB C (worst) | ladder |
-| VBR after a 0 to 7 and a 7 to 0 code step | +/-0.03 LSB | 0.018, -0.020 LSB C | 0.023, -0.024 LSB C | 0.014, -0.015 LSB C | ladder |
-| S - COL at the trip point | at most 30 mV | 16.9 mV C | 21.1 mV C | 4.1 mV C | slice |
-| Slice trip against its reference | +/-0.05 LSB | +0.004 LSB C | +0.043 LSB C | -0.043 LSB C | slice |
-| CKL falls t_d after CKC rises | 3 to 5 ns | 4.16 ns C | 4.73 ns C | 3.95 ns C | clkgen |
+<!-- results: begin, written by tools/datasheet_tables.py -->
+Every row of the configuration, from the CI run of README section 7. A blank corner is one at which the row is not judged.
 
-Mismatch samples, 10 at each corner (C), mean +/- 3 sigma of the post-trim errors in 0.047 LSB bins:
+Main function:
 
-| Threshold | Limit (stretch) | tt | ss | ff |
-|---|---|---|---|---|
-| 1 | +/-0.5 (0.35) LSB | -0.059 to +0.077 | -0.070 to +0.117 | -0.108 to +0.052 |
-| 2 | +/-0.5 (0.35) LSB | -0.112 to +0.168 | -0.152 to +0.218 | -0.120 to +0.120 |
-| 3 | +/-0.5 (0.35) LSB | -0.196 to +0.252 | -0.206 to +0.262 | -0.178 to +0.178 |
-| 4 | +/-0.5 (0.35) LSB | -0.086 to +0.104 | -0.120 to +0.120 | -0.099 to +0.061 |
-| 5 | +/-0.5 (0.35) LSB | -0.123 to +0.207 | -0.170 to +0.254 | -0.164 to +0.211 |
-| 6 | +/-0.5 (0.35) LSB | -0.228 to +0.303 | -0.287 to +0.334 | -0.185 to +0.223 |
-| 7 | +/-0.5 (0.35) LSB | -0.198 to +0.301 | -0.196 to +0.252 | -0.176 to +0.232 |
-| Trim code | 1 to 14 | 5.30 to 9.50 | 4.47 to 9.73 | 5.30 to 9.50 |
+| Parameter | Limit | tt | ss | ff | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| 64-cycle write-and-MAC pattern, codes right, extracted slice, 20 MS/s | 64 | 64 |  |  |  | schematic with tarcol_slice extracted | met |
+| 64-cycle write-and-MAC pattern, codes right at every corner, 20 MS/s | 64 | 64 | 64 | 64 |  | schematic with tarcol_slice extracted | met |
+| power averaged over the pattern | at most 2.4 | 1.238 |  |  | mW | schematic with tarcol_slice extracted | met |
 
-Every threshold row and every stretch threshold row is met at every corner; the threshold-7 budget at ss in the design notes (section 1.4) gives about 0.34 LSB against the sampled -0.196 to +0.252 LSB. The slice trip spread is 0.057 LSB sigma at tt (C, 10 samples) and 0.059 LSB at ss (S).
+Thresholds and trim:
 
-The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. In the CI run it ended SIGNOFF PASS: DRC found no error, LVS matched, the planted layout fault was caught, resolve_slice read 3.56 ns at ss, the decision came 0.90, 1.13 and 0.76 ns before CKL fell at tt, ss and ff, sinkp and sinkn differed by 0.0718 fF, and LU.b and the wide-metal spacing rules found no violation. The slice measures 14,562 um2.
+| Parameter | Limit | tt | ss | ff | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| trim search converges (1) at every corner | at least 1 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
+| comparator-four threshold after trim | +/-0.15 | -0.0293 | -0.005861 | -0.05273 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 1 (2.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.0094 +/- 0.0679 | 0.0234 +/- 0.0938 | -0.0281 +/- 0.0798 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 2 (3.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.028 +/- 0.140 | 0.037 +/- 0.199 | 0.000 +/- 0.120 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 3 (4.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.028 +/- 0.224 | 0.028 +/- 0.234 | 0.009 +/- 0.188 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 4 (5.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.0094 +/- 0.0949 | 0.000 +/- 0.120 | -0.0187 +/- 0.0798 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 5 (6.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.042 +/- 0.165 | 0.042 +/- 0.212 | 0.023 +/- 0.187 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 6 (7.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.037 +/- 0.266 | 0.023 +/- 0.311 | 0.019 +/- 0.204 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 7 (8.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.052 +/- 0.250 | 0.028 +/- 0.224 | 0.028 +/- 0.204 | LSB | schematic with tarcol_slice extracted | met |
+| trim codes of the mismatch samples, mean +/- 3 sigma inside the DAC's span | 1 to 14 | 7.40 +/- 2.10 | 7.10 +/- 2.63 | 7.40 +/- 2.10 |  | schematic with tarcol_slice extracted | met |
+| largest threshold error after trim with no mismatch, 0.012 LSB bisection bins | +/-0.05 | -0.0293 | -0.01758 | -0.05274 | LSB | schematic with tarcol_slice extracted | missed |
 
-The tables below are of the column as first built, on the schematic with estimated wire loads, before the slice was drawn. Figures marked W come from the whole `signoff run signoff/tarcol.toml` inside `.ci/run` on a clean clone of that design; that run ended SIGNOFF OPEN. Figures marked S come from earlier `signoff sim` runs of the same netlists. The full list of rows not yet met, with their figures, is `signoff/pending`.
+Comparator and blocks:
 
-| Figure | Limit | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C | ff, 1.26 V, 85 C | Run |
-|---|---|---|---|---|---|
-| Pattern codes right (20 MS/s) | 64 of 64 | 64 W | 64 W | 64 W | pattern |
-| Power over the pattern | at most 2.4 mW | 1.155 mW W | 1.027 mW S | 1.301 mW S | pattern |
-| Pattern codes right (40 MS/s, stretch) | 64 of 64 | 21 W | 22 S | 20 S | pattern |
-| LSB (mean sink current) | | 8.024 uA W | 7.751 uA W | 8.240 uA W | thresholds |
-| Trim code after search | 1 to 14 | 7 with HALF W | 7 with HALF W | 7 with HALF W | thresholds |
-| Threshold 4 error after trim | +/-0.15 LSB | +0.023 LSB W | -0.023 LSB W | +0.023 LSB W | thresholds |
-| Thresholds 1 to 7 after trim, nominal | | -0.023 to +0.023 LSB W | -0.164 to +0.023 LSB W | -0.023 to +0.023 LSB W | thresholds |
-| Thresholds 1 to 7 before trim (code 8) | printed | +0.023 to +0.070 LSB W | -0.070 to +0.023 LSB W | +0.023 to +0.117 LSB W | thresholds |
-| Resolve 0.1 LSB from CKC rising | at most 8 ns | 2.97 ns S | 3.19 ns W | | resolve |
-| Unit cell current at the trim point | 7.76 to 8.24 uA at tt | 8.019 uA W | 7.746 uA W | 8.235 uA W | cell |
-| COL time constant at 2 units | at most 7 ns | 7.25 ns W, missed | 6.43 ns W | 7.85 ns W, missed | mirror |
-| COL residue 23 ns after a 9 to 2 step | +/-0.2 LSB | 0.099 LSB W | 0.047 LSB W | 0.136 LSB W | mirror |
-| VBR 200 ns after an MSB trim step | +/-0.02 LSB | 0.012 LSB W | 0.005 LSB W | 0.023 LSB W, missed | ladder |
-| VBR after a 0 to 7 code step | +/-0.03 LSB | 0.028 LSB W | 0.042 LSB W, missed | 0.014 LSB W | ladder |
-| S - COL at the trip point | at most 30 mV | 26 mV W | 41 mV W, missed | 8 mV W | slice |
-| CKL falls after CKC rises | 3 to 5 ns | 3.51 ns W | 4.06 ns W | 3.11 ns W | clkgen |
+| Parameter | Limit | tt | ss | ff | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| 0.1 LSB overdrive resolved after the end of reset, both polarities | at most 8 |  | 3.494 |  | ns | schematic with tarcol_slice extracted | met |
+| X and XB at the end of reset, share of VDD | at most 0.1 | 1.675e-07 | 1.956e-08 | 2.157e-06 |  | schematic | met |
+| Y and YB at the end of reset, share of VDD | at least 0.9 | 1 | 1 | 1 |  | schematic | met |
+| CKC and CKL edges, slice 7 against slice 1, on the wire estimate | at most 50 | 9.9 | 8.8 | 10.6 | ps | schematic with tarcol_slice extracted | met |
+| unit cell current at the trim point | 7.76 to 8.24 | 8.019 |  |  | uA | schematic with tarcol_slice extracted | met |
+| sink VDS - VDSAT with 9 units in the column | at least 50 | 288.3 | 230.6 | 364.1 | mV | schematic with tarcol_slice extracted | met |
+| weight written and read back | at least 1 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
+| COL time constant at 2 units | at most 7 | 6.785 | 6.019 | 7.353 | ns | schematic with tarcol_slice extracted | missed |
+| COL residue 23 ns after a 9 to 2 unit step | +/-0.2 | 0.1148 | 0.07743 | 0.1465 | LSB | schematic with tarcol_slice extracted | met |
+| reference current rises with every trim code | at least 1 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
+| largest DAC step | at most 1.8 | 1.423 | 1.42 | 1.421 | % | schematic with tarcol_slice extracted | met |
+| VBR 200 ns after an MSB trim step | +/-0.02 | 0.006329 | 0.003557 | 0.01246 | LSB | schematic with tarcol_slice extracted | met |
+| VBR at the evaluation after a 0 to 7 code step | +/-0.03 | 0.01839 | 0.0228 | 0.01392 | LSB | schematic with tarcol_slice extracted | met |
+| VBR at the evaluation after a 7 to 0 code step | +/-0.03 | -0.01954 | -0.02352 | -0.01545 | LSB | schematic with tarcol_slice extracted | met |
+| slice X at the end of reset, share of VDD | at most 0.1 | 2.877e-07 | 1.666e-07 | 3.643e-06 |  | schematic with tarcol_slice extracted | met |
+| slice XB at the end of reset, share of VDD | at most 0.1 | 5.592e-07 | 4.342e-07 | 3.285e-06 |  | schematic with tarcol_slice extracted | met |
+| slice Y at the end of reset, share of VDD | at least 0.9 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
+| slice YB at the end of reset, share of VDD | at least 0.9 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
+| wrong decisions of one slice over column codes 0 to 7 | at most 0 | 0 | 0 | 0 |  | schematic with tarcol_slice extracted | met |
+| largest abs(S - COL) over column codes 0 to 7 | at most 200 | 153.1 | 175.2 | 155.3 | mV | schematic with tarcol_slice extracted | met |
+| abs(S - COL) at the slice's own trip current | at most 30 | 16.95 | 21.15 | 4.116 | mV | schematic with tarcol_slice extracted | met |
+| slice trip point against its reference, systematic | +/-0.05 | 0.003913 | 0.04297 | -0.04296 | LSB | schematic with tarcol_slice extracted | met |
+| slice trip point spread, copy leg and comparator | at most 0.09 | 0.05755 (sigma) |  |  | LSB | schematic with tarcol_slice extracted | met |
+| CKL falls t_d after CKC rises, budget 4 ns | 3 to 5 | 4.223 | 4.817 | 3.996 | ns | schematic with tarcol_slice extracted | met |
+| CKL rises within 1 ns of CKC falling | at most 1 | 0.2811 | 0.3727 | 0.2163 | ns | schematic with tarcol_slice extracted | met |
 
-Mismatch samples, 10 at each corner (W):
+Model, logic and flow:
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| Thresholds 1 to 5 after trim, mean +/- 3 sigma | +/-0.5 LSB | -0.493 LSB (threshold 5) | ss |
-| Threshold 6 after trim, mean +/- 3 sigma | +/-0.5 LSB | -0.585 LSB, missed | ss |
-| Threshold 7 after trim, mean +/- 3 sigma | +/-0.5 LSB | -0.736 LSB, missed | ss |
-| Trim code, mean +/- 3 sigma | 1 to 14 | 4.30 to 10.15 | ff (codes 5 to 9 over all 30 samples) |
-| Slice trip spread, sigma | at most 0.09 LSB | 0.056 LSB | tt |
+| Parameter | Limit | tt | ss | ff | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| largest gap between model and transistor thresholds | at most 0.1 | 0.02344 | 0.02344 | 0.02344 | LSB | model vs schematic with tarcol_slice extracted | met |
+| self-checking trim bench around the model, failed checks | at most 0 | 0 |  |  |  | RTL | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  | RTL | met |
+| clock period closed by the flow (100 MHz) | at most 10 | 10 |  |  | ns | placed and routed | met |
+| on-chip variation derate applied, early and late | at least 5 | 5 |  |  |  | placed and routed | met |
+| worst setup slack over the slow and fast corners | at least 0 | 1.717 |  |  | ns | placed and routed | met |
+| worst hold slack over the slow and fast corners | at least 0 | 0.1262 |  |  | ns | placed and routed | met |
+| detailed-route violations | at most 0 | 0 |  |  |  | placed and routed | met |
+| largest DAC step in the model's ladder table | at most 1.8 | 1.418 |  |  | % | schematic with tarcol_slice extracted | met |
+| the model's reference rises with every trim code | at least 1 | 1 |  |  |  | schematic with tarcol_slice extracted | met |
 
-Threshold errors from the bisection are quantised to 0.047 LSB (five steps over a 1.5 LSB window), so a printed error of +/-0.023 LSB means the threshold lies within 0.047 LSB of its nominal value. In that run the ss nominal post-trim sweep stopped on a time step too small and was run again with trapezoidal integration, as section 5 describes; its log names the retry.
+Stretch:
 
+| Parameter | Limit | tt | ss | ff | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| 64-cycle pattern at 40 MS/s, extracted slice | 64 | 17 |  |  |  | schematic with tarcol_slice extracted | missed |
+| threshold1_stretch | +/-0.35 | 0.0094 +/- 0.0679 | 0.0234 +/- 0.0938 | -0.0281 +/- 0.0798 | LSB | schematic with tarcol_slice extracted | met |
+| threshold2_stretch | +/-0.35 | 0.028 +/- 0.140 | 0.037 +/- 0.199 | 0.000 +/- 0.120 | LSB | schematic with tarcol_slice extracted | met |
+| threshold3_stretch | +/-0.35 | 0.028 +/- 0.224 | 0.028 +/- 0.234 | 0.009 +/- 0.188 | LSB | schematic with tarcol_slice extracted | met |
+| threshold4_stretch | +/-0.35 | 0.0094 +/- 0.0949 | 0.000 +/- 0.120 | -0.0187 +/- 0.0798 | LSB | schematic with tarcol_slice extracted | met |
+| threshold5_stretch | +/-0.35 | 0.042 +/- 0.165 | 0.042 +/- 0.212 | 0.023 +/- 0.187 | LSB | schematic with tarcol_slice extracted | met |
+| threshold6_stretch | +/-0.35 | 0.037 +/- 0.266 | 0.023 +/- 0.311 | 0.019 +/- 0.204 | LSB | schematic with tarcol_slice extracted | met |
+| threshold7_stretch | +/-0.35 | 0.052 +/- 0.250 | 0.028 +/- 0.224 | 0.028 +/- 0.204 | LSB | schematic with tarcol_slice extracted | met |
+<!-- results: end -->
+
+Every threshold row and every stretch threshold row is met at every corner, with the same mismatch samples as the CI runs before the sweeps moved to 10 MS/s and to the same digits. The rows still missed, threshold_nominal and mirror_tau at ff, are in `signoff/pending` with their reasons. The real-number model's thresholds lie within one 0.023 LSB bin of the transistor column's at code 8 at every corner (datasheet, section 7).
+
+The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. In the CI run of section 7 it ended SIGNOFF PASS: DRC found no error, LVS matched, the planted layout fault was caught, resolve_slice read 3.53 ns at ss, the decision came 1.00, 1.28 and 0.84 ns before CKL fell at tt, ss and ff, sinkp and sinkn differed by 0.0718 fF, and LU.b and the wide-metal spacing rules found no violation. The slice measures 14,562 um2.
 
 ## 3 Setting up and running
 
@@ -108,19 +130,23 @@ make test
 
 `.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. `make layout` draws the slice into `build/layout/tarcol_slice.gds` with KLayout and the kit's PCells (`make build` does so too), and `make plots` renders `doc/tarcol_slice.png` from it. `make pex` (part of `make build`) runs `signoff extract signoff/slice.toml tarcol_slice`, which matches the drawn slice against its schematic and writes Magic's extracted netlist, then `tools/merge_parallel.py`, which leaves out the dummies and merges each device's parallel fingers back into one device with every wiring capacitor kept, into `build/pex/tarcol_slice.spice`; the column benches simulate that netlist (design notes, section 1.6). Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`. `make rules` measures LU.b and the wide-metal spacing rules on the drawn slice (`build/layout/tarcol_slice.gds`) with `$PYTHON_EXE`, which has the klayout module.
 
-The real-number model of the column (`model/tarcol_column.sv`, Icarus) reads its currents, gains, offsets and times from a parameters file given with `+params=FILE`. The trim controller's testbench runs the RTL around it at tt (`model/params_tt_27C_1v20.txt`), with a 20 ns time constant for VBR after each code change, which the testbench sets because the file carries none. `make trim_yield` runs the controller's search and a pad sweep in 0.01 LSB bins on 1,000 seeded mismatch draws of the model, with the spreads of `model/spreads_tt_27C_1v20.txt`, and writes `build/yield/trim_yield.txt` and one row a draw in `build/yield/trim_yield_draws.csv`; `make trim_yield YIELD_FIRST=N YIELD_DRAWS=1` runs draw N again alone. Both files in `model/` are placeholders with typed-in example values until the model bench writes them, so the yield they give is no figure of the column.
+The real-number model of the column (`model/tarcol_column.sv`, Icarus) reads its currents, gains, offsets and times from a parameters file given with `+params=FILE`. The model bench (`tools/model_bench.py`, a command bench of `signoff/tarcol.toml`) simulates the blocks at its corner (cells, replica and always-on sink into the input mirror; the ladder at all 32 codes and its settling after an MSB step; each slice alone on the mirror and ladder at code 8, bisected through the pad), writes the parameters, sweeps the model in Icarus through the pad as the thresholds bench does, sweeps the transistor column at code 8 in the same run, and prints the largest gap in LSB (datasheet, section 7). `make model_params` runs it at tt and writes `model/params_tt_27C_1v20.txt`, which the trim controller's testbench reads; `make model_spreads` runs its block simulations on ten mismatch samples and writes `model/spreads_tt_27C_1v20.txt` (about 700 CPU-s). `make trim_yield` runs the controller's search and a pad sweep in 0.01 LSB bins on 1,000 seeded mismatch draws of the model with those two files, and writes `build/yield/trim_yield.txt` and one row a draw in `build/yield/trim_yield_draws.csv`; `make trim_yield YIELD_FIRST=N YIELD_DRAWS=1` runs draw N again alone.
+
+`make flow` places and routes the trim controller with the kit's stock OpenROAD flow (`flow/run.sh`, `$FLOW_HOME`, platform ihp-sg13g2) at 100 MHz with the slow and fast Liberty and a 5 % derate, into `build/flow/`; the flow bench runs it and `tools/flow_figures.py` reads the period, derate, worst setup and hold slack over both corners and the detailed-route violations from the flow's own reports. The flow's `make lvs` fails as installed and is not used.
+
+`make plots` draws the slice's picture and the datasheet's plots (`tools/plots.py`, which needs matplotlib) from a whole signoff run's folder (`SIGNOFF_RUN`, default `build/signoff/tarcol`), and `make datasheet_tables` writes `doc/characteristics.rst` and this README's results table from it; `RUN_NAME` names the run in both.
 
 ## 4 Tools
 
-The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog 13, Python 3 with NumPy, GNU make, KLayout 0.30 (for the slice's layout; signoff also uses it with Magic and netgen), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/tarcol.toml` judges every row of the specification and of the project's own configuration. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog 13, Python 3 with NumPy, GNU make, KLayout 0.30 (for the slice's layout; signoff also uses it with Magic and netgen), OpenROAD-flow-scripts with Yosys and OpenROAD at `$FLOW_HOME` (for the trim controller's flow), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make plots` also needs matplotlib, which CI does not use. `signoff run signoff/tarcol.toml` judges every row of the specification and of the project's own configuration. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 5 Measurement methods
 
-The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected over +/-0.75 LSB about its nominal value with 2 pF on PAD into 0.047 LSB bins in the pre-trim sweep and in mismatch samples, and into 0.012 LSB bins after trim in nominal runs. The bisection starts in the middle half of the window and goes on into an outer quarter only when every answer pointed there, so a threshold within 0.375 LSB of nominal takes one step fewer than a bisection of the whole window, in the same bins. T is read and the pad set 15 ns after the rising clock edge, once the output latches hold the decision, and each step is held for two conversions, so COL has 93 ns to settle before the decision it is judged by. The sweep waits four conversions after enabling the pad, which shares its charge with COL. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. A deck that stops with "timestep too small" (one Newton attempt gone to NaN in a long step across the CKL edge) is run again with gear at trtol 2.5, then with trapezoidal integration, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run. A sweep that stops keeps the trips it finished, and its retries sweep only the rest. Every trip is printed behind a guard that ends the deck, with a sweep_stopped_at line, when the last time point falls short of the read time, because a stopped ngspice deck goes on printing figures from stale vectors (design notes, section 1.4).
+The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected over +/-0.75 LSB about its nominal value with 2 pF on PAD, into 0.047 LSB bins in mismatch samples, 0.012 LSB bins after trim in nominal runs, and 0.023 LSB bins at code 8 in the model bench. The bisection starts in the middle half of the window and goes on into an outer quarter only when every answer pointed there, so a threshold within 0.375 LSB of nominal takes one step fewer than a bisection of the whole window, in the same bins. The sweeps run CLK at 10 MS/s. T is read and the pad set 15 ns after the rising clock edge, once the output latches hold the decision, and each step is judged on the next conversion, so COL has 93 ns to settle before the decision it is judged by, as with two conversions at 20 MS/s (design notes, section 1.9). The sweep waits two conversions after enabling the pad, which shares its charge with COL. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. A deck that stops with "timestep too small" (one Newton attempt gone to NaN in a long step across the CKL edge) is run again with gear at trtol 2.5, then with trapezoidal integration, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run. A sweep that stops keeps the trips it finished, and its retries sweep only the rest. Every trip is printed behind a guard that ends the deck, with a sweep_stopped_at line, when the last time point falls short of the read time, because a stopped ngspice deck goes on printing figures from stale vectors (design notes, section 1.4).
 
-The three decks of a run (LSB, search, sweep) are separate ngspice processes with one seed, and the kit draws mismatch per device in netlist order, so the column is the first instance of each. Each deck prints VBN, VBP and the seven sink currents at the operating point with every IN low, and the run fails when they differ by more than 20 uV or 0.01 %; the run's note gives the largest difference. `make thresholds_double_hold CORNER=...` runs a nominal run that also sweeps the trimmed thresholds twice in nine steps (0.003 LSB bins), with the hold and with twice it, and fails when they differ by more than 0.01 LSB.
+The three decks of a run (LSB, search, sweep) are separate ngspice processes with one seed, and the kit draws mismatch per device in netlist order, so the column is the first instance of each. Each deck prints VBN, VBP and the seven sink currents at the operating point with every IN low, and the run fails when they differ by more than 20 uV or 0.01 %; the run's note gives the largest difference. `make thresholds_double_hold CORNER=...` runs a nominal run that also sweeps the trimmed thresholds twice in nine steps (0.003 LSB bins), with one conversion a step and with two, and fails when they differ by more than 0.01 LSB.
 
-The trim search runs the SystemVerilog controller in ngspice through d_cosim, its outputs driven into the column through kit buffers. The controller runs at 50 MHz with SETTLE = 10, which gives the same 200 ns wait for VBR as SETTLE = 20 at 100 MHz. Its clock is a digital node driven by an XSPICE oscillator, and the deck sets ngspice's time-step tolerance for XSPICE devices back to the analog default. After the search the searched code and HALF are applied through kit buffers for the sweeps, as the host's load restores them, so the sweeps run without the co-simulation. Nominal runs also sweep the thresholds at code 8 before the search.
+The trim search runs the SystemVerilog controller in ngspice through d_cosim, its outputs driven into the column through kit buffers. The controller runs at 50 MHz with SETTLE = 10, which gives the same 200 ns wait for VBR as SETTLE = 20 at 100 MHz. Its clock is a digital node driven by an XSPICE oscillator, and the deck sets ngspice's time-step tolerance for XSPICE devices back to the analog default. After the search the searched code and HALF are applied through kit buffers for the sweeps, as the host's load restores them, so the sweeps run without the co-simulation. The thresholds before trim (code 8) are swept by the model bench at each corner.
 
 Two kit rules are measured on the drawn slice by `tools/kit_rules.py`, with the layers and derived areas of the kit's KLayout deck. For LU.b an N+ area is Activ outside pSD, nSD block, NWell and PWell block, and a substrate tie is contacted P+ Activ (Activ in pSD) outside NWell and PWell block. An N+ area fails when any part of it lies more than 20 um from every tie, measured as a Euclidean distance. The kit's deck is more lenient, because it fails only an area lying wholly outside every tie grown by 20 um in 0.5 um steps with bevelled corners, and it counts P+ Activ without a contact as a tie. A wide line is what remains of a metal after shrinking and growing it by half the width limit. A gap fails when it is under the space limit and the wide line's side beside it runs past the run limit, where touching pieces of that side form one run. The limits are given in the following table.
 
@@ -135,44 +161,30 @@ Given the slice's netlist as extracted by signoff (`--netlist`), the script fail
 
 ## 6 Run times
 
-CPU times are user CPU of one ngspice process (`set num_threads=1`) on this machine. The first table was measured in `signoff sim` runs at tt on the schematic slice, before the pad-current ramp, the retry and the later cuts of the thresholds bench.
+CPU times are user CPU on this machine, one ngspice process to a core (`set num_threads=1`). The table below gives each bench's CPU time in the CI run of section 7: the thresholds and model benches from their runs' own notes, the deck benches from the wall time of each run's deck with one process to a core, and the flow from its log's wall time.
 
-| Run | CPU time | Conversions | CPU-s per conversion |
+| Bench | Runs | CPU time | Per run |
 |---|---|---|---|
-| pattern, tt, 20 MS/s | 216 s | 71 | 3.0 |
-| thresholds, tt, nominal (LSB, pre-trim sweep, search, post-trim sweep) | 656 s | about 186 | 3.5 |
-| thresholds, tt, search alone (co-simulated) | 204 s | about 40 | 5.1 |
-| thresholds, tt, sweeps without co-simulation | about 2.8 s per conversion | 146 | 2.8 |
-| resolve, ss, extracted slice (`signoff/slice.toml`) | about 45 s | 12 | 3.8 |
+| thresholds | 30 samples and 3 nominal runs | 9,111 CPU-s | 254 to 373 CPU-s a sample (one sample's search retried), 315 to 323 CPU-s a nominal run |
+| pattern | 4 (20 MS/s at each corner, 40 MS/s at tt) | about 1,200 CPU-s | about 300 CPU-s |
+| slice | 3 corners and 10 samples at tt | about 1,050 CPU-s | about 80 CPU-s |
+| model | 3 | 542 CPU-s | 177 to 184 CPU-s (block decks, the model in Icarus, the column sweep at code 8) |
+| ladder | 3 | about 360 CPU-s | about 120 CPU-s |
+| mirror | 3 | about 290 CPU-s | about 95 CPU-s |
+| clkgen | 3 | about 160 CPU-s | about 55 CPU-s |
+| clkskew | 3 | about 130 CPU-s | about 40 CPU-s |
+| cell, srlatch, resolve | 7 | about 140 CPU-s | |
+| flow | 1 | 93 s of wall time | ORFS with NUM_CORES = 2 |
+| planted faults of the column | 3 | 171 s of wall time | the model bench again at tt for the ladder fault |
+| `signoff run signoff/slice.toml` | 1 | about 70 s of wall time | |
 
-The thresholds bench's decks were then timed on their own at ss, 1.14 V, -40 C, mismatch seed 2, on the schematic slice (design notes, section 1.6):
-
-| Deck | Before | After | Change |
-|---|---|---|---|
-| search (co-simulated) | about 260 s | 141 s | analog default trtol for XSPICE, controller clock from a digital oscillator |
-| sweep of a sample | 243 s (35 steps of two conversions) | about 200 s (28 steps, estimated from the per-step cost) | middle half of the window first |
-
-On the extracted column as Magic writes it, a tt mismatch sample took about 1,050 CPU-s, because the extraction splits every finger into a device of its own. The column benches now simulate the merged extraction (design notes, section 1.6). CPU times of the present design, each from the run named:
-
-| Run | CPU time | Source |
-|---|---|---|
-| thresholds, nominal run (LSB, pre-trim sweep, search, seven-step post-trim sweep) | 904 to 976 CPU-s at each corner | CI run of section 7, the runs' notes |
-| thresholds, mismatch sample (LSB, search, five-step sweep) | 463 to 559 CPU-s in 29 samples; 1,024 CPU-s for the one whose sweep was retried | CI run of section 7, the runs' notes |
-| thresholds, all 33 runs | 18,574 CPU-s | CI run of section 7, sum of the notes |
-| thresholds, ss nominal and one ss sample | 819 and 418 CPU-s | `signoff sim` of two samples, the runs' notes |
-| pattern, one corner, 20 and 40 MS/s | about 850 CPU-s | `signoff sim` beside other runs |
-| slice bench, one corner with 10 mismatch samples | about 1,400 CPU-s | `signoff sim` beside other runs |
-| ladder, one corner | about 170 CPU-s | `signoff sim` |
-| mirror, one corner | about 145 CPU-s | `signoff sim` |
-| `signoff run signoff/slice.toml` | about 230 CPU-s | scratch run of the redrawn slice |
-
-In the CI run every thresholds run found its code in 39 polls, and one sample's sweep (tt, sample 7) stopped on a time step too small and was finished by its retry. The whole signoff run took 23,657 CPU-s, of which the thresholds bench took 79 %; that is about twice the 12,000 CPU-s that a 2-core machine allows in CI's 120 minutes, and stays listed in `signoff/pending` (ci_cpu).
+Every thresholds run found its code in 39 polls. The search deck of the ss sample of seed 10 stopped on a time step too small and was finished by its trapezoidal retry (design notes, section 1.9). The whole signoff run took 13,407 CPU-s against the 12,000 CPU-s that a 2-core machine allows in CI's 120 minutes, and 1,928 s of wall time on 8 cores against the 30 minutes aimed at; both stay listed in `signoff/pending` (ci_cpu). The cuts made and tried are in the design notes, sections 1.6 and 1.9. `make trim_yield` took 47 CPU-s and `make model_spreads` about 700 CPU-s outside CI.
 
 ## 7 CI
 
-The whole of `.ci/run` was run on a clean clone of the committed design with an empty HOME on this machine's 8 cores. It exited 0 after 3298 s of wall time and 23,722 CPU-s in all; the signoff runs took 3218 s of wall time and 23,657 CPU-s (user and system time of the children, as `.ci/run` prints them). `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/tarcol.toml` SIGNOFF OPEN: what failed was the real-number model and the OpenROAD flow, which are not built yet, mirror_tau at ff (7.35 ns) and threshold_nominal at ff (-0.053 LSB), all on `signoff/pending`. Both planted circuit and logic faults of the column and the layout fault of the slice were caught.
+The whole of `.ci/run` was run on a clean clone of the committed design (commit "Guard every poll of the co-simulated search") with an empty HOME on this machine's 8 cores. It exited 0 after 1,969 s of wall time and 13,453 CPU-s in all; the signoff runs took 1,928 s and 13,407 CPU-s (user and system time of the children, as `.ci/run` prints them). `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/tarcol.toml` SIGNOFF OPEN: 47 of 49 rows passed, and what failed was mirror_tau at ff (7.35 ns) and threshold_nominal at ff (-0.053 LSB), both on `signoff/pending`. The three planted faults of the column (the trim controller reading after one edge, the SR latch's pull-up gate, the wide ladder step device) and the layout fault of the slice were caught. The commits after it change only documents, the generated tables and plots of this run, the model's tt parameters written again by `make model_params` (their timing figures follow the clock wire estimate; the thresholds figures are unchanged), and one table group of `tools/datasheet_tables.py`.
 
-A second whole `.ci/run` on a clean clone of the next commit, which changed only documents and the reasons in `signoff/pending`, exited 0 after 2864 s of wall time and 21,324 CPU-s in all (signoff runs 21,269 CPU-s), with the same verdicts and the same failed rows, all on `signoff/pending`. The first run shared the machine with the slice crossing runs of section 8 for its first minutes; the second ran alone.
+Two earlier whole runs are not the final figures. One, on the commit before the clock wire estimate of 110 fF, exited 0 in 2,687 s and 17,422 CPU-s with the same verdicts, while other simulations shared the machine. The next, on the commit with the estimate, failed: the search deck of the ss sample of seed 10 stopped on a time step too small and then waited on the co-simulated controller until signoff's 40-minute limit, which the search's stop guard now prevents (design notes, section 1.9).
 
 ## 8 Crossings
 
