@@ -320,6 +320,7 @@ stretch_40msps         17 of 64 codes right at 40 MS/s (stretch). The 12.5 ns
 crossing_mirror_tau    mirror_tau 7.44 and 7.35 ns at two crossings of the
                        specification's ranges (README, section 8).
 crossing_slice_trip    slice_trip +0.059 and -0.074 LSB at two crossings.
-ci_cpu                 The whole signoff run took 13,407 CPU-s against
-                       the 12,000 CPU-s aim (README, section 6).
+ci_cpu                 The whole signoff run took 13,407 and 12,463 CPU-s in
+                       two CI runs against the aim of about 12,000 CPU-s
+                       (README, section 6).
 =====================  ========================================================

@@ -245,8 +245,9 @@ below, numbered R1 to R7 as in that review.
      - The cost of a thresholds sample cut without cutting samples, rows or
        limits; the CPU time of the signoff runs printed by .ci/run.
      - .ci/run (CPU and wall time); README, run times per bench. Still
-       missed: the whole signoff run took 13,407 CPU-s and 1,928 s on 8
-       cores in the CI run of the README, section 7, with a thresholds
+       missed in one of two runs: the whole signoff run took 13,407 and
+       12,463 CPU-s (1,928 and 1,763 s on 8 cores) in the two CI runs of the
+       README, section 7, with a thresholds
        sample at 254 to 373 CPU-s after the sweeps moved to 10 MS/s (design
        notes, sections 1.6 and 1.9), so ci_cpu stays in signoff/pending.
    * - R7

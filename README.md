@@ -178,11 +178,13 @@ CPU times are user CPU on this machine, one ngspice process to a core (`set num_
 | planted faults of the column | 3 | 171 s of wall time | the model bench again at tt for the ladder fault |
 | `signoff run signoff/slice.toml` | 1 | about 70 s of wall time | |
 
-Every thresholds run found its code in 39 polls. The search deck of the ss sample of seed 10 stopped on a time step too small and was finished by its trapezoidal retry (design notes, section 1.9). The whole signoff run took 13,407 CPU-s against the 12,000 CPU-s that a 2-core machine allows in CI's 120 minutes, and 1,928 s of wall time on 8 cores against the 30 minutes aimed at; both stay listed in `signoff/pending` (ci_cpu). The cuts made and tried are in the design notes, sections 1.6 and 1.9. `make trim_yield` took 47 CPU-s and `make model_spreads` about 700 CPU-s outside CI.
+Every thresholds run found its code in 39 polls. The search deck of the ss sample of seed 10 stopped on a time step too small and was finished by its trapezoidal retry (design notes, section 1.9). The whole signoff run took 13,407 CPU-s and 1,928 s of wall time on 8 cores in that run, and 12,463 CPU-s and 1,763 s in the confirming run of section 7, against about 12,000 CPU-s (what a 2-core machine allows in CI's 120 minutes) and the 30 minutes aimed at; the aim is met in one run and missed by 12 % in the other, so it stays listed in `signoff/pending` (ci_cpu). The cuts made and tried are in the design notes, sections 1.6 and 1.9. `make trim_yield` took 47 CPU-s and `make model_spreads` about 700 CPU-s outside CI.
 
 ## 7 CI
 
 The whole of `.ci/run` was run on a clean clone of the committed design (commit "Guard every poll of the co-simulated search") with an empty HOME on this machine's 8 cores. It exited 0 after 1,969 s of wall time and 13,453 CPU-s in all; the signoff runs took 1,928 s and 13,407 CPU-s (user and system time of the children, as `.ci/run` prints them). `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/tarcol.toml` SIGNOFF OPEN: 47 of 49 rows passed, and what failed was mirror_tau at ff (7.35 ns) and threshold_nominal at ff (-0.053 LSB), both on `signoff/pending`. The three planted faults of the column (the trim controller reading after one edge, the SR latch's pull-up gate, the wide ladder step device) and the layout fault of the slice were caught. The commits after it change only documents, the generated tables and plots of this run, the model's tt parameters written again by `make model_params` (their timing figures follow the clock wire estimate; the thresholds figures are unchanged), and one table group of `tools/datasheet_tables.py`.
+
+A second whole `.ci/run` on a clean clone of the next commit ("Write the datasheet as numbered sections"), which changed only what the previous paragraph names, exited 0 after 1,800 s of wall time and 12,505 CPU-s in all (signoff runs 1,763 s and 12,463 CPU-s), with the same verdicts, the same two failed rows on `signoff/pending` and every planted fault caught; the same ss sample's search was finished by its trapezoidal retry. The two runs differ by 7 % in CPU time on the same benches.
 
 Two earlier whole runs are not the final figures. One, on the commit before the clock wire estimate of 110 fF, exited 0 in 2,687 s and 17,422 CPU-s with the same verdicts, while other simulations shared the machine. The next, on the commit with the estimate, failed: the search deck of the ss sample of seed 10 stopped on a time step too small and then waited on the co-simulated controller until signoff's 40-minute limit, which the search's stop guard now prevents (design notes, section 1.9).
 
