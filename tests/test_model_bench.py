@@ -14,18 +14,10 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import model_bench  # noqa: E402
+from model_spreads import read_parameters  # noqa: E402
 from thresholds import RunError  # noqa: E402
 
 LSB = 8e-6
-
-
-def read_parameters(path):
-    params = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            name, value = line.split()
-            params[name] = float(value)
-    return params
 
 
 def step_figures(tau_s, final=4e-6, step=-0.5e-6):
@@ -198,6 +190,17 @@ class Command(unittest.TestCase):
                                 env=environment, capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn(" = ", result.stdout)
+
+    def test_missing_or_garbled_supply_fails(self):
+        environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
+        environment.update(SIGNOFF_DIR="/nonexistent", SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n")
+        for vdd in [None, "1.2V"]:
+            if vdd is not None:
+                environment["SIGNOFF_VDD"] = vdd
+            result = subprocess.run([sys.executable, str(ROOT / "tools" / "model_bench.py")],
+                                    env=environment, capture_output=True, text=True)
+            self.assertEqual(result.returncode, 2, vdd)
+            self.assertIn("SIGNOFF_VDD", result.stderr)
 
 
 if __name__ == "__main__":

@@ -454,7 +454,7 @@ def run_model(run_dir, params_path):
 # Run
 # ----------------------------------------------------------------------------
 
-def run(run_dir, header, netlist, column, sweep_column=True):
+def run(run_dir, header, netlist, column, vdd, sweep_column=True):
     notes = []
     cell_names = [f"cell_ua_{row}" for row in range(1, ROWS + 1)] + ["replica_ua", "aon_ua"]
     cells = parse_figures(simulate(run_dir, "cells", cells_deck(header, netlist), notes),
@@ -477,7 +477,6 @@ def run(run_dir, header, netlist, column, sweep_column=True):
                                       slice_names(timing))
         check_slice(index, slices[index])
 
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     params = model_parameters(cells, ladder, slices, ladder_tau(step), vdd)
     params_path = run_dir / "model_params.txt"
     write_parameters(params_path, params, os.environ.get("SIGNOFF_CORNER", "this corner"))
@@ -521,12 +520,16 @@ def main(argv):
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"model_bench: {missing} is not set", file=sys.stderr)
         return 2
+    except ValueError:
+        print("model_bench: SIGNOFF_VDD is not a number", file=sys.stderr)
+        return 2
     column = ROOT / "netlist" / "tarcol_column.spice"
     try:
-        result, notes = run(run_dir, header, netlist, column)
+        result, notes = run(run_dir, header, netlist, column, vdd)
     except (RunError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

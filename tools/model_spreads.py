@@ -108,7 +108,6 @@ def main(argv):
         if not netlist.exists():
             raise RunError(f"{netlist} is missing")
         os.environ["SPICE_USERINIT_DIR"] = str(Path(args.spice_init).resolve())
-        os.environ.setdefault("SIGNOFF_VDD", str(nominal["vdd_v"]))
         os.environ.setdefault("SIGNOFF_CORNER", f"{run.name}, a mismatch sample")
         samples = []
         for seed in range(1, args.samples + 1):
@@ -117,7 +116,7 @@ def main(argv):
             header = folder / "header.spice"
             header.write_text(mismatch_header(header_text, seed))
             model_bench.run(folder, header, netlist, ROOT / "netlist" / "tarcol_column.spice",
-                            sweep_column=False)
+                            nominal["vdd_v"], sweep_column=False)
             samples.append(read_parameters(folder / "model_params.txt"))
             print(f"sample {seed} done", flush=True)
         write_spreads(args.out, spreads(nominal, samples), run.name, len(samples))
