@@ -186,6 +186,8 @@ The whole of `.ci/run` was run on a clean clone of the committed design (commit 
 
 A second whole `.ci/run` on a clean clone of the next commit ("Write the datasheet as numbered sections"), which changed only what the previous paragraph names, exited 0 after 1,800 s of wall time and 12,505 CPU-s in all (signoff runs 1,763 s and 12,463 CPU-s), with the same verdicts, the same two failed rows on `signoff/pending` and every planted fault caught; the same ss sample's search was finished by its trapezoidal retry. The two runs differ by 7 % in CPU time on the same benches.
 
+The commit after that run makes the model bench take its supply from SIGNOFF_VDD or fail, where it wrote NaN before, and lets its test share one parameters parser; it changes no figure.
+
 Two earlier whole runs are not the final figures. One, on the commit before the clock wire estimate of 110 fF, exited 0 in 2,687 s and 17,422 CPU-s with the same verdicts, while other simulations shared the machine. The next, on the commit with the estimate, failed: the search deck of the ss sample of seed 10 stopped on a time step too small and then waited on the co-simulated controller until signoff's 40-minute limit, which the search's stop guard now prevents (design notes, section 1.9).
 
 ## 8 Crossings
