@@ -5,6 +5,7 @@
 .param vdd=1.2
 .param fclk=20e6
 .param tper={1/fclk}
+.param thigh={tper/2}
 .param tstart=20.0n
 .param tstop={tstart+71*tper}
 
@@ -17,7 +18,8 @@ ibias vdd ibias 8u
 ribias vdd ibias 10meg
 
 * conversion clock, low for settle and reset, high for evaluation
-vclk  clk_src 0 pulse(0 {vdd} {tstart+tper/2} 100p 100p {tper/2-100p} {tper})
+* A cycle starts on the falling edge, where the host launches its lines.
+vclk  clk_src 0 pulse(0 {vdd} {tstart+tper-thigh} 100p 100p {thigh-100p} {tper})
 xbclk clk clk_src vdrv 0 sg13g2_buf_4
 
 * host lines through kit buffers
@@ -301,6 +303,7 @@ ct7 t7 0 5f
 * reference levels for the checker
 vfref fref 0 {fclk/1e6}
 vtref tref 0 {tstart/1n}
+vthighref thighref 0 {thigh/1n}
 
 .include $ROOT/netlist/tarcol_column.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -310,11 +313,11 @@ vtref tref 0 {tstart/1n}
 .control
 set num_threads=1
 option method=gear reltol=1e-3
-save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd) i(vdd) v(fref) v(tref) v(clk)
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd) i(vdd) v(fref) v(tref) v(thighref) v(clk)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.out v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd) i(vdd) v(fref) v(tref)
+wrdata pattern.out v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd) i(vdd) v(fref) v(tref) v(thighref)
 .endc
 
 .end

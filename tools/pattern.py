@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from column_deck import ROWS, column_instance, initial_conditions, static_line  # noqa: E402
+from column_deck import ROWS, column_instance, held_low, initial_conditions, static_line  # noqa: E402
 
 WRITE_CYCLES = 7
 SCORED_CYCLES = 64
@@ -100,9 +100,9 @@ def check_properties(cycles):
         raise ValueError("the steps 7 to 0 and 0 to 7 are not both present")
 
 
-def write_vectors(cycles, path):
+def write_vectors(cycles, path, script="tools/pattern.py"):
     with open(path, "w") as handle:
-        handle.write("# cycle row wd scored code in1..in7, typed out by tools/pattern.py\n")
+        handle.write(f"# cycle row wd scored code in1..in7, typed out by {script}\n")
         for index, c in enumerate(cycles):
             bits = " ".join(str(b) for b in c["inputs"])
             handle.write(f"{index} {c['row']} {c['wd']} {int(c['scored'])} {c['code']} {bits}\n")
@@ -157,19 +157,31 @@ STATIC = [("test", 0), ("rep", 0), ("paden", 0), ("trim3", 1), ("trim2", 0),
           ("trim1", 0), ("trim0", 0), ("half", 0)]
 
 
-def static_lines():
-    return "".join(static_line(name, level) for name, level in STATIC).rstrip("\n")
+def static_comment(static):
+    test = dict(static).get("test", 0)
+    return ("test mode, trim at the nominal code 8 with HALF off" if test
+            else "test lines idle, trim at the nominal code 8 with HALF off")
 
 
-def deck(cycles):
+def static_lines(static=STATIC):
+    return "".join(static_line(name, level) for name, level in static).rstrip("\n")
+
+
+def deck(cycles, title=None, fclk=20e6, static=STATIC, seed=SEED, source=None,
+         probes=(), output="pattern.out", note="", script="tools/pattern.py"):
     total = len(cycles)
-    text = [f"""* pattern.sp : {SCORED_CYCLES}-cycle write-and-MAC pattern on the whole column
+    title = title or f"pattern.sp : {SCORED_CYCLES}-cycle write-and-MAC pattern on the whole column"
+    source = source or f"from seed {seed}"
+    saves = " ".join(["v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd) i(vdd) v(fref) v(tref)",
+                      "v(thighref)"] + list(probes))
+    text = [f"""* {title}
 * ----------------------------------------------------------------------------
-* Typed out by tools/pattern.py from seed {SEED}; edit the script, not this file.
+* Typed out by {script} {source}; edit the script, not this file.{note}
 
 .param vdd=1.2
-.param fclk=20e6
+.param fclk={fclk / 1e6:g}e6
 .param tper={{1/fclk}}
+.param thigh={{tper/2}}
 .param tstart={START_NS}n
 .param tstop={{tstart+{total}*tper}}
 
@@ -182,7 +194,8 @@ ibias vdd ibias 8u
 ribias vdd ibias 10meg
 
 * conversion clock, low for settle and reset, high for evaluation
-vclk  clk_src 0 pulse(0 {{vdd}} {{tstart+tper/2}} 100p 100p {{tper/2-100p}} {{tper}})
+* A cycle starts on the falling edge, where the host launches its lines.
+vclk  clk_src 0 pulse(0 {{vdd}} {{tstart+tper-thigh}} 100p 100p {{thigh-100p}} {{tper}})
 xbclk clk clk_src vdrv 0 sg13g2_buf_4
 
 * host lines through kit buffers"""]
@@ -190,15 +203,24 @@ xbclk clk clk_src vdrv 0 sg13g2_buf_4
         levels = [c["inputs"][row] for c in cycles]
         text.append(f"vin{row + 1}  in{row + 1}_src 0 {pwl(levels)}")
         text.append(f"xbin{row + 1} in{row + 1} in{row + 1}_src vdrv 0 sg13g2_buf_1")
+    unused = []
     for row in range(ROWS):
         high = [index for index, c in enumerate(cycles) if c["row"] == row + 1]
+        if not high:
+            unused.append(f"wwl{row + 1}")
+            continue
         text.append(f"vwwl{row + 1} wwl{row + 1}_src 0 {pulses(high)}")
         text.append(f"xbwwl{row + 1} wwl{row + 1} wwl{row + 1}_src vdrv 0 sg13g2_buf_1")
-    text.append(f"vwd   wd_src 0 {pwl([c['wd'] for c in cycles], on_ns=0.1)}")
-    text.append("xbwd  wd wd_src vdrv 0 sg13g2_buf_1")
+    if any(c["wd"] for c in cycles):
+        text.append(f"vwd   wd_src 0 {pwl([c['wd'] for c in cycles], on_ns=0.1)}")
+        text.append("xbwd  wd wd_src vdrv 0 sg13g2_buf_1")
+    else:
+        unused.append("wd")
+    if unused:
+        text.append("\n* write lines unused\n" + held_low(unused).rstrip("\n"))
     text.append(f"""
-* test lines idle, trim at the nominal code 8 with HALF off
-{static_lines()}
+* {static_comment(static)}
+{static_lines(static)}
 * pad and ESD capacitance
 cpad  pad 0 2p
 
@@ -209,6 +231,7 @@ cpad  pad 0 2p
 * reference levels for the checker
 vfref fref 0 {{fclk/1e6}}
 vtref tref 0 {{tstart/1n}}
+vthighref thighref 0 {{thigh/1n}}
 
 .include $ROOT/netlist/tarcol_column.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -218,11 +241,11 @@ vtref tref 0 {{tstart/1n}}
 .control
 set num_threads=1
 option method=gear reltol=1e-3
-save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd) i(vdd) v(fref) v(tref) v(clk)
+save {saves} v(clk)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.out v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vdd) i(vdd) v(fref) v(tref)
+wrdata {output} {saves}
 .endc
 
 .end
