@@ -73,6 +73,8 @@ generated:
 	$(PYTHON) tools/gen_column.py netlist/tarcol_column.spice
 	$(PYTHON) tools/pattern.py .
 	$(PYTHON) tests/cases/make_pattern_cases.py
+	$(PYTHON) tools/step.py .
+	$(PYTHON) tests/cases/make_step_cases.py
 
 # Trim controller placed and routed by ORFS at 100 MHz, into build/flow
 flow:
