@@ -762,3 +762,75 @@ A stopped search deck hung the whole run
    polls, code 6 with HALF, ok.
    tests/test_thresholds.py ends a co-simulated search deck's transient at
    400 ns and checks that it quits there.
+
+1.14 Slice recovery at 40 MS/s
+------------------------------
+
+The step bench (bench/step.sp) runs the code sequence 0, 6, 7, 6, 7, 5, 7,
+0, 7, 7, 3, 0, 6, 7 in test mode on the whole column at 40 MS/s, each code
+first held for four cycles, and prints the codes right and slice 7's nd and
+cgd at each rising clock edge against their settled values. With the
+committed slice and the 50 % clock it read 5 of 14 at tt, with nd up to
+186.7 mV and cgd 29.6 mV away from their settled values (``signoff sim``,
+step bench, extracted slice).
+
+Cause
+   At code 7 slice 7's copy exceeds its reference and I0, so xmcg cuts off.
+   nd (xmnd and xmnl, 3u/6u at W/L 0.5) has swung up to about 1.0 V with
+   the branch's 56 uA in the cycle before, and cgd (the gates of xmd and
+   xmpc, 32u/1u each) sits where xmk's 3 uA alone holds it. Both nodes
+   relax at their least currents (1 uA through xmnd, 3 uA through xmd)
+   over about 20 ns, and xmnl keeps feeding sinkn meanwhile, so slice 7
+   reads the previous code's side. The clamp mirror's gate (xmcd, held by
+   xmkc's 1 uA) does the same on the other latch side after a code at
+   which the clamp carried current. COL itself was within 0.12 LSB of its
+   final value at the decision.
+
+Mend
+   Each mirror node gets more least current and less capacitance or swing,
+   so it settles within the 17.5 ns settle phase of a 40 MS/s clock high
+   for 7.5 ns:
+
+   ==============  =================  =================================
+   Device          Before             After
+   ==============  =================  =================================
+   xmd, xmpc       32u/1u, ng = 8     32u/0.5u, ng = 8
+   xmnd, xmnl      3u/6u              6u/3u, ng = 2
+   xmnr, xmrp      3u/6u              6u/3u, ng = 2 (match xmnl)
+   xmk             6u/16u (3 uA)      12u/16u, ng = 2 (6 uA)
+   xmkn, xmkc      1u/2u (1 uA)       6u/2u, ng = 2 (6 uA)
+   xmpr            7.1u/2u, ng = 3    10.9u/2u, ng = 3
+   ==============  =================  =================================
+
+   xmpr carries I0 plus xmk's current. Its width was set by the trip at the
+   three corners, at -0.13 LSB per microampere (attempt 5 below). The
+   clamp mirror keeps 8u/2u, because its length sets how the clamp's
+   leakage at ff reaches the trip point (attempt 3).
+
+Attempts
+   The first four were run on a copy of the merged extraction with the
+   resized devices edited in, or on the slice's schematic (``signoff sim
+   --schematic``), the last on the redrawn slice. Step figures are with CLK
+   high for 7.5 ns.
+
+   1. xmd and xmpc 32u/0.5u, the NMOS pairs 4.5u/4u, xmk 6 uA, xmkn and
+      xmkc 3 uA, xmpr 10.14u. Step 14 of 14 at tt, 9 of 14 at ff, where nd
+      (+23 mV, about 2 uA) and the clamp mirror's gate (-10 mV, about
+      1.2 uA) together took the 4 uA of overdrive. slice_trip +0.082,
+      +0.105 and +0.066 LSB at tt, ss and ff, offset sigma 0.068 LSB at tt.
+   2. As 1 with the NMOS pairs 6u/3u, xmkn and xmkc 6 uA, the clamp mirror
+      and its dummy 8u/1u and xmpr 9.46u, drawn. Step 14 of 14 at tt and
+      ff, but slice_trip +0.145, +0.215 and +0.090 LSB on the drawn slice
+      and the ss run of the step bench stopped on a time step too small.
+   3. On the schematic, from 2: the clamp mirror back at 8u/2u narrowed
+      slice_trip's ss to ff spread from 0.133 to 0.039 LSB, xmkn and xmkc
+      back at 3 uA only to 0.094 LSB. The clamp mirror at 6u/3u, the NMOS
+      pairs' geometry, took S - COL at ss to 39.9 mV at the trip point and
+      208.8 mV over the codes, past both rows.
+   4. From 3 with xmpr 8.0u: slice_trip +0.363, +0.395 and +0.348 LSB, so
+      a narrower xmpr raises the trip, by 0.13 LSB per microampere.
+   5. From 3 with xmpr 10.9u: on the schematic slice_trip -0.020, +0.004
+      and -0.027 LSB and step 14 of 14 at tt and ff. Drawn and extracted,
+      slice_trip -0.004, +0.020 and -0.012 LSB, S - COL 16.8, 20.6 and
+      2.2 mV at the trip point and 153.6, 176.4 and 142.3 mV over the codes,
+      no wrong code (``signoff sim``, slice bench, no mismatch).

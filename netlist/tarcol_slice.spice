@@ -78,38 +78,37 @@ xmcd   clamp  clamp  VSS    VSS sg13_lv_nmos w=8u    l=2u ng=2
 xmcc   sinkp  clamp  VSS    VSS sg13_lv_nmos w=8u    l=2u ng=2
 
 * common-gate mirror, PMOS then NMOS, unity gain
-* The wide diode keeps xmcg saturated with 60 uA at ff and 85 C. The pair's
-* mismatch reaches the trip point as a share of I0 and the keep-alive, so it
-* is 32u/1u for area.
-xmd    cgd    cgd    VDD    VDD sg13_lv_pmos w=32u   l=1u ng=8
-xmpc   nd     cgd    VDD    VDD sg13_lv_pmos w=32u   l=1u ng=8
-xmnd   nd     nd     VSS    VSS sg13_lv_nmos w=3u    l=6u
-xmnl   sinkn  nd     VSS    VSS sg13_lv_nmos w=3u    l=6u
+* The wide diode keeps xmcg saturated with 60 uA at ff and 85 C. Half a
+* micron halves cgd's gate area, so cgd recovers from a branch that carried
+* 56 uA within the settle phase. The NMOS pair at W/L 2 holds nd below
+* 0.6 V at 60 uA, a third of the swing at W/L 0.5, for the same reason.
+xmd    cgd    cgd    VDD    VDD sg13_lv_pmos w=32u   l=0.5u ng=8
+xmpc   nd     cgd    VDD    VDD sg13_lv_pmos w=32u   l=0.5u ng=8
+xmnd   nd     nd     VSS    VSS sg13_lv_nmos w=6u    l=3u ng=2
+xmnl   sinkn  nd     VSS    VSS sg13_lv_nmos w=6u    l=3u ng=2
 
-* keep-alive currents, 3 uA through xmd and 1 uA through each NMOS diode
+* keep-alive currents, 6 uA through xmd and through each NMOS diode
 * No mirror gate may collapse when its branch cuts off, or it takes longer
-* than the settle phase to recover after a large step. xmkn and xmkc are a
-* matched pair, one on each latch side; xmk is matched by the reference sink.
-* With 2 uA through xmd, cgd (the gates of xmd and xmpc, 64 um2) had not
-* come back by the decision after a step from code 7 to code 0, and at ff
-* slice 1 read code 0 above threshold 1; 3 uA brings it back in time.
-xmk    cgd    bias   VSS    VSS sg13_lv_nmos w=6u    l=16u
-xmkn   nd     VBP    VDD    VDD sg13_lv_pmos w=1u    l=2u
-xmkc   clamp  VBP    VDD    VDD sg13_lv_pmos w=1u    l=2u
+* than the 17.5 ns settle phase of the 40 MS/s clock to recover after a
+* large step. At code 7 slice 7's xmcg cuts off, and with 3 uA and 1 uA the
+* nodes' residues took 4 uA of margin at ff (design notes, section 1.14).
+* xmkn and xmkc are a matched pair, one on each latch side; xmk is matched
+* by the reference sink.
+xmk    cgd    bias   VSS    VSS sg13_lv_nmos w=12u   l=16u ng=2
+xmkn   nd     VBP    VDD    VDD sg13_lv_pmos w=6u    l=2u ng=2
+xmkc   clamp  VBP    VDD    VDD sg13_lv_pmos w=6u    l=2u ng=2
 
 * reference sink of OUTP, I0 plus the keep-alive of xmd
 * It has its own diode, the same as xmnd, so the latch kicks both sides' sink
 * gates alike and never reaches the bias of I0. xmrp must stay the same as
-* xmnl. A 2u/8u pair against xmnl's 2u/4u put the trip 0.08 LSB high at ss,
-* because the longer sink left saturation earlier while the latch nodes fell.
-* Both pairs are 3u/6u for matching. nd carries the signal, so its pair may
-* not be longer without slowing the recovery from a large step.
-* xmpr is 1.4 % wider than I0 plus xmk's current in unit geometry, which
-* centres the slice's systematic trip error over the corners (clamp leakage,
-* mirror conductances and cgd's recovery differ between the two sides).
-xmpr   refp   VBP    VDD    VDD sg13_lv_pmos w=7.1u  l=2u ng=3
-xmnr   refp   refp   VSS    VSS sg13_lv_nmos w=3u    l=6u
-xmrp   sinkp  refp   VSS    VSS sg13_lv_nmos w=3u    l=6u
+* xmnl, because the longer of two unequal sinks leaves saturation earlier
+* while the latch nodes fall (0.08 LSB at ss with 2u/8u against 2u/4u).
+* xmpr is I0 plus xmk's current in unit geometry, trimmed to centre the
+* slice's systematic trip error over the corners (clamp leakage, mirror
+* conductances and the nodes' recovery differ between the two sides).
+xmpr   refp   VBP    VDD    VDD sg13_lv_pmos w=10.9u l=2u ng=3
+xmnr   refp   refp   VSS    VSS sg13_lv_nmos w=6u    l=3u ng=2
+xmrp   sinkp  refp   VSS    VSS sg13_lv_nmos w=6u    l=3u ng=2
 
 * sink node balance
 * The latch integrates the sink currents while both nodes fall, so sinkp and
