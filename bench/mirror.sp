@@ -98,6 +98,14 @@ let residue_up_lsb = (i_up23 - i_nine_end)/lsb
 echo "residue_lsb = $&residue_lsb"
 echo "residue_up_lsb = $&residue_up_lsb"
 
+* residue at the end of the 17.5 ns settle phase of the 40 MS/s clock
+* Checked in a scratch run on 50 kOhm and 0.1 pF driven through a kit buffer:
+* 0.231 LSB here and 0.0785 LSB at 23 ns, where 7 exp(-(t - 0.1 ns)/5.05 ns)
+* gives 0.223 and 0.075 LSB.
+meas tran i_down17   find icopy      at=117.5n
+let residue17_lsb = (i_down17 - i_two)/lsb
+echo "residue17_lsb = $&residue17_lsb"
+
 * time constant at two units, from the tail after the replica turns off
 * The 50 % to 10 % span of a single-pole decay is tau ln 5, and both points
 * fall before the next evaluation. Checked in a scratch run on an RC of

@@ -762,3 +762,127 @@ A stopped search deck hung the whole run
    polls, code 6 with HALF, ok.
    tests/test_thresholds.py ends a co-simulated search deck's transient at
    400 ns and checks that it quits there.
+
+1.13 COL's time constant for the 40 MS/s clock
+----------------------------------------------
+
+The 40 MS/s clock of the column architecture (section 7.1), high for
+7.5 ns and low for 17.5 ns, needs COL's time constant at 2 units at most
+4.9 ns at tt, ss, ff and at the crossing ff, 1.14 V, 85 C, and COL's residue
+17.5 ns after a 9 to 2 unit step within 0.2 LSB. The mirror bench prints
+that residue as residue17_lsb beside residue_lsb. The copy leg's share of
+threshold 7 must stay within 0.05 LSB sigma. It is 8.5 times the copy leg's
+sigma(dI/I) at 68 uA, from an operating point of the device alone at each
+corner: gm/ID times 2.2 mV/sqrt(W L), the current's change for 2 nm of
+length and 4 nm of width, and the kit's mobility term of 0.33 %/sqrt(W L).
+
+At a fixed share the gate area can fall as gm/ID falls, and the time
+constant with it. The same device sweep, with COL's other load fitted to
+the committed column, put the optimum near 8u to 10u wide at 0.8 um at a
+share of 0.045 LSB. Shorter legs gain little, because the 2 nm of length
+is already 0.22 % of the current at 0.8 um. A smaller W/L lowers COL by
+the diode's extra VSG, 80 mV at 9 units at ss for 8u/0.8u, and that
+moves the followers' operating points.
+
+The following table gives the copy leg's share of threshold 7 for the sizes
+tried, in LSB, with the mobility term and without it.
+
+   ================  ===============  ===============  ===============
+   Copy leg, diode   tt               ss               ff
+   ================  ===============  ===============  ===============
+   16u/1u, ng = 4    0.033 (0.032)    0.036 (0.035)    0.031 (0.030)
+   8u/0.8u, ng = 2   0.041 (0.040)    0.045 (0.044)    0.039 (0.038)
+   10u/0.8u, ng = 3  0.041 (0.040)    0.045 (0.044)    0.039 (0.038)
+   ================  ===============  ===============  ===============
+
+Each set below was run with ``signoff sim`` on the slice's schematic, on
+the mirror bench at tt, 1.2 V, 27 C, ss, 1.14 V, -40 C, ff, 1.26 V, 85 C and
+ff, 1.14 V, 85 C (crossings configuration) and on the slice bench at the
+three signoff corners without mismatch samples, unless its entry names
+fewer. Sets D and E were also run on a copy of the merged extraction in
+which the resized devices take the kit's own junction estimate, so that
+today's drawn COL wiring is kept.
+
+Attempt A, copy legs and diode 8u/0.8u (ng = 2), followers unchanged
+   mirror_tau 3.71, 3.31, 4.00 and 4.05 ns (tt, ss, ff, ff at 1.14 V),
+   residue17_lsb 0.032 LSB at most. The slice failed at ss: abs(S - COL) at
+   the trip point 33.2 mV (row 30 mV) and over the codes 206.3 mV (row
+   200 mV, slice 1 at code 7), with COL at 0.348 V at 9 units. slice_trip
+   at ff moved from -0.059 to -0.066 LSB on the schematic, as the shorter
+   legs of section 1.3 did. Signed S - COL, echoed from a copy of the slice
+   bench, was +33 mV at the ss trip and +206 mV for slice 1 at code 7, where
+   the down follower's sink has no headroom left and the clamp's source
+   sits a full VSG above a down node near VSS.
+
+Attempt B, A with xmdf 6u/0.5u (ng = 2), with and without xmf at 2 uA
+   Slice bench at ss and ff only. The larger shift took the ss figures to
+   198.6 mV over the codes, but the trip at ff fell to -0.160 LSB (xmf at 3
+   uA) and -0.113 LSB (2 uA). The clamp's gate is lower, and its leakage at
+   the trip point grows with its VSG at ff, 85 C, where it moves the trip
+   by about -0.003 LSB per mV. At ss the clamp does not leak, and the trip
+   stayed at +0.035 LSB.
+
+Attempt C, A with xmf 16u/0.6u (ng = 4) at 1 uA, xmdf 8u or 12u
+   Slice bench at ss and ff only. xmf at half the current density of 32u at
+   3 uA lowers S by about 8 mV. With xmdf 12u/0.5u unchanged the trip read
+   +0.035 LSB at ss and -0.043 LSB at ff, 0.016 LSB better than the
+   committed sizes on the schematic, but slice 1's S - COL at code 7 stayed
+   at 206.3 mV at ss. xmdf 8u/0.5u (ng = 2) gave 202.5 mV and -0.082 LSB at
+   ff.
+
+Attempt D, copy legs and diode 10u/0.8u (ng = 3), xmf 16u/0.6u at 1 uA
+   The wider legs put COL 40 mV higher at 9 units at ss (0.386 V) for the
+   same share. On the schematic mirror_tau read 3.64, 3.22, 3.94 and
+   3.99 ns, residue17_lsb -0.012 LSB at worst, and every slice row was met:
+   slice_trip +0.004, +0.035 and -0.043 LSB, S - COL at the trip 15.7,
+   19.6 and 4.8 mV, over the codes 159, 188 and 153 mV. On the extracted
+   copy the trip read +0.012, +0.035 and -0.035 LSB, but mirror_tau at
+   ff, 1.14 V was 5.11 ns. Today's drawn COL wiring adds about 1.1 ns
+   at that corner. The pattern at tt read 64 of 64 at 20 MS/s, 46 of 64 at
+   40 MS/s with CLK high for 7.5 ns (31 of 64 with the committed sizes, same
+   run conditions) and 20 of 64 with the 50 % clock.
+
+Attempt E, D with lighter followers
+   xmdf 8u/0.5u (ng = 2) at 2 uA (xmdfb 2u/8u) keeps the committed
+   follower's current density, so its shift, and xmf 12u/0.6u (ng = 3) at
+   0.75 uA (xmfb 0.75u/2u) keeps D's. On the extracted copy at ff, 1.14 V
+   mirror_tau read 5.00 ns with the new xmdf alone, 5.06 ns with the new
+   xmf alone and 4.95 ns with both. With both, the schematic read
+   mirror_tau 3.46, 3.07, 3.75 and 3.80 ns, and the extracted copy 4.52,
+   4.01, 4.88 and 4.95 ns, so only ff at 1.14 V misses 4.9 ns, by 1 %, on
+   today's drawn COL wiring. residue17_lsb lies within -0.030 and
+   +0.054 LSB on both. The slice rows are D's to the bisection step:
+   slice_trip +0.004, +0.035 and -0.043 LSB on the schematic and +0.012,
+   +0.035 and -0.035 LSB on the extracted copy, S - COL at the trip 16.8,
+   20.2 and 3.4 mV, over the codes 161, 189 and 152 mV, no wrong code.
+   On the extracted copy the pattern read 64 of 64 at 20 MS/s at tt, ss
+   and ff (1.21, 1.08 and 1.35 mW), 50 of 64 at 40 MS/s at tt with CLK
+   high for 7.5 ns and 20 of 64 with the 50 % clock. Every miss at
+   40 MS/s follows a step of four codes or more and reads one code toward
+   the previous one.
+
+The following table gives mirror_tau in ns and residue17_lsb in LSB for
+the committed sizes and for set E, at tt, ss, ff and ff at 1.14 V.
+
+   ==========================  ==========================  ==============
+   Sizes, run                  mirror_tau                  residue17_lsb
+   ==========================  ==========================  ==============
+   Committed, extracted        6.78, 6.02, 7.35, 7.44      up to 0.330
+   Committed, schematic        6.15 at tt                  0.201 at tt
+   E, schematic                3.46, 3.07, 3.75, 3.80      -0.030 to -0.024
+   E, extracted copy           4.52, 4.01, 4.88, 4.95      0.001 to 0.054
+   ==========================  ==========================  ==============
+
+Set E meets every figure asked on the schematic, and every one but
+mirror_tau at ff, 1.14 V on today's wiring. It is what the drawn slice is
+to follow: copy leg 10u/0.8u in three fingers, xmf 12u/0.6u in three
+fingers with xmfb 0.75u/2u, xmdf 8u/0.5u in two fingers with xmdfb
+2u/8u, and the input diode 10u/0.8u in three fingers. The smaller devices
+shorten the slice's COL wiring, which must carry about 1 fF less per slice
+than today's for 4.9 ns at ff, 1.14 V. The copy leg's larger share raises
+the root sum at threshold 6 at ss by about 0.007 LSB sigma, which puts
+the stretch row's +/-0.35 LSB within about 0.005 LSB of its edge on the
+committed seeds, so the thresholds bench with samples must be run on the
+drawn slice. The committed netlists keep the committed sizes until the
+slice is drawn to set E, because the slice's schematic and layout must
+match.
