@@ -40,12 +40,12 @@ xs7    col vbr vcas vbr 0 0 0 vbr d7a 0 0 0 d7b s7 ckc ckl y7 yb7 vbn vbp vdd 0 
 
 * stand-in for the six other slices: copy legs on COL, clock load estimates
 * with the column's 110 fF estimate for each clock wire
-xcp1   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
-xcp2   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
-xcp3   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
-xcp4   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
-xcp5   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
-xcp6   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
+xcp1   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
+xcp2   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
+xcp3   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
+xcp4   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
+xcp5   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
+xcp6   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
 cckc   ckc    0      175f
 cckl   ckl    0      205f
 

@@ -74,11 +74,11 @@ xs1    col vbr vcas vbr 0 vbr 0 0 s1 0 s1 0 0 s1 ckc ckl y1 yb1 vbn vbp vdd 0 ta
 
 * stand-in for the five other slices: copy legs on COL, clock load estimates
 * with the column's 110 fF estimate for each clock wire
-xcp2   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
-xcp3   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
-xcp4   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
-xcp5   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
-xcp6   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
+xcp2   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
+xcp3   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
+xcp4   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
+xcp5   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
+xcp6   0      col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
 cckc   ckc    0      165f
 cckl   ckl    0      190f
 

@@ -102,9 +102,9 @@ ROWS = {
         ("xmi0.a",  "n",  4,    16,   1, "S",     "bias",  "VSS",   "end"),
         ("xmi0.b",  "n",  4,    16,   1, "S",     "bias",  "VSS",   "end"),
         ("xmnb.b",  "n",  4,    16,   1, "bias",  "bias",  "VSS",   "end"),
-        ("xmdfb",   "n",  3,    8,    1, "down",  "bias",  "VSS",   "end"),
+        ("xmdfb",   "n",  2,    8,    1, "down",  "bias",  "VSS",   "end"),
         ("xmk",     "n",  6,    16,   1, "cgd",   "bias",  "VSS",   "end"),
-        ("xmdf",    "n",  12,   0.5,  3, "down",  "COL",   "VDD",   "end"),
+        ("xmdf",    "n",  8,    0.5,  2, "down",  "COL",   "VDD",   "end"),
     ])],
 
     # sink mirrors, sinkp left and sinkn right
@@ -131,7 +131,7 @@ ROWS = {
     # bias sources, keep-alive pair, reference sink source, copy leg, mirror
     "d": [("pack", 6.28, [
         ("xmpb",    "p",  4,    2,    2, "bias",  "VBP",   "VDD",   "end"),
-        ("xmfb",    "p",  3,    2,    1, "up",    "VBP",   "VDD",   "end"),
+        ("xmfb",    "p",  0.75, 2,    1, "up",    "VBP",   "VDD",   "end"),
         ("xmkn.a",  "p",  0.5,  2,    1, "nd",    "VBP",   "VDD",   "end"),
         ("xmkc.a",  "p",  0.5,  2,    1, "clamp", "VBP",   "VDD",   "end"),
         ("xmkc.b",  "p",  0.5,  2,    1, "clamp", "VBP",   "VDD",   "end"),
@@ -141,19 +141,22 @@ ROWS = {
         ("xmpr.b",  "p",  2.37, 2,    1, "refp",  "VBP",   "VDD",   "end"),
         ("xmpr.c",  "p",  2.365, 2,   1, "refp",  "VBP",   "VDD",   "end"),
         ("dp1",     "p",  4,    1,    1, "VDD",   "VDD",   "VDD",   "end"),
-        ("xmcopy.a", "p", 8,    1,    2, "S",     "COL",   "VDD",   "end"),
+        # 10u in three fingers of 3.333 um is off the 5 nm grid, and the
+        # 0.4 um ahead of the first part keeps the mirror pair where it was
+        0.4,
+        ("xmcopy.a", "p", 6.67, 0.8,  2, "S",     "COL",   "VDD",   "end"),
         ("xmd.a",   "p",  16,   1,    4, "cgd",   "cgd",   "VDD",   "end"),
         ("xmpc.a",  "p",  16,   1,    4, "nd",    "cgd",   "VDD",   "end"),
         ("xmpc.b",  "p",  16,   1,    4, "nd",    "cgd",   "VDD",   "end"),
         ("xmd.b",   "p",  16,   1,    4, "cgd",   "cgd",   "VDD",   "end"),
-        ("xmcopy.b", "p", 8,    1,    2, "S",     "COL",   "VDD",   "end"),
+        ("xmcopy.b", "p", 3.33, 0.8,  1, "S",     "COL",   "VDD",   "end"),
         ("dp2",     "p",  4,    1,    1, "VDD",   "VDD",   "VDD",   "end"),
     ])],
 
     # follower and clamp in wells of their own (bulk up, bulk S), then the
     # latch PMOS and SR latch PMOS, X side left and XB side right
-    "e": [("pack", 3.0, [
-        ("xmf",     "p",  32,   0.6,  8,  "VSS",  "COL",   "up",    "end"),
+    "e": [("pack", 7.9, [
+        ("xmf",     "p",  12,   0.6,  3,  "VSS",  "COL",   "up",    "end"),
         3.0,
         ("xmcl",    "p",  100,  0.2,  25, "clamp", "down", "S",     "end"),
     ]), ("mirror", [
@@ -216,6 +219,8 @@ CASC_W, CASC_L, CASC_X, CASC_PITCH = 4, 1, 0.0, REF_PITCH / 4
 # and VDD spines that cross the sinkp track have twins across the axis that
 # cross the sinkn track, and the down spine runs left of the sink tracks.
 # S crosses the sinkp track alone, because a twin would lengthen S's tracks.
+# COL's pair hugs the axis too, which keeps COL's cbc track short, and its
+# third spine joins ccd and cef only, right of OUTP's end of the cef track.
 
 SPINES = {
     "G2": [-6.6], "G4": [-6.0], "G8": [-5.4], "G16": [-4.8],
@@ -224,7 +229,7 @@ SPINES = {
     "VDD": ["xmpy2", "xmpyb2"],
     "up": [10.0],
     "S": [28.6],
-    "COL": [41.4, (2 * AXIS - 41.4, "cbc", "ccd")],
+    "COL": [(49.8, "ccd", "cef"), (AXIS - 1.6, "cbc", "ccd"), (AXIS + 1.6, "cbc", "ccd")],
     "bias": [1.8],
     "cgd": [2.4],
     "down": [16.6],

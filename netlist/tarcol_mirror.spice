@@ -5,7 +5,7 @@
 .subckt tarcol_mirror COL PAD PADEN VDD VSS
 
 * input diode, copy leg geometry
-xmdio  COL   COL   VDD   VDD sg13_lv_pmos w=16u   l=1u ng=4
+xmdio  COL   COL   VDD   VDD sg13_lv_pmos w=10u   l=0.8u ng=3
 
 * pad enable complement
 xmpen  padenb PADEN VDD  VDD sg13_lv_pmos w=1u    l=0.13u

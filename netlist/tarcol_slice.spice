@@ -13,7 +13,11 @@
 .subckt tarcol_slice COL VBR VCAS G1 G2 G4 G8 G16 D1 D2 D4 D8 D16 S CKC CKL Y YB VBN VBP VDD VSS
 
 * copy leg
-xmcopy S      COL    VDD    VDD sg13_lv_pmos w=16u   l=1u ng=4
+* 10u/0.8u holds the leg's share of threshold 7 under 0.05 LSB sigma with half
+* the gate area of 16u/1u, which takes COL's time constant under 4.9 ns.
+* Legs shorter than 0.8 um gain little, as the kit's 2 nm length spread is
+* then already 0.22 % of the current.
+xmcopy S      COL    VDD    VDD sg13_lv_pmos w=10u   l=0.8u ng=3
 
 * reference groups of 1, 2, 4, 8 and 16 half-units (4u/8u fingers)
 * Each group is one device of n fingers. Its mismatch draw then has the
@@ -46,12 +50,13 @@ xmnb   bias   bias   VSS    VSS sg13_lv_nmos w=8u    l=16u ng=2
 * I0 sink at S
 xmi0   S      bias   VSS    VSS sg13_lv_nmos w=8u    l=16u ng=2
 
-* shift up, 3 uA
-* Source and bulk are tied, so the shift does not move with COL. The current
-* sets how fast S follows a step of COL. The gate loads COL, so the device is
-* short. 32u/0.6u gives the shift of 48u/1u within 4 mV at 40 % of the area.
-xmfb   up     VBP    VDD    VDD sg13_lv_pmos w=3u    l=2u
-xmf    VSS    COL    up     up  sg13_lv_pmos w=32u   l=0.6u ng=8
+* shift up, 0.75 uA
+* Source and bulk are tied, so the shift does not move with COL. The gate
+* loads COL, so the device is short and narrow. 12u/0.6u at 0.75 uA has 3/8
+* of the gate area of 32u at 3 uA, and its lower current density still leaves
+* every S - COL and trip row of the slice bench met.
+xmfb   up     VBP    VDD    VDD sg13_lv_pmos w=0.75u l=2u
+xmf    VSS    COL    up     up  sg13_lv_pmos w=12u   l=0.6u ng=3
 
 * common gate
 * Wide devices are split into fingers of 4 um at most, because the model
@@ -64,12 +69,13 @@ xmf    VSS    COL    up     up  sg13_lv_pmos w=32u   l=0.6u ng=8
 * current, so the decision comes later.
 xmcg   cgd    up     S      VSS sg13_lv_nmos w=16u   l=0.4u ng=4
 
-* shift down, 3 uA
+* shift down, 2 uA
 * Its gate loads COL as well, and its bulk is VSS, so its gate capacitance is
-* not bootstrapped. 12u/0.5u gives the shift of 20u/2u within 30 mV at a
-* seventh of the area, which brings COL's time constant under 7 ns at ff.
-xmdf   VDD    COL    down   VSS sg13_lv_nmos w=12u   l=0.5u ng=3
-xmdfb  down   bias   VSS    VSS sg13_lv_nmos w=3u    l=8u
+* not bootstrapped. 8u/0.5u at 2 uA keeps the current density of 12u at
+* 3 uA, and with it the clamp's gate and leakage at ff, at two thirds of the
+* gate area. A 6u device shifted further and took the trip at ff past -0.1 LSB.
+xmdf   VDD    COL    down   VSS sg13_lv_nmos w=8u    l=0.5u ng=2
+xmdfb  down   bias   VSS    VSS sg13_lv_nmos w=2u    l=8u
 
 * clamp and its mirror
 * Kept in weak inversion up to 52 uA, so its current rises steeply with S.

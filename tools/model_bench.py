@@ -218,7 +218,7 @@ ct     t      0      5f
 * the other six slices: copy legs on COL and clock loads
 """)
     for other in range(OTHER_SLICES):
-        text.append(f"xcp{other} stand col vdd vdd sg13_lv_pmos w=16u l=1u ng=4\n")
+        text.append(f"xcp{other} stand col vdd vdd sg13_lv_pmos w=10u l=0.8u ng=3\n")
     text.append("vstand stand  0      0\n")
     text.append(f"cckc   ckc    0      "
                 f"{OTHER_SLICES * CKC_LOAD_PER_SLICE_F + CLOCK_WIRE_F:.3g}\n")
@@ -226,7 +226,7 @@ ct     t      0      5f
                 f"{OTHER_SLICES * CKL_LOAD_PER_SLICE_F + CLOCK_WIRE_F:.3g}\n")
     text.append("""
 * copy-leg geometry with its drain held at S, for the mirror's gain
-xgain  dgain  col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
+xgain  dgain  col    vdd    vdd    sg13_lv_pmos w=10u l=0.8u ng=3
 vgain  dgain  0      dc 0
 """)
     nominal = (index - 0.5) * lsb_a
