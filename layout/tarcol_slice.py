@@ -154,7 +154,8 @@ ROWS = {
     ])],
 
     # follower and clamp in wells of their own (bulk up, bulk S), then the
-    # latch PMOS and SR latch PMOS, X side left and XB side right
+    # latch PMOS and SR latch PMOS, X side left and XB side right. xmf starts
+    # at 7.9 um, so its gate pad and the up spine stay where they were.
     "e": [("pack", 7.9, [
         ("xmf",     "p",  12,   0.6,  3,  "VSS",  "COL",   "up",    "end"),
         3.0,
@@ -219,8 +220,8 @@ CASC_W, CASC_L, CASC_X, CASC_PITCH = 4, 1, 0.0, REF_PITCH / 4
 # and VDD spines that cross the sinkp track have twins across the axis that
 # cross the sinkn track, and the down spine runs left of the sink tracks.
 # S crosses the sinkp track alone, because a twin would lengthen S's tracks.
-# COL's pair hugs the axis too, which keeps COL's cbc track short, and its
-# third spine joins ccd and cef only, right of OUTP's end of the cef track.
+# COL's pair hugs the axis too, which keeps COL's cbc track short. Its third
+# spine joins ccd and cef only, just short of OUTP's part of the cef track.
 
 SPINES = {
     "G2": [-6.6], "G4": [-6.0], "G8": [-5.4], "G16": [-4.8],
