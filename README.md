@@ -110,7 +110,7 @@ Stretch:
 | threshold7_stretch | +/-0.35 | 0.052 +/- 0.250 | 0.028 +/- 0.224 | 0.028 +/- 0.204 | LSB | schematic with tarcol_slice extracted | met |
 <!-- results: end -->
 
-Every threshold row and every stretch threshold row is met at every corner, with the same mismatch samples as the CI runs before the sweeps moved to 10 MS/s and to the same digits. The rows still missed, threshold_nominal and mirror_tau at ff, are in `signoff/pending` with their reasons. The real-number model's thresholds lie within one 0.023 LSB bin of the transistor column's at code 8 at every corner (datasheet, section 7).
+Every threshold row and every stretch threshold row is met at every corner, with the same mismatch samples as the CI runs before the sweeps moved to 10 MS/s and to the same digits. The rows still missed in that run, threshold_nominal and mirror_tau at ff, were in `signoff/pending` with their reasons. mirror_tau has since been met by the copy legs and followers of the design notes, section 1.13 (3.99, 3.53 and 4.32 ns at tt, ss and ff in `signoff sim` of the mirror bench on the drawn slice), and left that list. The real-number model's thresholds lie within one 0.023 LSB bin of the transistor column's at code 8 at every corner (datasheet, section 7).
 
 The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. In the CI run of section 7 it ended SIGNOFF PASS: DRC found no error, LVS matched, the planted layout fault was caught, resolve_slice read 3.53 ns at ss, the decision came 1.00, 1.28 and 0.84 ns before CKL fell at tt, ss and ff, sinkp and sinkn differed by 0.0718 fF, and LU.b and the wide-metal spacing rules found no violation. The slice measures 14,562 um2.
 
@@ -192,7 +192,7 @@ Two earlier whole runs are not the final figures. One, on the commit before the 
 
 ## 8 Crossings
 
-`make -k -j2 crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `signoff/crossings/tarcol_crossings.toml` (the column's configuration with four more corners): slow and cold at the high supply (ss_n40C_1v26), fast and hot at the low supply (ff_85C_1v14), ss devices with bcs resistors and capacitors (ss_n40C_1v14_bcs) and ff devices with wcs (ff_85C_1v26_wcs). The logs land in `build/crossings/`. The srlatch and cell rows come from runs before the slice was redrawn, of blocks that have not changed since; the other rows come from `make -k -j3 crossing_ladder crossing_mirror crossing_clkgen crossing_resolve crossing_slice` on the committed netlists with the redrawn slice extracted (xmk at 3 uA, VBP's 7.8 pF) and every other block on its schematic.
+`make -k -j2 crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `signoff/crossings/tarcol_crossings.toml` (the column's configuration with four more corners): slow and cold at the high supply (ss_n40C_1v26), fast and hot at the low supply (ff_85C_1v14), ss devices with bcs resistors and capacitors (ss_n40C_1v14_bcs) and ff devices with wcs (ff_85C_1v26_wcs). The logs land in `build/crossings/`. The srlatch and cell rows come from runs before the slice was redrawn, of blocks that have not changed since; the other rows come from `make -k -j3 crossing_ladder crossing_mirror crossing_clkgen crossing_resolve crossing_slice` on the committed netlists with the redrawn slice extracted (xmk at 3 uA, VBP's 7.8 pF) and every other block on its schematic. The mirror row comes from `signoff sim` of the mirror bench at each crossing with the slice drawn to the copy legs and followers of the design notes, section 1.13.
 
 | Bench | ss_n40C_1v26 | ff_85C_1v14 | ss_n40C_1v14_bcs | ff_85C_1v26_wcs |
 |---|---|---|---|---|
@@ -200,7 +200,7 @@ Two earlier whole runs are not the final figures. One, on the commit before the 
 | cell | all rows met | all rows met | cell_current 7.746 uA, below the tt-only 7.76 uA limit, as at ss_n40C_1v14 where the row does not apply; others met | all rows met |
 | slice (10 samples) | slice_trip +0.059 LSB, missed; others met (S - COL at the trip 11.2 mV, offset sigma 0.059 LSB) | slice_trip -0.074 LSB, missed; others met (5.9 mV, 0.056 LSB) | all rows met (slice_trip +0.043 LSB, 21.1 mV, 0.058 LSB) | all rows met (slice_trip -0.043 LSB, 4.1 mV, 0.055 LSB) |
 | ladder | all rows met (kick 0.0229 and -0.0237 LSB) | all rows met (0.0143 and -0.0157 LSB) | all rows met (0.0249 and -0.0256 LSB) | all rows met (0.0124 and -0.0136 LSB) |
-| mirror | all rows met (mirror_tau 5.92 ns) | mirror_tau 7.44 ns, missed; residue met | all rows met (6.02 ns) | mirror_tau 7.35 ns, missed; residue met |
+| mirror | all rows met (mirror_tau 3.46 ns) | all rows met (4.37 ns) | all rows met (3.53 ns) | all rows met (4.31 ns) |
 | clkgen | all rows met (t_d 4.20 ns) | all rows met (4.17 ns) | all rows met (4.32 ns) | all rows met (4.38 ns) |
 | resolve | met, 3.47 ns; decision slack 0.70 ns | met, 2.99 ns; 1.15 ns | met, 3.52 ns; 0.76 ns | met, 3.13 ns; 1.23 ns |
 
