@@ -143,8 +143,9 @@ COL's time constant at ff
    slice_trip again -0.0508 LSB at ff (``signoff sim``, slice and mirror
    benches, no mismatch). The slice's trip spans 0.086 LSB over the corners
    against the row's 0.1, so the shorter copy leg waits for a slice whose
-   trip moves less between ss and ff; mirror_tau stays in signoff/pending
-   with 7.35 ns.
+   trip moves less between ss and ff; mirror_tau stayed in signoff/pending
+   with 7.35 ns. Section 1.13 gives the legs and followers that met it
+   later, 4.32 ns at ff, with every slice row met.
 
 1.4 Measurement
 ---------------
@@ -277,22 +278,33 @@ Threshold-7 error budget at ss
    trip spread (0.059 LSB sigma at ss, 10 samples, ``signoff sim``) leaves
    after its copy leg and reference group.
 
+   The copy-leg row is counted again for the 10u/0.8u legs of section 1.13.
+   A scratch ngspice deck holds one leg, diode-connected, at the kit's ss
+   models, 1.14 V and -40 C, and copies of it at the same gate voltage
+   with 4 nm more width and 2 nm more length. Slice 7's leg at 68 uA
+   (gm/ID 6.00 per volt) gives 0.045 LSB at threshold 7, and slice 4's at
+   44 uA (gm/ID 7.43 per volt), times 8.5/5.5, gives 0.053 LSB, so the row
+   is 0.070 LSB. The same count gives 0.056 LSB for 16u/1u legs. The
+   earlier 0.046 took slice 4's leg at slice 7's gm/ID and left out the
+   length and width terms.
+
    ==================================================  =================
    Source                                              Sigma at T7 (LSB)
    ==================================================  =================
    Systematic (nominal run at ss, mean, not a sigma)   -0.018
-   Copy legs, slice 7 and slice 4 scaled               0.046
+   Copy legs, slice 7 and slice 4 scaled (10u/0.8u)    0.070
    Comparator four scaled (latch and class-AB stage)   0.072
    Comparator seven (latch and class-AB stage)         0.047
    DAC residue scaled (1.42 % step, HALF, uniform)     0.035
    Cells 1 to 3 with the replica against the mean      0.022
    Always-on sinks                                     0.008
    Reference ratio, 17 half-units against 11           0.024
-   Root sum of squares                                 0.109
+   Root sum of squares                                 0.121
    ==================================================  =================
 
-   Mean plus 3 sigma is then about 0.34 LSB, under the 0.5 LSB row and
-   just inside the 0.35 LSB stretch row. The largest term is comparator four's
+   Mean plus 3 sigma is then about 0.38 LSB, under the 0.5 LSB row and
+   over the 0.35 LSB stretch row. With the 16u/1u legs and the earlier
+   count it was 0.34 LSB. The largest term is comparator four's
    own offset scaled by 1.55; a smaller slice offset is the way to the
    stretch row, and it stays at 0.057 to 0.059 LSB sigma on the extracted
    slice against the 0.035 LSB aimed at. Beside it, the 10 ss samples of
@@ -861,6 +873,52 @@ Attempt E, D with lighter followers
    40 MS/s follows a step of four codes or more and reads one code toward
    the previous one.
 
+Attempt F, set E drawn, COL's tracks shortened
+   The slice is drawn to set E. The copy leg is drawn as 6.67u in two
+   fingers and 3.33u in one, because three fingers of 10u are off the
+   5 nm grid, with 0.4 um ahead of the first part so that the mirror pair
+   beside it keeps its place. xmf starts 4.9 um further right, so its gate
+   pad and the up spine keep theirs. COL's two spines from cbc to ccd, at
+   41.4 um and 86.6 um, are replaced by a pair 1.6 um either side of the
+   axis, which still crosses the sinkp and sinkn tracks alike and shortens
+   COL's cbc track from 70 um to 48 um. The spine from ccd to cef moved from
+   41.4 um to 49.8 um, which moves 8 um of COL's track out of ccd, where it
+   runs between S and cgd, to the empty end of cef's first track. Magic's
+   extraction (``make build``) puts 27.5 fF of wiring capacitance on COL,
+   11.2 fF less than on the committed slice, of which 4.4 fF was to VSS,
+   2.4 fF to down and 2.3 fF to up. The sink_caps bench reads sinkp less
+   sinkn as 0.068 fF (0.072 fF before). LVS matched in ``make build``, the
+   kit's DRC passed (``signoff run signoff/slice.toml --only drc``) and
+   ``make rules`` found no LU.b or wide-metal spacing violation.
+
+The figures of attempt F on the drawn, extracted slice are given in the
+following table. They come from ``signoff sim`` of the mirror bench at the
+three signoff corners and at ff, 1.14 V, 85 C (crossings configuration),
+and of the slice bench at the three signoff corners, whose spread is the
+sigma of ten mismatch samples.
+
+   ==============================  ==========  =======  =======  =======  ========
+   Figure                          Limit       tt       ss       ff       ff 1.14
+   ==============================  ==========  =======  =======  =======  ========
+   mirror_tau (ns)                 4.9         3.99     3.53     4.32     4.37
+   residue17_lsb (LSB)             +/-0.2      +0.001   -0.010   +0.015   +0.017
+   residue_lsb (LSB)               +/-0.2      -0.007   -0.005   -0.006   -0.007
+   slice_trip (LSB)                +/-0.05     +0.012   +0.035   -0.035
+   S - COL at the trip (mV)        30          16.8     20.2     3.4
+   S - COL over the codes (mV)     200         160.8    188.7    152.2
+   Wrong codes, nominal            0           0        0        0
+   Trip spread, sigma (LSB)        0.09 (tt)   0.071    0.081    0.066
+   ==============================  ==========  =======  =======  =======  ========
+
+   The trip spread at tt was 0.058 LSB sigma on the committed slice (CI run
+   of README section 7). The samples are other draws now, because the kit
+   draws mismatch per device in netlist order and the slice has one device
+   more, but the copy leg's larger share accounts for only part of the
+   rise. One ss sample (seed 5, trip error +0.105 LSB) decided slice 7
+   wrong at code 7, 0.5 LSB above its threshold. The slice_codes row is
+   judged without samples, so it is met, but a wrong decision at that
+   overdrive is not explained yet.
+
 The following table gives mirror_tau in ns and residue17_lsb in LSB for
 the committed sizes and for set E, at tt, ss, ff and ff at 1.14 V.
 
@@ -871,18 +929,13 @@ the committed sizes and for set E, at tt, ss, ff and ff at 1.14 V.
    Committed, schematic        6.15 at tt                  0.201 at tt
    E, schematic                3.46, 3.07, 3.75, 3.80      -0.030 to -0.024
    E, extracted copy           4.52, 4.01, 4.88, 4.95      0.001 to 0.054
+   E, drawn (attempt F)        3.99, 3.53, 4.32, 4.37      -0.010 to 0.017
    ==========================  ==========================  ==============
 
-Set E meets every figure asked on the schematic, and every one but
-mirror_tau at ff, 1.14 V on today's wiring. It is what the drawn slice is
-to follow: copy leg 10u/0.8u in three fingers, xmf 12u/0.6u in three
-fingers with xmfb 0.75u/2u, xmdf 8u/0.5u in two fingers with xmdfb
-2u/8u, and the input diode 10u/0.8u in three fingers. The smaller devices
-shorten the slice's COL wiring, which must carry about 1 fF less per slice
-than today's for 4.9 ns at ff, 1.14 V. The copy leg's larger share raises
-the root sum at threshold 6 at ss by about 0.007 LSB sigma, which puts
-the stretch row's +/-0.35 LSB within about 0.005 LSB of its edge on the
-committed seeds, so the thresholds bench with samples must be run on the
-drawn slice. The committed netlists keep the committed sizes until the
-slice is drawn to set E, because the slice's schematic and layout must
-match.
+Set E with the shorter COL tracks meets mirror_tau within 4.9 ns at every
+corner and at ff, 1.14 V, with 0.53 ns to spare there, so no further lever
+(lighter followers, a shorter COL wire through a reordered row b) was
+needed. The residue 17.5 ns after the step is held by the project row
+mirror_residue17. The copy leg's share of threshold 7 is 0.041, 0.045 and
+0.039 LSB at tt, ss and ff (table above), within the 0.05 LSB asked, and
+the threshold-7 budget of section 1.4 is counted again with it.
