@@ -218,6 +218,18 @@ class NominalFigures(unittest.TestCase):
                       search)
 
 
+class StepCap(unittest.TestCase):
+
+    def test_sweeps_cap_the_step_at_ten_ns_and_the_search_at_one(self):
+        column = CASES / "column_standin.spice"
+        decks = {".tran 1n 1": thresholds.search_deck("h", "n", column, "* cosim"),
+                 ".tran 1n 1 0 10n": thresholds.sweep_deck("h", "n", column, LSB, 9, 1,
+                                                           thresholds.STEPS)}
+        for line, text in decks.items():
+            lines = [each for each in text.splitlines() if each.startswith(".tran")]
+            self.assertEqual(lines, [line])
+
+
 class HoldCheck(unittest.TestCase):
 
     def test_known_difference_in_either_order(self):
@@ -440,9 +452,9 @@ class StoppedSearch(unittest.TestCase):
             deck = thresholds.search_deck(folder / "header.spice", folder / "cells.spice",
                                           CASES / "column_standin.spice",
                                           thresholds.cosim_text(thresholds.build_logic(folder)))
-            self.assertIn("\n.tran 1n 1\n", deck)
+            self.assertIn(f"\n{thresholds.SEARCH_TRAN}\n", deck)
             # the transient ends at 400 ns, in the middle of the search
-            (folder / "search.sp").write_text(deck.replace("\n.tran 1n 1\n", "\n.tran 1n 400n\n"))
+            (folder / "search.sp").write_text(deck.replace(f"\n{thresholds.SEARCH_TRAN}\n", "\n.tran 1n 400n\n"))
             environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
             result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=folder, env=environment,
                                     capture_output=True, text=True, timeout=300)

@@ -53,6 +53,15 @@ LOGIC_PERIOD_NS = 20.0
 SETTLE_CYCLES = 10
 
 SIM_OPTIONS = "option method=gear reltol=1e-3"
+# The transient decks run until their control script quits. The sweeps cap
+# the step at 10 ns, not at the 1 ns print step: between the clock edges the
+# column moves slower than the truncation error allows, and 1 ns steps there
+# were 40 % of a sweep's time points (design notes, section 1.9). The search
+# keeps 1 ns. With longer steps ngspice rejected steps that crossed the
+# controller's code changes after Icarus had run past them, and Icarus stops
+# with a time reversal.
+SEARCH_TRAN = ".tran 1n 1"
+SWEEP_TRAN = ".tran 1n 1 0 10n"
 # ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which only
 # the co-simulated search deck has. The search sets the analog default back,
 # so that it integrates the column as the other decks do.
@@ -207,7 +216,7 @@ xtrim tclk rst_n start t4 clk
 + in7 in6 in5 in4 in3 in2 in1 test rep half trim3 trim2 trim1 trim0 busy ok
 + vdrv 0 tarcol_trim_cosim
 """)
-    text.append("\n.tran 1n 1\n")
+    text.append(f"\n{SEARCH_TRAN}\n")
     return "".join(text) + "\n".join(search_script()) + "\n"
 
 
@@ -221,7 +230,7 @@ def sweep_deck(header, netlist, column, lsb_a, code, half, steps, hold_factor=1,
                      + [f"wwl{row}" for row in range(1, 8)])]
     for name, level in levels.items():
         text.append(static_line(name, level))
-    text.append("\n.tran 1n 1\n")
+    text.append(f"\n{SWEEP_TRAN}\n")
     return "".join(text) + "\n".join(sweep_script(lsb_a, steps, hold_factor, only)) + "\n"
 
 
