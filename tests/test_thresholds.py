@@ -347,6 +347,12 @@ class Retry(unittest.TestCase):
         with self.assertRaises(thresholds.RunError):
             self.simulate([stop] * (1 + len(thresholds.RETRY_OPTIONS)))
 
+    def test_retries_leave_the_trapezoidal_rule_for_gear(self):
+        self.assertIn("method=trap", thresholds.SIM_OPTIONS)
+        for options in thresholds.RETRY_OPTIONS:
+            self.assertIn("method=gear", options)
+        self.assertEqual(len(set(thresholds.RETRY_OPTIONS)), len(thresholds.RETRY_OPTIONS))
+
     def test_deck_without_the_options_fails(self):
         with self.assertRaises(thresholds.RunError):
             self.simulate(["trip1 = 6"], text="* deck\n.control\n.endc\n")

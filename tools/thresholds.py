@@ -52,7 +52,10 @@ SEARCH_POLLS = 120
 LOGIC_PERIOD_NS = 20.0
 SETTLE_CYCLES = 10
 
-SIM_OPTIONS = "option method=gear reltol=1e-3"
+# Trapezoidal integration takes a quarter fewer Newton iterations than gear
+# on the search and two fifths fewer on a sweep, with the same codes and trips
+# (design notes, section 1.9).
+SIM_OPTIONS = "option method=trap reltol=1e-3"
 # The transient decks run until their control script quits. The sweeps cap
 # the step at 10 ns, not at the 1 ns print step: between the clock edges the
 # column moves slower than the truncation error allows, and 1 ns steps there
@@ -70,10 +73,11 @@ XSPICE_TRTOL = "set xtrtol=7"
 # turn. Such a stop is one Newton attempt that went to NaN in a long step
 # across the CKL edge, after which ngspice cuts the step to delmin without
 # recovering (design notes, section 1.4). Any change of the time grid moves
-# it, and a tighter truncation tolerance makes the long steps rarer, so the
-# first retry keeps gear. Trapezoidal integration is not immune either.
-RETRY_OPTIONS = ["option method=gear trtol=2.5 reltol=1e-3",
-                 "option method=trap reltol=1e-3"]
+# it, so the first retry takes gear, and the second gear at a tighter
+# truncation tolerance, which makes the long steps rarer. No method is
+# immune.
+RETRY_OPTIONS = ["option method=gear reltol=1e-3",
+                 "option method=gear trtol=2.5 reltol=1e-3"]
 # The tester's pad current follows a control voltage through a 2 ns RC, as a
 # source meter's output has a finite slew.
 # 1 V of control is 100 uA, so a bisection step sets the control to the
