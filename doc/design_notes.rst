@@ -655,9 +655,74 @@ The settle wait cannot be shortened
    threshold 7 against the 0.02 LSB that the 200 ns wait meets, so SETTLE
    stays at 200 ns.
 
+Where a thresholds run spends its time
+   The entries below come from ``signoff sim`` runs of the thresholds
+   bench at tt and ss with two samples each, before and after the changes,
+   and from their decks run again alone with ngspice's ``rusage``. Loading
+   the devices, nearly all of it the PSP models' evaluation, took 85 to
+   90 % of every deck's time, so a deck costs in proportion to its Newton
+   iterations. The LSB deck took 7 to 8 CPU-s. In the tt sample of seed 1
+   the search took 31,107 iterations over 6,345 accepted and 1,650
+   rejected time points, and the five-step sweep 26,329 over 6,169 and
+   1,240. About 110 of a conversion's points
+   lie within 7 ns after its rising clock edge and 5 ns after its falling
+   one, where the comparators decide and reset.
+
+The 1 ns step cap filled the sweeps' quiet stretches
+   ``.tran 1n 1`` caps the step at the 1 ns print step. Between the edges,
+   80 ns of each 100 ns conversion, a sweep took 1 ns steps throughout,
+   2,598 of the 6,169 points above. A sweep of thresholds 4 and 7 in
+   0.012 LSB bins on the decks of that sample took 12,776 iterations with
+   the 1 ns cap, 11,062 with 5 ns, 10,961 with 10 ns and 10,826 with
+   20 ns, with equal trips. The sweeps now cap the step at 10 ns. The 5 ns
+   and 12 ns caps above were judged by CPU time on the 20 MS/s deck, whose
+   quiet stretches are half as long, with three decks at a time.
+
+   With the 10 ns cap and gear, five of the six runs gave every figure
+   equal to the printed digit. Threshold 4 of the tt sample of seed 1 moved
+   by one 0.047 LSB bin, from +0.023 to -0.023 LSB. A twelve-step
+   bisection of that threshold (0.0004 LSB bins) read 28.2483 uA, 0.0002 LSB
+   above its nominal value, with the 1 ns and the 10 ns cap and with either
+   cap under trapezoidal integration. A five-step sweep decides this
+   threshold at its nominal value, so its bin is set by COL's settling
+   residue from the step before, which any change of the time grid moves.
+   Trapezoidal integration (below) put it back in its first bin.
+
+The search keeps the 1 ns cap
+   With a 10 ns cap and gear, the searches of both tt samples failed.
+   Icarus printed a time reversal at each of the controller's code changes
+   (from 382 ns back to 380.48 ns in the sample of seed 1), because ngspice
+   rejected an analog step across a change after the controller had been
+   called at its end, and the bench fails on the message. A 5 ns cap gave
+   14 such messages on the same deck and 3 % fewer iterations.
+
+Trapezoidal integration
+   On the decks of the tt sample of seed 1, trapezoidal integration took
+   the search from 31,107 to 23,432 iterations (1 ns cap), with the same
+   39 polls and code 8 with HALF, and the two-threshold sweep from 10,961
+   to 7,260 (10 ns cap), with 305 rejected points against 632 and the same
+   trips. The search of the ss sample of seed 1 ended on code 7 with HALF
+   under both methods. With the 10 ns cap in the sweeps and trapezoidal
+   integration in every deck, the six runs gave every figure (LSB, trim
+   code, HALF and the seven errors) equal to the printed digit of the runs
+   before both changes, with no retry and no time reversal. A deck that
+   stops on a time step too small is now run again with gear, then with
+   gear at trtol 2.5. The trapezoidal rule stops too (section 1.4), and the
+   ss search of seed 10, which stopped twice under gear, finished under it
+   (section 1.12).
+
+Solver options not taken
+   ngspice's KLU solver took the search's factor time from 3.2 s to 1.8 s
+   of about 65 s, with equal polls and code, and left the sweep's
+   iterations as they were; the 2 % is not taken. A gear maximum order of
+   3 changed no iteration count. A search with trapezoidal integration and
+   a 10 ns cap took 20,116 iterations, 14 % fewer than with 1 ns, but gear
+   at that cap reversed Icarus's time, so the search keeps 1 ns.
+
 The CPU time of the whole signoff run is given in the README, section 6.
-It stays over the 12,000 CPU-s that a 2-core machine allows, and is listed
-as ci_cpu in signoff/pending.
+It stayed over the 12,000 CPU-s that a 2-core machine allows in both CI
+runs, which came before the step cap and trapezoidal integration, and is
+listed as ci_cpu in signoff/pending until a whole run shows it met.
 
 1.10 Real-number model
 ----------------------

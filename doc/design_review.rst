@@ -250,6 +250,9 @@ below, numbered R1 to R7 as in that review.
        README, section 7, with a thresholds
        sample at 254 to 373 CPU-s after the sweeps moved to 10 MS/s (design
        notes, sections 1.6 and 1.9), so ci_cpu stays in signoff/pending.
+       The sweeps' 10 ns step cap and trapezoidal integration, which came
+       after those runs, are measured in ``signoff sim`` runs only (design
+       notes, section 1.9).
    * - R7
      - xmcg in slice 7 has about 60 mV of VDS at ss with code 0; the
        bisection's 0.047 LSB bins are too coarse for a 0.05 LSB row.

@@ -142,7 +142,7 @@ The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus 
 
 ## 5 Measurement methods
 
-The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected over +/-0.75 LSB about its nominal value with 2 pF on PAD, into 0.047 LSB bins in mismatch samples, 0.012 LSB bins after trim in nominal runs, and 0.023 LSB bins at code 8 in the model bench. The bisection starts in the middle half of the window and goes on into an outer quarter only when every answer pointed there, so a threshold within 0.375 LSB of nominal takes one step fewer than a bisection of the whole window, in the same bins. The sweeps run CLK at 10 MS/s. T is read and the pad set 15 ns after the rising clock edge, once the output latches hold the decision, and each step is judged on the next conversion, so COL has 93 ns to settle before the decision it is judged by, as with two conversions at 20 MS/s (design notes, section 1.9). The sweep waits two conversions after enabling the pad, which shares its charge with COL. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. A deck that stops with "timestep too small" (one Newton attempt gone to NaN in a long step across the CKL edge) is run again with gear at trtol 2.5, then with trapezoidal integration, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run. A sweep that stops keeps the trips it finished, and its retries sweep only the rest. Every trip is printed behind a guard that ends the deck, with a sweep_stopped_at line, when the last time point falls short of the read time, because a stopped ngspice deck goes on printing figures from stale vectors (design notes, section 1.4).
+The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected over +/-0.75 LSB about its nominal value with 2 pF on PAD, into 0.047 LSB bins in mismatch samples, 0.012 LSB bins after trim in nominal runs, and 0.023 LSB bins at code 8 in the model bench. The bisection starts in the middle half of the window and goes on into an outer quarter only when every answer pointed there, so a threshold within 0.375 LSB of nominal takes one step fewer than a bisection of the whole window, in the same bins. The sweeps run CLK at 10 MS/s. T is read and the pad set 15 ns after the rising clock edge, once the output latches hold the decision, and each step is judged on the next conversion, so COL has 93 ns to settle before the decision it is judged by, as with two conversions at 20 MS/s (design notes, section 1.9). The sweep waits two conversions after enabling the pad, which shares its charge with COL. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. The decks integrate with the trapezoidal rule at reltol 1e-3, and the sweeps cap the time step at 10 ns while the co-simulated search keeps 1 ns (design notes, section 1.9). A deck that stops with "timestep too small" (one Newton attempt gone to NaN in a long step across the CKL edge) is run again with gear, then with gear at trtol 2.5, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run. A sweep that stops keeps the trips it finished, and its retries sweep only the rest. Every trip is printed behind a guard that ends the deck, with a sweep_stopped_at line, when the last time point falls short of the read time, because a stopped ngspice deck goes on printing figures from stale vectors (design notes, section 1.4).
 
 The three decks of a run (LSB, search, sweep) are separate ngspice processes with one seed, and the kit draws mismatch per device in netlist order, so the column is the first instance of each. Each deck prints VBN, VBP and the seven sink currents at the operating point with every IN low, and the run fails when they differ by more than 20 uV or 0.01 %; the run's note gives the largest difference. `make thresholds_double_hold CORNER=...` runs a nominal run that also sweeps the trimmed thresholds twice in nine steps (0.003 LSB bins), with one conversion a step and with two, and fails when they differ by more than 0.01 LSB.
 
