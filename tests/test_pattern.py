@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -65,6 +66,67 @@ class Generator(unittest.TestCase):
                                              + cycles[pattern.WRITE_CYCLES + index + 2:])
                 return
         self.fail("pattern has no 7 to 0 step")
+
+
+class OtherPattern(unittest.TestCase):
+
+    def run_generator(self, *args):
+        return subprocess.run([sys.executable, str(ROOT / "tools" / "pattern.py"), *args],
+                              capture_output=True, text=True, cwd=ROOT)
+
+    def test_user_vectors_are_accepted(self):
+        pattern.check_codes(pattern.read_vectors(CASES / "pattern_user.vec"))
+
+    def test_row_read_before_its_write_is_refused(self):
+        with self.assertRaisesRegex(ValueError, "row 4 before it is written"):
+            pattern.check_codes(pattern.read_vectors(CASES / "pattern_user_unwritten.vec"))
+
+    def test_wrong_code_is_refused(self):
+        with self.assertRaisesRegex(ValueError, "cycle 3 expects"):
+            pattern.check_codes(pattern.read_vectors(CASES / "pattern_user_wrong_code.vec"))
+
+    def test_row_out_of_range_is_refused(self):
+        with self.assertRaisesRegex(ValueError, "writes row 8"):
+            pattern.check_codes(pattern.read_vectors(CASES / "pattern_user_row.vec"))
+
+    def test_garbled_vectors_are_refused(self):
+        with self.assertRaisesRegex(ValueError, "unparsed line"):
+            pattern.read_vectors(CASES / "pattern_user_garbled.vec")
+
+    def test_seed_goes_to_its_folder_and_leaves_the_bench(self):
+        committed = (ROOT / "bench" / "pattern.sp").read_text()
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_generator("--seed", "3", "--out", folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(pattern.read_vectors(Path(folder) / "pattern.vec"),
+                             pattern.generate(3))
+            text = (Path(folder) / "pattern.sp").read_text()
+            self.assertIn("from seed 3", text.splitlines()[0])
+            self.assertNotEqual(text, committed)
+            config = (Path(folder) / "pattern.toml").read_text()
+            self.assertIn(f'deck = "{Path(folder).as_posix()}/pattern.sp"', config)
+            self.assertIn(f"{Path(folder).as_posix()}/pattern.vec'", config)
+        self.assertEqual((ROOT / "bench" / "pattern.sp").read_text(), committed)
+
+    def test_vector_file_goes_to_its_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_generator("--vectors", str(CASES / "pattern_user.vec"),
+                                        "--out", folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(pattern.read_vectors(Path(folder) / "pattern.vec"),
+                             pattern.read_vectors(CASES / "pattern_user.vec"))
+            self.assertIn("2-cycle", (Path(folder) / "pattern.sp").read_text().splitlines()[0])
+
+    def test_bad_vector_file_writes_nothing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name in ("pattern_user_wrong_code.vec", "pattern_user_garbled.vec",
+                         "no_such_file.vec"):
+                result = self.run_generator("--vectors", str(CASES / name), "--out", folder)
+                self.assertNotEqual(result.returncode, 0, name)
+            self.assertEqual(list(Path(folder).iterdir()), [])
+
+    def test_seed_needs_a_folder(self):
+        self.assertNotEqual(self.run_generator("--seed", "3").returncode, 0)
 
 
 class Checker(unittest.TestCase):

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # pattern.py : write-and-MAC pattern, its vectors and its deck
 # ----------------------------------------------------------------------------
+import argparse
 import random
 import sys
 from pathlib import Path
@@ -20,6 +21,9 @@ WWL_ON_NS = 0.5
 WWL_OFF_NS = 4.5
 EDGE_NS = 0.1
 START_NS = 20.0
+
+# bench name of another pattern's configuration
+USER_BENCH = "user_pattern"
 
 
 def expected_code(weights, inputs):
@@ -100,6 +104,27 @@ def check_properties(cycles):
         raise ValueError("the steps 7 to 0 and 0 to 7 are not both present")
 
 
+def check_codes(cycles):
+    """Raise ValueError where a cycle of another pattern cannot be scored as written."""
+    weights = [None] * ROWS
+    for index, cycle in enumerate(cycles):
+        if not 1 <= cycle["row"] <= ROWS:
+            raise ValueError(f"cycle {index} writes row {cycle['row']}, not 1 to {ROWS}")
+        if any(bit not in (0, 1) for bit in [cycle["wd"]] + cycle["inputs"]):
+            raise ValueError(f"cycle {index} holds a level other than 0 or 1")
+        weights[cycle["row"] - 1] = cycle["wd"]
+        if not cycle["scored"]:
+            continue
+        unwritten = [row + 1 for row in range(ROWS)
+                     if cycle["inputs"][row] and weights[row] is None]
+        if unwritten:
+            raise ValueError(f"scored cycle {index} reads row {unwritten[0]} before it is written")
+        if expected_code([w or 0 for w in weights], cycle["inputs"]) != cycle["code"]:
+            raise ValueError(f"cycle {index} expects a code its rows do not give")
+    if not any(c["scored"] for c in cycles):
+        raise ValueError("no scored cycle")
+
+
 def write_vectors(cycles, path, script="tools/pattern.py"):
     with open(path, "w") as handle:
         handle.write(f"# cycle row wd scored code in1..in7, typed out by {script}\n")
@@ -116,7 +141,10 @@ def read_vectors(path):
         fields = line.split()
         if len(fields) != 5 + ROWS:
             raise ValueError(f"{path}:{number}: expected {5 + ROWS} fields")
-        values = [int(f) for f in fields]
+        try:
+            values = [int(f) for f in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsed line") from None
         cycles.append({"row": values[1], "wd": values[2], "scored": bool(values[3]),
                        "code": values[4], "inputs": values[5:]})
     if not cycles:
@@ -253,12 +281,67 @@ wrdata {output} {saves}
     return "\n".join(text)
 
 
+def config(folder):
+    """signoff configuration that runs the deck in folder with the column's own."""
+    folder = Path(folder).as_posix()
+    if "'" in folder or '"' in folder:
+        raise ValueError(f"{folder}: no quotes allowed in the folder's name")
+    return f"""# pattern.toml : another pattern through signoff sim, beside its deck
+# Written by tools/pattern.py with the deck and vectors beside it.
+
+include = "signoff/tarcol.toml"
+
+[[bench]]
+name = "{USER_BENCH}"
+deck = "{folder}/pattern.sp"
+post = 'python3 tools/pattern_check.py "$SIGNOFF_DIR/pattern.out" {folder}/pattern.vec'
+"""
+
+
+def write_user_pattern(cycles, folder, source):
+    scored = sum(1 for c in cycles if c["scored"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_vectors(cycles, folder / "pattern.vec")
+    title = f"pattern.sp : {scored}-cycle write-and-MAC pattern {source}, whole column"
+    (folder / "pattern.sp").write_text(deck(cycles, title=title, source=source))
+    (folder / "pattern.toml").write_text(config(folder))
+
+
 def main(argv):
-    cycles = generate()
-    check_properties(cycles)
-    root = Path(argv[1]) if len(argv) > 1 else Path(".")
-    write_vectors(cycles, root / "bench/pattern.vec")
-    (root / "bench/pattern.sp").write_text(deck(cycles))
+    parser = argparse.ArgumentParser(
+        description="Write the committed pattern bench, or another pattern into a folder.")
+    parser.add_argument("root", nargs="?", default=".", help="project root (committed bench)")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--seed", type=int, help="another seed of the generator")
+    source.add_argument("--vectors", help="a vector file in the format of bench/pattern.vec")
+    parser.add_argument("--out", help="folder for another pattern's vectors, deck and configuration")
+    args = parser.parse_args(argv[1:])
+
+    # committed bench
+    if args.seed is None and args.vectors is None:
+        cycles = generate()
+        check_properties(cycles)
+        root = Path(args.root)
+        write_vectors(cycles, root / "bench/pattern.vec")
+        (root / "bench/pattern.sp").write_text(deck(cycles))
+        return 0
+
+    # another pattern, kept out of bench/
+    if not args.out:
+        parser.error("--seed and --vectors need --out")
+    try:
+        if args.seed is not None:
+            cycles = generate(args.seed)
+            check_properties(cycles)
+            write_user_pattern(cycles, args.out, f"from seed {args.seed}")
+        else:
+            cycles = read_vectors(args.vectors)
+            check_codes(cycles)
+            write_user_pattern(cycles, args.out, f"from {args.vectors}")
+    except (ValueError, OSError) as error:
+        print(f"pattern: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
