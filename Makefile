@@ -21,15 +21,21 @@ RUN_NAME    ?=
 RUN_OPTION   = $(if $(RUN_NAME),--run "$(RUN_NAME)")
 PLOT_OPTIONS ?=
 
-BENCHES := srlatch cell mirror ladder slice clkgen resolve pattern thresholds
+BENCHES := srlatch cell mirror ladder slice clkgen resolve thresholds
 
 # Each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS      := signoff/crossings/tarcol_crossings.toml
 CROSSING_CORNERS := ss_n40C_1v26 ff_85C_1v14 ss_n40C_1v14_bcs ff_85C_1v26_wcs
 CROSSING_RUNS  := $(addprefix crossing_,srlatch cell mirror ladder slice clkgen resolve)
 
+# Five more seeds of the pattern generator, run at the three corners
+PATTERN_SEEDS   := 1 2 3 4 5
+PATTERN_CORNERS := $(TT) $(SS) $(FF)
+PATTERN_RUNS    := $(foreach seed,$(PATTERN_SEEDS),$(addprefix pattern_seed_$(seed)_,$(PATTERN_CORNERS)))
+
 .PHONY: all build layout pex plots datasheet_tables generated flow test rules signoff pending \
-        $(BENCHES) thresholds_double_hold crossings $(CROSSING_RUNS) trim_yield model_params \
+        $(BENCHES) pattern pattern_seeds pattern_seed_decks $(PATTERN_RUNS) \
+        thresholds_double_hold crossings $(CROSSING_RUNS) trim_yield model_params \
         model_spreads clean
 
 all: build
@@ -95,6 +101,48 @@ test: build
 
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Main job: the write-and-MAC pattern
+# ----------------------------------------------------------------------------
+
+# The committed bench, or another pattern with SEED=N or VECTORS=path. Another
+# pattern's vectors, deck and configuration are written to build/pattern/NAME,
+# which also holds the run folder of each corner.
+SEED    ?=
+VECTORS ?=
+PATTERN_NAME = $(if $(VECTORS),$(basename $(notdir $(VECTORS))),seed_$(SEED))
+PATTERN_DIR  = $(BUILD)/pattern/$(PATTERN_NAME)
+
+pattern: build
+ifneq ($(SEED)$(VECTORS),)
+	$(PYTHON) tools/pattern.py $(if $(SEED),--seed $(SEED)) $(if $(VECTORS),--vectors $(VECTORS)) \
+	    --out $(PATTERN_DIR)
+	signoff sim $(PATTERN_DIR)/pattern.toml user_pattern --corner $(CORNER) \
+	    --out $(PATTERN_DIR)/$(CORNER)
+else
+	signoff sim $(CONFIG) pattern --corner $(CORNER)
+endif
+
+# Each seed at each corner, every run even when another fails (make -k -j2
+# pattern_seeds runs two side by side). A run's signoff log and its user CPU
+# time land in build/pattern/seed_N; the table is printed at the end, and the
+# target fails when any run missed a code or stopped.
+pattern_seeds: $(PATTERN_RUNS)
+	$(PYTHON) tools/pattern_seeds.py $(BUILD)/pattern --seeds $(PATTERN_SEEDS) \
+	    --corners $(PATTERN_CORNERS)
+
+pattern_seed_decks:
+	for seed in $(PATTERN_SEEDS); do \
+	    $(PYTHON) tools/pattern.py --seed $$seed --out $(BUILD)/pattern/seed_$$seed || exit 1; \
+	done
+
+$(PATTERN_RUNS): SHELL := /bin/bash
+$(PATTERN_RUNS): pattern_seed_%: build pattern_seed_decks
+	stem=$*; folder=$(BUILD)/pattern/seed_$${stem%%_*}; corner=$${stem#*_}; \
+	TIMEFORMAT=%U; { time signoff sim $$folder/pattern.toml user_pattern --corner $$corner \
+	    --out $$folder/$$corner > $$folder/$$corner.log 2>&1; } 2> $$folder/$$corner.cpu; \
+	cat $$folder/$$corner.log
 
 # Nominal thresholds run that also sweeps the trimmed thresholds with single
 # and double holds in 0.003 LSB bins; it fails when they differ by 0.01 LSB.
