@@ -18,7 +18,13 @@ xmntb1 TB  YB  ntb VSS sg13_lv_nmos w=1u   l=0.13u
 xmntb2 ntb T   VSS VSS sg13_lv_nmos w=1u   l=0.13u
 
 * wire load estimate
-cwt    T   VSS 2f
-cwtb   TB  VSS 2f
+* Taken from the extraction of the slice's own SR latch, a NAND pair of the
+* same shape: 4.7 fF on its gate outputs and 1.7 fF on its stack nodes. The
+* stack nodes float whenever both of their devices are off, and without
+* their share a Newton attempt across a decision left the rails by kilovolts.
+cwt    T   VSS 5f
+cwtb   TB  VSS 5f
+cwnt   nt  VSS 1.7f
+cwntb  ntb VSS 1.7f
 
 .ends tarcol_outlatch
