@@ -762,3 +762,65 @@ A stopped search deck hung the whole run
    polls, code 6 with HALF, ok.
    tests/test_thresholds.py ends a co-simulated search deck's transient at
    400 ns and checks that it quits there.
+
+1.13 Output latch
+-----------------
+
+The figures below come from the step bench run with CLK high for 7.5 ns
+(``signoff sim signoff/tarcol.toml step --corner tt_27C_1v20 --at
+thigh=7.5e-9``), or from copies of its deck, unless a run is named.
+
+A Newton attempt across a decision went to NaN in the output latch
+   The step deck stopped at 690.5 ns, 3 ns after a rising clock edge while
+   slice 7's Y was falling, with a time step of 1.25e-21 s, and ngspice
+   named node ibias. With ngdebug set every node reads NaN from the failing
+   attempt on. ibias is the third node of the deck, the first one the NaN
+   report meets, so the name says nothing of the cause. To see the
+   iterates, a copy of the deck loaded the kit's PSP library through a
+   small wrapper that logged every device evaluation's node voltages. It is
+   a debug aid kept outside the project. The attempt at 690.636 ns, 0.133 ns
+   after the last accepted point, ran three iterations inside the rails
+   while output latch 7 swung between its two states (T at 1.07, 0.89 and
+   0.16 V, slice 7's Y at 0.25, 0.64 and 0.84 V). The fourth iteration put
+   the latch's stack node nt at -7371 V, TB at +4051 V, T at -3399 V and
+   slice 7's Y at -318 V. The next went past 1e4 V, the solution became
+   NaN, and the two shorter attempts after it started from that NaN and
+   failed as well.
+
+   The largest step fell on nt, the node between xmnt1 and xmnt2, and the
+   next ones on the latch's outputs. In the schematic nt and its twin ntb
+   carried no wiring at all, and each floats whenever both of its devices
+   are off (Y and TB low for nt, YB and T low for ntb), held only by
+   junction leakage. The kit's PSP model has no voltage limiting, so
+   nothing keeps a step on such a node in bounds.
+
+Wiring on the output latch's nodes
+   The output latch now carries the wiring that the slice's extracted SR
+   latch, a NAND pair of the same shape, carries on its own nodes: 5 fF on
+   T and TB (2 fF before) and 1.7 fF on nt and ntb (none before). The step
+   deck then finished. Any change to the deck moves the time grid, and a
+   finished run proves little on its own, so the largest iterate over the
+   whole run, read by the wrapper, is the measure.
+
+   =================================================  ======================
+   Copy of the step deck                              Largest iterate
+   =================================================  ======================
+   As committed before                                NaN (stop at 690.5 ns)
+   1 fF on nt and ntb only                            221 V, output latch 6
+   1 fF more on T and TB only, nt and ntb bare        79 V, output latch 6
+   Wiring as now (5 fF on T, TB, 1.7 fF on nt, ntb)   37 V, output latch 6
+   As now, with every latch device at l = 0.26 um     19 V, ntb of latch 7
+   =================================================  ======================
+
+   Both partial changes finished too, which is the time-grid effect above.
+   Longer devices halve the largest iterate again but slow the latch for no
+   gain in function, so they are not taken. With the fix, the committed
+   pattern reads 64 of 64 codes at tt and 20 MS/s with 1.2387 mW, and 17 of
+   64 at 40 MS/s as before (``signoff sim signoff/tarcol.toml pattern
+   --corner tt_27C_1v20``). A copy of seed 1's pattern deck at ss,
+   1.14 V, -40 C read 64 of 64 with the fix, but its iterates still reached
+   205 V on the stack node xsr_ny of slice 5's SR latch, which carries
+   1.7 fF of extracted wiring, and 160 V in output latch 1. The NAND
+   latches of the column still take Newton steps of a few hundred volts
+   under PSP. The wiring brings the one that reached NaN back into that
+   range but does not make a stop impossible.
