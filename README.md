@@ -122,6 +122,15 @@ The main job runs the 64-cycle pattern on the whole column at typical, with the 
 make pattern CORNER=tt_27C_1v20
 ```
 
+A user's pattern runs the same way from another seed of the generator or from a vector file:
+
+```
+make pattern SEED=3 CORNER=ss_n40C_1v14
+make pattern VECTORS=my_pattern.vec
+```
+
+A vector file has the format of `bench/pattern.vec`, one line a cycle: cycle number, the row written, the bit written, 1 if the cycle is scored, the expected code, then IN1 to IN7. `tools/pattern.py` refuses a file with an unparsed line or a wrong field count, a row outside 1 to 7, a level other than 0 or 1, no scored cycle, a scored cycle that reads a row before it is written, or an expected code that the written rows do not give. It writes the vectors, the deck and a signoff configuration (bench `user_pattern`) into `build/pattern/NAME` (`seed_N`, or the vector file's name), and the run goes into a folder of the corner's name beside them. The committed bench is left as it is. `make -k -j2 pattern_seeds` runs seeds 1 to 5 at tt, ss and ff, two runs at a time, and prints the table of section 2.
+
 The tests of the project's own code (pattern generator and checker, threshold and LSB measurement, kit rule script, column model, trim controller testbench):
 
 ```
