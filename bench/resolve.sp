@@ -1,9 +1,13 @@
-* resolve.sp : comparator decision time at 0.1 LSB overdrive
+* resolve.sp : comparator decision at 0.1 LSB, race at 0.01 LSB
 * ----------------------------------------------------------------------------
 
 .param vdd=1.2
 .param tper=50n
+.param thigh={tper/2}
 .param ipad=52u
+.param tprev=0
+.csparam tper={tper}
+.csparam thigh={thigh}
 
 * supplies, the column's and the host drivers'
 vdd    vdd    0      {vdd}
@@ -25,8 +29,8 @@ xaon   aon    vbn    vdd    0      tarcol_aon
 * ladder at code 8, HALF off
 xlad   vbp    vdd    0      0      0      0      vbr    vcas   vdd    0      tarcol_ladder
 
-* clocks, low for settle and reset, high for evaluation
-vclk   clk_src 0     pulse(0 {vdd} {tper/2} 100p 100p {tper/2-100p} {tper})
+* clocks, low for settle and reset, high for evaluation at the period's end
+vclk   clk_src 0     pulse(0 {vdd} {tper-thigh} 100p 100p {thigh-100p} {tper})
 xbclk  clk    clk_src vdrv  0      sg13g2_buf_4
 xclk   clk    ckc    ckl    vdd    0      tarcol_clkgen
 
@@ -49,9 +53,9 @@ xcp6   0      col    vdd    vdd    sg13_lv_pmos w=16u l=1u ng=4
 cckc   ckc    0      175f
 cckl   ckl    0      205f
 
-* next stage, output latch started in a defined state
+* next stage, output latch started in a defined state (T = tprev)
 xo7    y7     yb7    t7     vdd    0      tarcol_outlatch
-.ic v(t7)=0 v(xo7.tb)={vdd}
+.ic v(t7)={tprev*vdd} v(xo7.tb)={(1-tprev)*vdd}
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -68,23 +72,36 @@ xo7    y7     yb7    t7     vdd    0      tarcol_outlatch
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vdd) v(ckc) v(ckl) v(y7) v(yb7) i(vr7a) i(vr7b) i(vaon)
+save v(vdd) v(ckc) v(ckl) v(y7) v(yb7) v(t7) i(vr7a) i(vr7b) i(vaon)
+
+* times of the period
+let time_point = tper
+set tstop = "$&time_point"
+let time_point = tper - 1n
+set tread = "$&time_point"
+let time_point = tper - thigh - 1n
+set tsettled = "$&time_point"
+let time_point = tper + 2.5n
+set tlatched = "$&time_point"
+let time_point = tper + 3n
+set tafter = "$&time_point"
 
 * ---------------------------------------------------------------------------
 * Trip point
 * ---------------------------------------------------------------------------
 * Every step is one conversion started from the operating point at a steady
-* pad current, so COL has settled. The decision is read 1 ns before the end of
-* the evaluation. The bench fails when the bracket does not hold the trip
-* point or a step leaves Y and YB undecided.
+* pad current, so COL has settled whatever the settle phase's length. The
+* decision is read 1 ns before the end of the evaluation. The bench fails
+* when the bracket does not hold the trip point or a step leaves Y and YB
+* undecided.
 
 * reference unit from the 17 half-units at the nominal threshold
 reset
-tran 100p 50n
+tran 100p $tstop
 meas tran vsup find v(vdd) at=1n
-meas tran ir7a avg i(vr7a) from=10n to=24n
-meas tran ir7b avg i(vr7b) from=10n to=24n
-meas tran iaon avg i(vaon) from=10n to=24n
+meas tran ir7a avg i(vr7a) from=10n to=$tsettled
+meas tran ir7b avg i(vr7b) from=10n to=$tsettled
+meas tran iaon avg i(vaon) from=10n to=$tsettled
 let iref = -(ir7a + ir7b)
 let unit = 2 * iref / 17
 let half = vsup / 2
@@ -102,18 +119,18 @@ let edge = $iref - $iaon + 0.5 * $unit
 set hi = "$&edge"
 alterparam ipad = $lo
 reset
-tran 100p 50n
-meas tran ya find v(y7) at=49n
-meas tran yba find v(yb7) at=49n
+tran 100p $tstop
+meas tran ya find v(y7) at=$tread
+meas tran yba find v(yb7) at=$tread
 let refw = (yba lt 0.5*$vs) and (ya gt 0.5*$vs)
 if refw = 0
   set failed = 1
 end
 alterparam ipad = $hi
 reset
-tran 100p 50n
-meas tran ya find v(y7) at=49n
-meas tran yba find v(yb7) at=49n
+tran 100p $tstop
+meas tran ya find v(y7) at=$tread
+meas tran yba find v(yb7) at=$tread
 let copy = (ya lt 0.5*$vs) and (yba gt 0.5*$vs)
 if copy = 0
   set failed = 1
@@ -125,9 +142,9 @@ foreach step 1 2 3 4 5 6 7
   set mid = "$&mid"
   alterparam ipad = $mid
   reset
-  tran 100p 50n
-  meas tran ya find v(y7) at=49n
-  meas tran yba find v(yb7) at=49n
+  tran 100p $tstop
+  meas tran ya find v(y7) at=$tread
+  meas tran yba find v(yb7) at=$tread
   let copy = (ya lt 0.5*$vs) and (yba gt 0.5*$vs)
   let refw = (yba lt 0.5*$vs) and (ya gt 0.5*$vs)
   if copy = 1
@@ -167,14 +184,14 @@ foreach sign 1 -1
   set drive = "$&drive"
   alterparam ipad = $drive
   reset
-  tran 20p 50n
+  tran 20p $tstop
   if $sign gt 0
     wrdata resolve_plus.dat v(ckc) v(ckl) v(y7) v(yb7)
   else
     wrdata resolve_minus.dat v(ckc) v(ckl) v(y7) v(yb7)
   end
-  meas tran ya find v(y7) at=49n
-  meas tran yba find v(yb7) at=49n
+  meas tran ya find v(y7) at=$tread
+  meas tran yba find v(yb7) at=$tread
   if $sign gt 0
     let right = (ya lt 0.1*$vs) and (yba gt 0.9*$vs)
   else
@@ -202,6 +219,120 @@ foreach sign 1 -1
 end
 
 * ---------------------------------------------------------------------------
+* Race at 0.08 uA (0.01 LSB of 8 uA) either side of the trip point
+* ---------------------------------------------------------------------------
+* Three more bisection steps take the trip point to 1/1024 of a unit, so the
+* two inputs lie 0.01 LSB from it within 0.0005 LSB. A step still undecided
+* at the read lies inside the race's own band, so it is taken as the trip
+* point and the search stops there.
+* The margin runs from Y and YB first standing VDD/2 apart the right way to
+* CKC falling through VDD/2. At that split the falling node has reached the
+* output latch's switching point and the cross-coupled NANDs are far past
+* their balance point, so the race can no longer turn. CKC's fall is used
+* rather than CKL's rise, which resets Y and YB about 0.4 ns later at ss, so
+* that lead is kept as margin. The output latch starts from the opposite T
+* and must hold the new T 2.5 ns after the period's end. A split the wrong
+* way or a T not taken prints near_wrong, and no split at all prints
+* split_failed, in place of the margin.
+* Checked on copies of this deck at ss with tper = 25 ns and thigh = 7.5 ns:
+* inputs 0.5 LSB from the trip point split 4.39 ns ahead of CKC's fall,
+* against 3.27 ns at 0.01 LSB; inputs at the trip point itself raced after
+* CKL fell and printed near_wrong; the overdrive's sign reversed printed
+* near_wrong, a split level above VDD split_failed, and T read at 10 ns
+* near_wrong. The deck itself with thigh = 6.25 ns gave a margin 1.23 ns
+* less, as CKC rose 1.25 ns later. The split read from resolve_near_plus.dat
+* outside ngspice agreed within 0.01 ps. Both runs' waveforms are written to
+* resolve_near_plus.dat and resolve_near_minus.dat in the run folder.
+set near_wrong = 0
+set near_open = 0
+set narrowest = 1e3
+if $failed eq 0
+  foreach step 8 9 10
+    let mid = ($lo + $hi) / 2
+    set mid = "$&mid"
+    alterparam ipad = $mid
+    reset
+    tran 100p $tstop
+    meas tran ya find v(y7) at=$tread
+    meas tran yba find v(yb7) at=$tread
+    let copy = (ya lt 0.5*$vs) and (yba gt 0.5*$vs)
+    let refw = (yba lt 0.5*$vs) and (ya gt 0.5*$vs)
+    if copy = 1
+      set hi = "$mid"
+    else
+      if refw = 1
+        set lo = "$mid"
+      else
+        set lo = "$mid"
+        set hi = "$mid"
+        break
+      end
+    end
+  end
+  let fine = ($lo + $hi) / 2
+  set fine = "$&fine"
+
+  foreach sign 1 -1
+    let drive = $fine + $sign * 0.08e-6
+    set drive = "$&drive"
+    alterparam ipad = $drive
+    if $sign gt 0
+      alterparam tprev = 0
+    else
+      alterparam tprev = 1
+    end
+    reset
+    tran 20p $tafter
+    if $sign gt 0
+      wrdata resolve_near_plus.dat v(ckc) v(ckl) v(y7) v(yb7) v(t7)
+    else
+      wrdata resolve_near_minus.dat v(ckc) v(ckl) v(y7) v(yb7) v(t7)
+    end
+    meas tran tckf when v(ckc)=$vhalf fall=1
+    meas tran tlatch find v(t7) at=$tlatched
+
+    * first time point of the split, then a straight line from the one before
+    let split = $sign * (v(yb7) - v(y7))
+    let apart = split ge $vhalf
+    let count = length(split)
+    let index = vector(count)
+    let first = vecmin(index * apart + count * (1 - apart))
+    let backward = vecmax(-1 * split)
+    if $sign gt 0
+      let held = tlatch gt 0.9*$vs
+    else
+      let held = tlatch lt 0.1*$vs
+    end
+    let wrong_way = backward ge $vhalf
+    let none = first ge count
+    let lost = (held eq 0) or (first lt 1)
+    if wrong_way = 1
+      set near_wrong = 1
+    else
+      if none = 1
+        set near_open = 1
+      else
+        if lost = 1
+          set near_wrong = 1
+        else
+          let before = first - 1
+          let t1 = time[$&before]
+          let t2 = time[$&first]
+          let s1 = split[$&before]
+          let s2 = split[$&first]
+          let tsplit = t1 + ($vhalf - s1) * (t2 - t1) / (s2 - s1)
+          let margin = (tckf - tsplit) * 1e9
+          echo "near run $sign: split at $&tsplit s, CKC falls at $&tckf s"
+          if margin lt $narrowest
+            set narrowest = "$&margin"
+          end
+        end
+      end
+    end
+  end
+end
+
+* ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
 let ua = $unit * 1e6
@@ -214,6 +345,15 @@ else
   else
     echo "time_ns = $slowest"
     echo "slack_ns = $least"
+  end
+  if $near_wrong eq 1
+    echo "near_wrong = 1"
+  else
+    if $near_open eq 1
+      echo "split_failed = 1"
+    else
+      echo "y_split_margin_ns = $narrowest"
+    end
   end
 end
 .endc
