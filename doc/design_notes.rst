@@ -299,6 +299,45 @@ Threshold-7 error budget at ss
    the CI run of README section 7 put threshold 7 at -0.196 to +0.252 LSB
    (mean +/- 3 sigma, 0.047 LSB bins), a sigma of about 0.075 LSB.
 
+The SR latch's race at 40 MS/s
+   With CLK high for 6.25 ns at 40 MS/s, CKL is low for only about 1.8 ns
+   at ss before CKC falls, because t_d is 4.82 ns there. An input too close
+   to its threshold to decide before CKL falls is left to the SR latch's
+   race, and a race still open when CKC falls leaves Y = YB = 1, so the
+   output latch keeps the previous T. The clock taken for 40 MS/s is high
+   for 7.5 ns, which leaves the race about 2.7 ns before CKC falls at ss.
+
+   The resolve bench takes CLK's period and high time as parameters (tper
+   and thigh, 50 ns and half of it by default). After the trip point it
+   bisects three more steps, to 1/1024 of a unit, and runs one conversion
+   0.08 uA (0.01 LSB) either side of it, each from the operating point with
+   the output latch holding the opposite T. Its figure y_split_margin_ns is
+   the lesser time from Y and YB first standing VDD/2 apart to CKC falling
+   through VDD/2, and is printed only when T has taken the decision. Row
+   resolve_40msps holds it at zero or more at ss with tper = 25 ns and
+   thigh = 7.5 ns.
+
+   The following table gives the bench's figures at ss, 1.14 V, -40 C on
+   the merged extraction (``signoff sim signoff/tarcol.toml resolve``).
+
+   ==============================  =========  ==========  ==================
+   Clock                           time_ns    slack_ns    y_split_margin_ns
+   ==============================  =========  ==========  ==================
+   25 ns, 7.5 ns high              3.494      1.314       3.265
+   25 ns, 6.25 ns high             3.494      1.314       2.031
+   ==============================  =========  ==========  ==================
+
+   At 0.01 LSB the comparator itself decided 4.22 ns after CKC rose, 0.59 ns
+   before CKL fell, so at ss only inputs closer still are left to the race.
+   Placed at the trip point itself (a copy of the deck), both conversions
+   raced after CKL fell and settled the same way, 0.69 and 0.83 ns after it.
+   At the default clock the bench's other figures are those of the deck
+   before the change, to every printed digit: 3.18371 ns, 1.03103 ns and
+   8.02439 uA at tt (``signoff sim signoff/tarcol.toml resolve``), and
+   3.53188 ns and 1.27627 ns at ss in the slice's configuration (``signoff
+   sim signoff/slice.toml resolve``). The five added conversions take a run
+   at tt from 26 to about 33 CPU-s.
+
 1.5 Trim controller and co-simulation
 -------------------------------------
 

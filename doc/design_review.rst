@@ -262,3 +262,29 @@ below, numbered R1 to R7 as in that review.
        xmcg's recovery is looked at in the crossing runs.
      - rows threshold_nominal and model_thresholds; the crossing runs in the
        README.
+
+The drawn column and the plan beyond the specification were read again,
+with step decks of the whole column at tt. The table below gives the cases
+of that reading, numbered S1 to S6 as in it.
+
+.. list-table:: Findings of the review of the drawn column
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2
+     - With CLK high for 6.25 ns at 40 MS/s, CKL is low for about 1.8 ns at
+       ss before CKC falls. An input too close to its threshold to decide
+       before CKL falls is left to the SR latch's race, and a race still
+       open when CKC falls leaves Y = YB = 1, so the output latch keeps the
+       previous T.
+     - margin
+     - A 40 MS/s clock high for 7.5 ns.
+     - row resolve_40msps (resolve bench at ss with a 25 ns period and
+       7.5 ns high, 0.01 LSB either side of the trip point), met: Y and YB
+       VDD/2 apart 3.27 ns before CKC falls, 2.03 ns with 6.25 ns high
+       (``signoff sim``; design notes, section 1.4).
