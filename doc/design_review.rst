@@ -276,6 +276,21 @@ of that reading, numbered S1 to S6 as in it.
      - Severity
      - Fix
      - Covered by
+   * - S1
+     - At 40 MS/s slice 7's mirror node nd (xmnd and xmnl, 3u/6u, held by
+       1 uA) relaxes over about 20 ns after its branch carried up to 56 uA,
+       and cgd does the same, so code 7 after code 0 read 6 with 0.38 LSB
+       of overdrive while COL was within 0.12 LSB of its final value.
+     - serious
+     - xmd and xmpc 0.5 um long, the NMOS sink pairs 6u/3u, xmk 6 uA, xmkn
+       and xmkc 6 uA, xmpr recentred at 10.9u (design notes, section 1.14);
+       the pending reason of stretch_40msps corrected.
+     - step bench (bench/step.sp, the sequence 0, 6, 7, 6, 7, 5, 7, 0, 7,
+       7, 3, 0, 6, 7 in test mode, slice 7's nd and cgd at each rising
+       edge), row step_40msps at tt, ss and ff with CLK high for 7.5 ns and
+       stretch row step_40msps_half with the 50 % clock; planted fault
+       slice_recovery_undone (the old sizes), which the step row must
+       catch; rows pattern_40msps_long and power_40msps.
    * - S2
      - With CLK high for 6.25 ns at 40 MS/s, CKL is low for about 1.8 ns at
        ss before CKC falls. An input too close to its threshold to decide
@@ -288,3 +303,50 @@ of that reading, numbered S1 to S6 as in it.
        7.5 ns high, 0.01 LSB either side of the trip point), met: Y and YB
        VDD/2 apart 3.27 ns before CKC falls, 2.03 ns with 6.25 ns high
        (``signoff sim``; design notes, section 1.4).
+   * - S2 (COL)
+     - A 17.5 ns settle phase needs COL's time constant at 2 units at most
+       4.9 ns at every corner and at ff, 85 C, 1.14 V (7.44 ns there with
+       the first drawn slice).
+     - margin
+     - Copy legs and input diode 10u/0.8u, lighter followers (xmf 12u/0.6u
+       at 0.75 uA, xmdf 8u/0.5u at 2 uA), shorter COL tracks in the slice
+       (design notes, section 1.13).
+     - mirror bench, rows mirror_tau and mirror_residue17 (residue within
+       0.2 LSB 17.5 ns after a 9 to 2 unit step) at every corner; the
+       crossings configuration at ff, 85 C, 1.14 V (``make crossing_mirror``,
+       not part of CI).
+   * - S3
+     - The drawn slice has one VSS and one VDD port, its VSS spines are
+       0.2 um of Metal4 over 110 to 118 um, and slice 7's 68 uA gives about
+       0.35 mV at its reference sources, which no bench sees because the
+       slice is extracted for capacitance only.
+     - serious
+     - Not built yet: own ports for the reference ground and the copy
+       supply on wide straps, joined at one point each, and the rails'
+       resistance in the column netlist.
+     - Not built yet; listed in signoff/pending as slice_rails.
+   * - S4
+     - The 15-row release as planned misses its time constant, threshold
+       budget and power together.
+     - serious
+     - Not built yet: the release's budget table and a 15-row model Monte
+       Carlo come before any 15-row netlist.
+     - Not built yet; listed in signoff/pending as release_15row_budget.
+   * - S5
+     - The 15-row slice must take twice today's input range (120 uA through
+       xmcg and xmd, 112 uA into the clamp).
+     - serious
+     - Not built yet: the input range in the release's budget table and the
+       slice resized for it.
+     - Not built yet; listed in signoff/pending as release_15row_range.
+   * - S6
+     - Each added bench must fit the whole run's 12,000 CPU-s, and a settle
+       budget must count from the host's launch, not from the falling edge
+       alone.
+     - minor
+     - The thresholds sweeps cap the time step at 10 ns and every thresholds
+       deck integrates with the trapezoidal rule (design notes, section
+       1.9). The step and pattern benches launch the host's lines 0.2 ns
+       after the falling edge and judge each code at the next rising edge.
+     - ci_cpu in signoff/pending until a whole run is within 12,000 CPU-s;
+       .ci/run prints the signoff runs' CPU time.
