@@ -15,6 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RUN = CASES / "plots_run"
+STEP_RUN = CASES / "plots_step_run"
+STEP_FOLDER = STEP_RUN / "spec" / "step" / "tt_27C_1v20_thigh_7.5e-09"
 CONFIG = CASES / "plots_config.toml"
 
 sys.path.insert(0, str(ROOT / "tools"))
@@ -29,10 +31,12 @@ SOURCE = "schematic with tarcol_slice extracted"
 class CopiedRun(unittest.TestCase):
     """Each test may spoil its own copy of the case run."""
 
+    case = RUN
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.run = Path(self.folder.name) / "run"
-        shutil.copytree(RUN, self.run)
+        shutil.copytree(self.case, self.run)
 
     def tearDown(self):
         self.folder.cleanup()
@@ -160,12 +164,14 @@ class PlotReaders(unittest.TestCase):
         script = ("import sys; sys.modules['matplotlib'] = None; "
                   f"sys.path.insert(0, {str(ROOT / 'tools')!r}); import plots; "
                   f"config = plots.read_config({str(CONFIG)!r}); "
-                  f"inputs = plots.read_inputs({str(RUN)!r}, config, list(plots.PLOTS)); "
+                  f"inputs = plots.read_inputs({str(RUN)!r}, config, "
+                  "['thresholds_trim', 'thresholds_samples', 'resolve_decision']); "
+                  f"inputs |= plots.read_inputs({str(STEP_RUN)!r}, config, ['step_40msps']); "
                   "print(sorted(inputs))")
         result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(result.stdout.strip(),
-                         "['resolve_decision', 'thresholds_samples', 'thresholds_trim']")
+        self.assertEqual(result.stdout.strip(), "['resolve_decision', 'step_40msps', "
+                         "'thresholds_samples', 'thresholds_trim']")
 
     def test_every_plot_left_out(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -175,7 +181,7 @@ class PlotReaders(unittest.TestCase):
                                      "--out", folder,
                                      *[f"--leave-out={name}" for name in plots.PLOTS]])
             self.assertEqual(status, 0)
-            self.assertEqual(output.getvalue().count("left out on the command line"), 3)
+            self.assertEqual(output.getvalue().count("left out on the command line"), 4)
             self.assertEqual(list(Path(folder).iterdir()), [])
 
 
@@ -267,6 +273,134 @@ class PlotRefusals(CopiedRun):
     def test_garbled_values_line(self):
         self.append(self.spec("values.csv"), "resolve,ss_n40C_1v14,3.5\n")
         self.assertIn("values.csv:26: unparsed line", self.plots_fail("resolve_decision"))
+
+
+class StepReader(unittest.TestCase):
+
+    def inputs(self):
+        return plots.step_inputs(STEP_RUN, read_values(STEP_RUN / "spec" / "values.csv"),
+                                 read_config(CONFIG))
+
+    def test_sequence_window_and_rising_edges(self):
+        inputs = self.inputs()
+        self.assertEqual(inputs["codes"], [0, 6, 7, 6, 7, 5, 7, 0, 7, 7, 3, 0, 6, 7])
+        self.assertEqual(inputs["folder"], "tt_27C_1v20_thigh_7.5e-09")
+        self.assertAlmostEqual(inputs["high"], 7.5e-9, delta=1e-18)
+        self.assertEqual(inputs["rate"], 40.0)
+        begin, end = inputs["window"]
+        self.assertAlmostEqual(begin, 570e-9, delta=1e-15)
+        self.assertAlmostEqual(end, 920e-9, delta=1e-15)
+        self.assertEqual(len(inputs["edges"]), 14)
+        for index, edge in enumerate(inputs["edges"]):
+            self.assertAlmostEqual(edge, 587.5e-9 + 25e-9 * index, delta=1e-15)
+
+    def test_traces_over_the_sequence_only(self):
+        inputs = self.inputs()
+        times = list(inputs["time"])
+        self.assertGreaterEqual(times[0], 570e-9)
+        self.assertAlmostEqual(times[-1], 920e-9, delta=1e-15)
+        self.assertEqual(len(times), 14 * 4 + 1)
+        # cycle 30, code 7 after 0, half a nanosecond before its rising edge
+        at = min(range(len(times)), key=lambda index: abs(times[index] - 787e-9))
+        self.assertAlmostEqual(times[at], 787e-9, delta=1e-15)
+        self.assertAlmostEqual(inputs["nd"][at], 0.53, delta=1e-9)
+        self.assertAlmostEqual(inputs["cgd"][at], 0.798, delta=1e-9)
+        self.assertAlmostEqual(inputs["col"][at], 0.49, delta=1e-9)
+
+    def test_figures_and_source_of_the_run(self):
+        inputs = self.inputs()
+        self.assertEqual(inputs["codes_right"], 14)
+        self.assertEqual((inputs["nd_error_mv"], inputs["cgd_error_mv"]), (-20.0, 8.0))
+        self.assertEqual(inputs["source"], f"transistor column, {SOURCE}")
+
+    def test_post_log_is_the_checkers(self):
+        result = subprocess.run([sys.executable, str(ROOT / "tools" / "step_check.py"),
+                                 str(STEP_FOLDER / "step.out"), str(ROOT / "bench" / "step.vec")],
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout, (STEP_FOLDER / "post.log").read_text())
+
+    def test_folder_without_report_named_by_its_values(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = Path(folder) / "m1_step"
+            shutil.copytree(STEP_RUN, run)
+            stamp = datetime.datetime(2031, 3, 4, 12, tzinfo=datetime.timezone.utc).timestamp()
+            os.utime(run / "spec" / "values.csv", (stamp, stamp))
+            self.assertEqual(plots.caption_name(run),
+                             "run folder m1_step of 2031-03-04 (no report.json, no verdict)")
+            self.assertEqual(plots.caption_name(run, "CI run of README section 7"),
+                             "CI run of README section 7")
+            (run / "spec" / "values.csv").unlink()
+            with self.assertRaisesRegex(RunError, "report.json: no such file"):
+                plots.caption_name(run)
+
+
+class StepRefusals(CopiedRun):
+
+    case = STEP_RUN
+
+    def waves(self):
+        return self.spec("step", "tt_27C_1v20_thigh_7.5e-09", "step.out")
+
+    def test_missing_file(self):
+        self.waves().unlink()
+        self.assertIn(f"{self.waves()}: no such file", self.plots_fail("step_40msps"))
+
+    def test_garbled_line(self):
+        self.replace(self.waves(), "\n7.87e-07 ", "\n7.87e-O7 ")
+        self.assertIn("step.out:124: unparsed line", self.plots_fail("step_40msps"))
+
+    def test_short_line(self):
+        self.append(self.waves(), "9.3e-07 1.2 1.2\n")
+        self.assertIn("fields, not 16", self.plots_fail("step_40msps"))
+
+    def test_value_not_finite(self):
+        self.replace(self.waves(), " 0.53 0.798 0.49\n", " nan 0.798 0.49\n")
+        self.assertIn("v(xcol.xslice7.nd) is not a finite number", self.plots_fail("step_40msps"))
+
+    def test_missing_node(self):
+        self.replace(self.waves(), "v(xcol.xslice7.nd)", "v(xcol.xslice6.nd)")
+        self.assertIn("no column v(xcol.xslice7.nd)", self.plots_fail("step_40msps"))
+
+    def test_run_shorter_than_the_sequence(self):
+        lines = self.waves().read_text().splitlines()
+        self.waves().write_text("\n".join(lines[:-1]) + "\n")
+        self.assertIn("the run ends at 915.500 ns, but the 36 cycles of the step sequence "
+                      "end at 920.000 ns", self.plots_fail("step_40msps"))
+
+    def test_run_longer_than_the_sequence(self):
+        last = self.waves().read_text().splitlines()[-1]
+        self.append(self.waves(), last.replace("9.2e-07 ", "9.45e-07 ", 1) + "\n")
+        self.assertIn("the run ends at 945.000 ns, but the 36 cycles",
+                      self.plots_fail("step_40msps"))
+
+    def test_high_time_outside_the_period(self):
+        text = self.waves().read_text().replace(" 40 20 7.5 ", " 40 20 30 ")
+        self.waves().write_text(text)
+        self.assertIn("high time 30 ns outside the period", self.plots_fail("step_40msps"))
+
+    def test_no_value_of_the_row(self):
+        self.replace(self.spec("values.csv"), "step_40msps,", "step_40msps_long,")
+        self.assertIn("0 values of step_40msps at tt_27C_1v20, not one",
+                      self.plots_fail("step_40msps"))
+
+    def test_codes_right_not_whole(self):
+        self.replace(self.spec("values.csv"), "step_40msps,tt_27C_1v20 thigh=7.5e-09,14.0",
+                     "step_40msps,tt_27C_1v20 thigh=7.5e-09,13.5")
+        self.assertIn("step_40msps = 13.5 is not a whole number from 0 to 14",
+                      self.plots_fail("step_40msps"))
+
+    def test_no_node_error_in_the_post_log(self):
+        path = self.spec("step", "tt_27C_1v20_thigh_7.5e-09", "post.log")
+        self.replace(path, "nd_error_mv = -20.00\n", "")
+        self.assertIn("post.log: no nd_error_mv line", self.plots_fail("step_40msps"))
+
+    def test_slice_not_extracted(self):
+        path = self.spec("step", "tt_27C_1v20_thigh_7.5e-09", "cells.spice")
+        self.replace(path, "* tarcol_slice, extracted by the project\n", "")
+        values = read_values(self.spec("values.csv"))
+        self.assertEqual(plots.step_inputs(self.run, values, read_config(CONFIG))["source"],
+                         "transistor column, schematic")
 
 
 # ----------------------------------------------------------------------------

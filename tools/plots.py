@@ -3,12 +3,19 @@
 # plots.py : datasheet plots from a signoff run
 # ----------------------------------------------------------------------------
 import argparse
+import datetime
 import re
 import statistics
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pattern_check  # noqa: E402
+import step  # noqa: E402
+import step_check  # noqa: E402
+from pattern_check import CheckError  # noqa: E402
 from signoff_run import (RunError, command_figures, corner_label, deck_figure,  # noqa: E402
                          extracted_cells, netlist_words, number, read_config, read_text,
                          read_values, run_name)
@@ -23,6 +30,10 @@ NOMINAL_FIGURE = "thresholds.error_max"
 DECISION_FILES = {"plus": "resolve_plus.dat", "minus": "resolve_minus.dat"}
 WAVES = ("time", "v(ckc)", "v(ckl)", "v(y7)", "v(yb7)")
 SAMPLE_WHERE = re.compile(r"^(\S+), 3sigma of (\d+) samples$")
+STEP_ROW = "step_40msps"
+STEP_CORNER = "tt_27C_1v20"
+STEP_WAVES = ("v(fref)", "v(thighref)", "v(xcol.col)", "v(xcol.xslice7.nd)",
+              "v(xcol.xslice7.cgd)")
 
 # 800 x 500 px
 SIZE_IN = (8.0, 5.0)
@@ -160,6 +171,67 @@ def decision(run):
             "slack_ns": deck_figure(folder / "run.log", "slack_ns")}
 
 
+def step_point(run, values):
+    """The step row's value at its corner, and the bench folder named after its where."""
+    records = [record for record in values
+               if record["row"] == STEP_ROW and record["where"].split()[:1] == [STEP_CORNER]]
+    if len(records) != 1:
+        raise RunError(f"{Path(run) / 'spec' / 'values.csv'}: {len(records)} values of "
+                       f"{STEP_ROW} at {STEP_CORNER}, not one")
+    record = records[0]
+    return "_".join(part.replace("=", "_") for part in record["where"].split()), record
+
+
+def step_waves(path):
+    try:
+        waves = pattern_check.read_waves(path)
+    except CheckError as error:
+        raise RunError(str(error)) from None
+    missing = [name for name in STEP_WAVES if name not in waves]
+    if missing:
+        raise RunError(f"{path}: no column {' '.join(missing)}")
+    for name, wave in waves.items():
+        if not np.all(np.isfinite(wave)):
+            raise RunError(f"{path}: {name} is not a finite number throughout")
+    return waves
+
+
+def step_sequence(run, values):
+    name, record = step_point(run, values)
+    folder = bench_folder(run, "step", name)
+    path = folder / "step.out"
+    waves = step_waves(path)
+    cycles = step.generate()
+    first = next(index for index, cycle in enumerate(cycles) if cycle["scored"])
+
+    # Rising edges from the one that ends the last hold to the last cycle's
+    try:
+        edges = [step_check.rising_edge(waves, index) for index in range(first - 1, len(cycles))]
+    except CheckError as error:
+        raise RunError(f"{path}: {error}") from None
+    high = waves["v(thighref)"][0] * 1e-9
+    begin, end = edges[0] + high, edges[-1] + high
+
+    # The deck stops at the end of its last cycle, so any other end means other vectors.
+    times = waves["time"]
+    if abs(times[-1] - end) > 1e-12:
+        raise RunError(f"{path}: the run ends at {times[-1] * 1e9:.3f} ns, but the "
+                       f"{len(cycles)} cycles of the step sequence end at {end * 1e9:.3f} ns")
+
+    inside = (times >= begin) & (times <= end)
+    return {"time": times[inside], "col": waves["v(xcol.col)"][inside],
+            "nd": waves["v(xcol.xslice7.nd)"][inside],
+            "cgd": waves["v(xcol.xslice7.cgd)"][inside],
+            "window": (begin, end), "edges": edges[1:], "high": high,
+            "rate": waves["v(fref)"][0],
+            "codes": [cycle["code"] for cycle in cycles[first:]],
+            "codes_right": whole({STEP_ROW: record["value"]}, STEP_ROW,
+                                 f"values.csv:{record['line']}", 0, len(cycles) - first),
+            "nd_error_mv": deck_figure(folder / "post.log", "nd_error_mv"),
+            "cgd_error_mv": deck_figure(folder / "post.log", "cgd_error_mv"),
+            "folder": name}
+
+
 def symmetric(rows, what):
     bars = {(row.get("min"), row.get("max")) for row in rows}
     if len(bars) != 1:
@@ -241,6 +313,13 @@ def decision_inputs(run, values, config):
     inputs = decision(run)
     inputs["source"] = "transistors, " + netlist_label(run, values, "resolve", "resolve",
                                                        [RESOLVE_CORNER])
+    return inputs
+
+
+def step_inputs(run, values, config):
+    inputs = step_sequence(run, values)
+    inputs["source"] = "transistor column, " + netlist_label(run, values, STEP_ROW, "step",
+                                                             [inputs["folder"]])
     return inputs
 
 
@@ -359,6 +438,53 @@ def draw_resolve_decision(inputs, run, path):
     save(pyplot, drawing, path)
 
 
+def draw_step_40msps(inputs, run, path):
+    high_ns = inputs["high"] * 1e9
+    pyplot, drawing = figure(
+        f"Code steps at {inputs['rate']:g} MS/s in test mode, CLK high {high_ns:g} ns, "
+        f"{corner_label(STEP_CORNER)}",
+        [run, f"{inputs['source']}; {inputs['codes_right']} of {len(inputs['codes'])} codes "
+              "right",
+         f"worst at a rising edge: nd {inputs['nd_error_mv']:+.2f} mV and cgd "
+         f"{inputs['cgd_error_mv']:+.2f} mV from their settled levels"])
+    begin, end = (time * 1e9 for time in inputs["window"])
+    times = inputs["time"] * 1e9
+    edges = [edge * 1e9 for edge in inputs["edges"]]
+    top = drawing.add_axes([0.08, 0.49, 0.72, 0.3])
+    bottom = drawing.add_axes([0.08, 0.1, 0.72, 0.35], sharex=top)
+
+    # CLK high and the rising edges, behind the traces
+    for axes in (top, bottom):
+        for index, edge in enumerate(edges):
+            first = index == 0 and axes is top
+            axes.axvspan(edge, edge + high_ns, color="0.9", linewidth=0, zorder=0,
+                         label="CLK high" if first else None)
+            axes.axvline(edge, color="0.45", linestyle="--", linewidth=0.7, zorder=1,
+                         label="CLK rising (decision)" if first else None)
+
+    top.plot(times, inputs["col"], color="tab:blue", linewidth=1.3, label="COL")
+    bottom.plot(times, inputs["nd"], color="tab:orange", linewidth=1.3, label="nd")
+    bottom.plot(times, inputs["cgd"], color="tab:purple", linewidth=1.3, label="cgd")
+
+    # Code of each cycle over its span, which starts on the falling edge
+    starts = [begin] + [edge + high_ns for edge in edges[:-1]]
+    above = top.get_xaxis_transform()
+    for start, edge, code in zip(starts, edges, inputs["codes"]):
+        top.text((start + edge + high_ns) / 2, 1.03, str(code), transform=above,
+                 ha="center", va="bottom", fontsize=9)
+    top.text(begin, 1.03, "code ", transform=above, ha="right", va="bottom", fontsize=8)
+
+    top.set_xlim(begin, end)
+    top.set_ylabel("COL (V)")
+    top.tick_params(labelbottom=False)
+    bottom.set_ylabel("slice 7 (V)")
+    bottom.set_xlabel("time (ns)")
+    for axes in (top, bottom):
+        axes.grid(True, axis="y", linewidth=0.3)
+        axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
+    save(pyplot, drawing, path)
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -370,7 +496,19 @@ PLOTS = {
                            "post-trim threshold errors of the mismatch samples"),
     "resolve_decision": (decision_inputs, draw_resolve_decision,
                          "comparator decision at 0.1 LSB overdrive"),
+    "step_40msps": (step_inputs, draw_step_40msps,
+                    "COL and slice 7's nd and cgd through the 40 MS/s code steps"),
 }
+
+
+def caption_name(folder, given=None):
+    """A signoff sim writes no report.json, so such a folder is named by its values.csv."""
+    values = Path(folder) / "spec" / "values.csv"
+    if given or (Path(folder) / "report.json").exists() or not values.is_file():
+        return run_name(folder, given)
+    stamp = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc)
+    return (f"run folder {Path(folder).resolve().name} of {stamp:%Y-%m-%d} "
+            "(no report.json, no verdict)")
 
 
 def read_inputs(run, config, names):
@@ -383,7 +521,8 @@ def main(argv):
     parser.add_argument("run_folder", nargs="?", default=ROOT / "build" / "signoff" / "tarcol",
                         help="folder of a signoff run (default build/signoff/tarcol)")
     parser.add_argument("--run", help="name of the run for the plots' captions "
-                        "(default: signoff run of the date of its report.json)")
+                        "(default: signoff run of the date of its report.json, or the "
+                        "folder and the date of its values.csv where there is no report)")
     parser.add_argument("--config", default=ROOT / "signoff" / "tarcol.toml",
                         help="configuration that the run judged, for the limits")
     parser.add_argument("--out", default=ROOT / "doc", help="folder for the PNGs")
@@ -393,7 +532,7 @@ def main(argv):
 
     names = [name for name in PLOTS if name not in arguments.leave_out]
     try:
-        title = run_name(arguments.run_folder, arguments.run)
+        title = caption_name(arguments.run_folder, arguments.run)
         config = read_config(arguments.config)
         inputs = read_inputs(arguments.run_folder, config, names)
     except (RunError, OSError) as error:
