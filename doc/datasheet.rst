@@ -107,6 +107,35 @@ The skew comes from the clock skew bench, which wires the seven slices to
 the clock generator through an estimate of 850 um of Metal3 (design notes,
 section 1.11).
 
+The column also runs at 40 MS/s with CLK high for 7.5 ns and low for
+17.5 ns. The high phase covers t_d at ss and the SR latch's race for an
+input 0.01 LSB from its threshold, and the low phase is COL's and the
+slices' settle phase (design notes, sections 1.13 and 1.14). The timing
+of both modes is given in the following table, from ``signoff sim`` runs
+of the pattern, step and resolve benches on the extracted slice. Power is
+averaged over the 64-cycle pattern.
+
+==================================================  =========  =========  =========
+Figure                                              tt         ss         ff
+==================================================  =========  =========  =========
+Least CLK high time, 40 MS/s                        7.5 ns     7.5 ns     7.5 ns
+Least CLK low time, 40 MS/s                         17.5 ns    17.5 ns    17.5 ns
+Pattern codes right, 20 MS/s, 50 % clock            64 of 64   64 of 64   64 of 64
+Pattern codes right, 40 MS/s, CLK high 7.5 ns       64 of 64   64 of 64   64 of 64
+Step sequence codes right, 40 MS/s, high 7.5 ns     14 of 14   14 of 14   14 of 14
+Pattern codes right, 40 MS/s, 50 % clock (stretch)  62 of 64   64 of 64   58 of 64
+Power, 20 MS/s                                      1.48 mW    1.32 mW    1.65 mW
+Power, 40 MS/s, CLK high 7.5 ns                     1.61 mW    1.44 mW    1.81 mW
+Y and YB apart before CKC falls, 0.01 LSB, 40 MS/s             3.27 ns
+==================================================  =========  =========  =========
+
+The least times are the ones run, not bounds found by a search. COL and
+slice 7's nd through the step sequence at 40 MS/s and tt are plotted below
+(step bench, extracted slice).
+
+.. image:: step_40msps.png
+   :width: 80 %
+
 4 Electrical characteristics
 ============================
 
@@ -311,10 +340,16 @@ threshold_nominal      -0.053 LSB at ff against +/-0.05 LSB. Comparator four's
                        target at ff, so the search ends on code 7 with HALF,
                        and half a DAC step is 0.057 LSB at threshold 7. One
                        attempt is recorded (design notes, section 1.12).
-stretch_40msps         17 of 64 codes right at 40 MS/s (stretch). The 12.5 ns
-                       settle phase is under two of COL's 6 to 7 ns time
-                       constants.
-crossing_slice_trip    slice_trip +0.059 and -0.074 LSB at two crossings.
+stretch_40msps         62, 64 and 58 of 64 codes right at 40 MS/s with the
+                       50 % clock at tt, ss and ff (stretch). A 12.5 ns
+                       settle phase needs COL's time constant at most 3.5 ns.
+crossing_slice_trip    slice_trip +0.051 LSB at ss, 1.26 V, -40 C, one
+                       bisection bin past +/-0.05 LSB.
+slice_rails            The slice's own rail ports, their resistance in the
+                       column netlist and the rail-drop row are not built.
+model_settling         The model has no COL settling or slice recovery yet.
+release_15row_budget   The 15-row release's budget table is not built.
+release_15row_range    The 15-row slice's input range is not built.
 ci_cpu                 The whole signoff run took 13,407 and 12,463 CPU-s in
                        two CI runs against the aim of about 12,000 CPU-s
                        (README, section 6).

@@ -1116,6 +1116,35 @@ Attempts
       slice_trip -0.004, +0.020 and -0.012 LSB, S - COL 16.8, 20.6 and
       2.2 mV at the trip point and 153.6, 176.4 and 142.3 mV over the codes,
       no wrong code (``signoff sim``, slice bench, no mismatch).
+
+   On the extracted slice of attempt 5 the step bench read 12 of 14 at ff:
+   code 0 after code 7 read 1 twice, slice 1 deciding on COL's residue
+   after a 9 to 2 unit step, which the schematic's lighter COL had passed.
+   With COL's set E (section 1.13) drawn into the same slice, slice_trip
+   read +0.004, +0.020 and -0.004 LSB, S - COL 17.2, 19.7 and 1.5 mV at the
+   trip point, and the step bench 14 of 14 at tt and ff. The step bench at
+   ss stopped on a time step too small until the output latch's stack
+   nodes carried their wiring (section 1.15), and then read 14 of 14. With
+   both, the 64-cycle pattern read 64 of 64 at tt, ss and ff at 40 MS/s
+   with CLK high for 7.5 ns (1.61, 1.44 and 1.81 mW) and at 20 MS/s (1.48,
+   1.32 and 1.65 mW). At the crossings slice_trip read +0.051 LSB at ss,
+   1.26 V, -40 C, one bisection bin past the row, and -0.043 LSB at ff,
+   1.14 V, 85 C (-0.074 LSB before). All of these are ``signoff sim`` runs.
+
+40 MS/s with the 50 % clock
+   The stretch row pattern_40msps keeps CLK high for 12.5 ns, so the settle
+   phase is 12.5 ns less the host's 0.2 ns launch. With the mend and set E
+   the pattern read 62, 64 and 58 of 64 at tt, ss and ff. Code 0 after
+   code 7 read 1 at ff (slice 1 on COL's residue), and code 7 and code 6
+   after code 0 read one less (slice 7's and slice 6's nodes). For COL to
+   come within 0.2 LSB of a 7-unit step in 12.3 ns its time constant must
+   be at most 12.3 ns / ln(35), 3.5 ns, against 3.99 ns at tt and 4.32 ns
+   at ff today, and the slices' mirror nodes must settle about 30 % faster
+   than in attempt 5. This change is the first recorded attempt at the
+   stretch row. A second would take the copy legs and followers further
+   (section 1.13 gives the copy leg's share of threshold 7 against its
+   size), and slice 7's mirror nodes more current, at the cost of the
+   slice's trip spread and offset.
 =======
 1.15 Output latch
 -----------------
