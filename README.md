@@ -201,13 +201,13 @@ Two earlier whole runs are not the final figures. One, on the commit before the 
 
 ## 8 Crossings
 
-`make -k -j2 crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `signoff/crossings/tarcol_crossings.toml` (the column's configuration with four more corners): slow and cold at the high supply (ss_n40C_1v26), fast and hot at the low supply (ff_85C_1v14), ss devices with bcs resistors and capacitors (ss_n40C_1v14_bcs) and ff devices with wcs (ff_85C_1v26_wcs). The logs land in `build/crossings/`. The srlatch and cell rows come from runs before the slice was redrawn, of blocks that have not changed since; the other rows come from `make -k -j3 crossing_ladder crossing_mirror crossing_clkgen crossing_resolve crossing_slice` on the committed netlists with the redrawn slice extracted (xmk at 3 uA, VBP's 7.8 pF) and every other block on its schematic. The mirror row comes from `signoff sim` of the mirror bench at each crossing with the slice drawn to the copy legs and followers of the design notes, section 1.13.
+`make -k -j2 crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `signoff/crossings/tarcol_crossings.toml` (the column's configuration with four more corners): slow and cold at the high supply (ss_n40C_1v26), fast and hot at the low supply (ff_85C_1v14), ss devices with bcs resistors and capacitors (ss_n40C_1v14_bcs) and ff devices with wcs (ff_85C_1v26_wcs). The logs land in `build/crossings/`. The srlatch and cell rows come from runs before the slice was redrawn, of blocks that have not changed since; the other rows come from `make -k -j3 crossing_ladder crossing_mirror crossing_clkgen crossing_resolve crossing_slice` on the committed netlists with the redrawn slice extracted (xmk at 3 uA, VBP's 7.8 pF) and every other block on its schematic. The mirror row comes from `signoff sim` of the mirror bench at each crossing with the slice drawn to the copy legs and followers of the design notes, section 1.13, and the slice row from `signoff sim` of the slice bench at each crossing, without mismatch samples, on the slice drawn to sections 1.13 and 1.14.
 
 | Bench | ss_n40C_1v26 | ff_85C_1v14 | ss_n40C_1v14_bcs | ff_85C_1v26_wcs |
 |---|---|---|---|---|
 | srlatch | all rows met | all rows met | all rows met | all rows met |
 | cell | all rows met | all rows met | cell_current 7.746 uA, below the tt-only 7.76 uA limit, as at ss_n40C_1v14 where the row does not apply; others met | all rows met |
-| slice (10 samples) | slice_trip +0.059 LSB, missed; others met (S - COL at the trip 11.2 mV, offset sigma 0.059 LSB) | slice_trip -0.074 LSB, missed; others met (5.9 mV, 0.056 LSB) | all rows met (slice_trip +0.043 LSB, 21.1 mV, 0.058 LSB) | all rows met (slice_trip -0.043 LSB, 4.1 mV, 0.055 LSB) |
+| slice (no samples) | slice_trip +0.051 LSB, missed by one 0.008 LSB bin; others met (S - COL at the trip 10.2 mV) | all rows met (slice_trip -0.043 LSB, 8.5 mV) | all rows met (+0.020 LSB, 19.7 mV) | all rows met (-0.004 LSB, 1.5 mV) |
 | ladder | all rows met (kick 0.0229 and -0.0237 LSB) | all rows met (0.0143 and -0.0157 LSB) | all rows met (0.0249 and -0.0256 LSB) | all rows met (0.0124 and -0.0136 LSB) |
 | mirror | all rows met (mirror_tau 3.46 ns) | all rows met (4.37 ns) | all rows met (3.53 ns) | all rows met (4.31 ns) |
 | clkgen | all rows met (t_d 4.20 ns) | all rows met (4.17 ns) | all rows met (4.32 ns) | all rows met (4.38 ns) |
