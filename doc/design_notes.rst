@@ -919,6 +919,14 @@ sigma of ten mismatch samples.
    judged without samples, so it is met, but a wrong decision at that
    overdrive is not explained yet.
 
+   The thresholds bench with its ten samples at ss, 1.14 V, -40 C
+   (``signoff sim``, drawn slice) met every threshold row and every stretch
+   row. Mean +/- 3 sigma spans -0.266 to +0.312 LSB at threshold 7 (sigma
+   0.096 LSB), -0.275 to +0.256 LSB at threshold 6 and -0.267 to
+   +0.267 LSB at threshold 5, the trim codes run from 4 to 8, and the
+   nominal run's largest error is +0.029 LSB. The thresholds bench was not
+   run with samples at tt or ff.
+
 The following table gives mirror_tau in ns and residue17_lsb in LSB for
 the committed sizes and for set E, at tt, ss, ff and ff at 1.14 V.
 
