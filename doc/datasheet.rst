@@ -314,7 +314,7 @@ threshold_nominal      -0.053 LSB at ff against +/-0.05 LSB. Comparator four's
 stretch_40msps         17 of 64 codes right at 40 MS/s (stretch). The 12.5 ns
                        settle phase is under two of COL's 6 to 7 ns time
                        constants.
-crossing_slice_trip    slice_trip +0.059 and -0.074 LSB at two crossings.
+crossing_slice_trip    slice_trip +0.059 and -0.059 LSB at two crossings.
 ci_cpu                 The whole signoff run took 13,407 and 12,463 CPU-s in
                        two CI runs against the aim of about 12,000 CPU-s
                        (README, section 6).
