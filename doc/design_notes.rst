@@ -916,8 +916,14 @@ sigma of ten mismatch samples.
    more, but the copy leg's larger share accounts for only part of the
    rise. One ss sample (seed 5, trip error +0.105 LSB) decided slice 7
    wrong at code 7, 0.5 LSB above its threshold. The slice_codes row is
-   judged without samples, so it is met, but a wrong decision at that
-   overdrive is not explained yet.
+   judged without samples, so it is met, but the wrong decision is not
+   explained yet. The trip is bisected from a fresh start at each step,
+   while the code sweep steps from code 6. A scratch copy of that
+   sample's deck, sweeping the codes alone, showed nd at 0.565 V and still
+   falling at the start of the evaluation (0.530 V in the nominal deck),
+   down at 77 mV, S - COL at 22 mV (37 mV nominal), and the latch nodes
+   40 mV apart the wrong way 2 ns into the evaluation. Whether the
+   committed sizes decide any sample wrong there was not checked.
 
    The thresholds bench with its ten samples at ss, 1.14 V, -40 C
    (``signoff sim``, drawn slice) met every threshold row and every stretch
@@ -926,6 +932,15 @@ sigma of ten mismatch samples.
    +0.267 LSB at threshold 5, the trim codes run from 4 to 8, and the
    nominal run's largest error is +0.029 LSB. The thresholds bench was not
    run with samples at tt or ff.
+
+   At the four crossings of the crossings configuration the mirror bench
+   read mirror_tau 3.46, 4.37, 3.53 and 4.31 ns (ss at 1.26 V, ff at
+   1.14 V, ss with bcs, ff with wcs) and residue17_lsb from -0.009 to
+   +0.017 LSB. The slice bench without samples read slice_trip +0.059 LSB
+   at ss, 1.26 V and -0.059 LSB at ff, 1.14 V, against +0.059 and
+   -0.074 LSB on the committed slice, and both stay on the pending list.
+   The resolve bench of the slice's configuration read 3.57 ns at ss and a
+   decision slack of 0.73 ns at least (ff).
 
 The following table gives mirror_tau in ns and residue17_lsb in LSB for
 the committed sizes and for set E, at tt, ss, ff and ff at 1.14 V.
