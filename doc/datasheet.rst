@@ -311,9 +311,9 @@ threshold_nominal      -0.053 LSB at ff against +/-0.05 LSB. Comparator four's
                        target at ff, so the search ends on code 7 with HALF,
                        and half a DAC step is 0.057 LSB at threshold 7. One
                        attempt is recorded (design notes, section 1.12).
-stretch_40msps         17 of 64 codes right at 40 MS/s (stretch). The 12.5 ns
-                       settle phase is under two of COL's 6 to 7 ns time
-                       constants.
+stretch_40msps         21 of 64 codes right at 40 MS/s (stretch). COL's time
+                       constant is 4.0 ns at tt, but with the 50 % clock a
+                       code still reads partway from the previous one.
 crossing_slice_trip    slice_trip +0.059 and -0.059 LSB at two crossings.
 ci_cpu                 The whole signoff run took 13,407 and 12,463 CPU-s in
                        two CI runs against the aim of about 12,000 CPU-s

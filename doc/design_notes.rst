@@ -940,7 +940,10 @@ sigma of ten mismatch samples.
    at ss, 1.26 V and -0.059 LSB at ff, 1.14 V, against +0.059 and
    -0.074 LSB on the committed slice, and both stay on the pending list.
    The resolve bench of the slice's configuration read 3.57 ns at ss and a
-   decision slack of 0.73 ns at least (ff).
+   decision slack of 0.73 ns at least (ff). The pattern bench at tt read
+   64 of 64 codes at 20 MS/s (1.209 mW) and 21 of 64 at 40 MS/s with the
+   50 % clock of the stretch row, against 17 of 64 with the committed
+   sizes. It was not run with CLK high for 7.5 ns.
 
 The following table gives mirror_tau in ns and residue17_lsb in LSB for
 the committed sizes and for set E, at tt, ss, ff and ff at 1.14 V.
