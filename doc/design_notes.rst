@@ -963,5 +963,5 @@ corner and at ff, 1.14 V, with 0.53 ns to spare there, so no further lever
 (lighter followers, a shorter COL wire through a reordered row b) was
 needed. The residue 17.5 ns after the step is held by the project row
 mirror_residue17. The copy leg's share of threshold 7 is 0.041, 0.045 and
-0.039 LSB at tt, ss and ff (table above), within the 0.05 LSB asked, and
+0.039 LSB at tt, ss and ff (table above), within 0.05 LSB sigma, and
 the threshold-7 budget of section 1.4 is counted again with it.
