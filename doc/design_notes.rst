@@ -1157,6 +1157,34 @@ Attempts
    1.26 V, -40 C, one bisection bin past the row, and -0.043 LSB at ff,
    1.14 V, 85 C (-0.074 LSB before). All of these are ``signoff sim`` runs.
 
+Threshold spread after the mend
+   With ten mismatch samples at each corner (``signoff sim``, thresholds
+   bench, the slice drawn for 40 MS/s) every binding threshold row is met,
+   the worst 3 sigma about the mean being threshold 6 at -0.407, -0.462 and
+   -0.355 LSB at tt, ss and ff against +/-0.5 LSB. threshold6_stretch is
+   missed at all three corners and threshold2_stretch at ss (+0.364 LSB),
+   both met before with other draws. The draws differ because the kit draws
+   mismatch per device in netlist order. slice_offset read 0.058 LSB sigma
+   before, 0.068 LSB with this mend alone and 0.071 LSB with set E alone
+   (slice bench, 10 samples at tt). An estimate of the mend's share, with
+   the mismatch of each device taken from its gate area and gm/ID, puts
+   the sink mirrors (xmnd and xmnl at twice the current) and the shorter
+   PMOS mirror (xmd and xmpc at half the gate area) first, at about 0.027
+   and 0.022 LSB, then xmnr and xmrp, xmkn and xmkc, and xmpr at 0.015 to
+   0.018 LSB each. Larger keep-alive sources and a larger xmpr would take
+   about a tenth off the slice's share; the mirrors themselves cannot grow
+   without slowing nd again. The stretch rows stay listed in
+   signoff/pending.
+
+threshold_nominal after the mend
+   With the slice drawn for 40 MS/s the nominal runs read -0.029, -0.006
+   and +0.029 LSB at tt, ss and ff (``signoff sim``, thresholds bench), so
+   threshold_nominal is met at ff as well. The trim search ends on code 7
+   with HALF at every corner, as at ff before, and the errors after trim
+   lie within one 0.012 LSB bin of +/-0.029 LSB. This is not a second
+   attempt of section 1.12. The slice's changes moved the thresholds
+   against the search's target, and no analysis of that move was made.
+
 40 MS/s with the 50 % clock
    The stretch row pattern_40msps keeps CLK high for 12.5 ns, so the settle
    phase is 12.5 ns less the host's 0.2 ns launch. With the mend and set E
