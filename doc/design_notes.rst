@@ -1180,8 +1180,7 @@ threshold_nominal after the mend
    With the slice drawn for 40 MS/s the nominal runs read -0.029, -0.006
    and +0.029 LSB at tt, ss and ff (``signoff sim``, thresholds bench), so
    threshold_nominal is met at ff as well. The trim search ends on code 7
-   with HALF at every corner, as at ff before, and the errors after trim
-   lie within one 0.012 LSB bin of +/-0.029 LSB. This is not a second
+   with HALF at every corner, as at ff before. This is not a second
    attempt of section 1.12. The slice's changes moved the thresholds
    against the search's target, and no analysis of that move was made.
 
