@@ -112,6 +112,8 @@ Stretch:
 
 Every threshold row and every stretch threshold row is met at every corner, with the same mismatch samples as the CI runs before the sweeps moved to 10 MS/s and to the same digits. The rows still missed in that run, threshold_nominal and mirror_tau at ff, were in `signoff/pending` with their reasons. mirror_tau has since been met by the copy legs and followers of the design notes, section 1.13 (3.99, 3.53 and 4.32 ns at tt, ss and ff in `signoff sim` of the mirror bench on the drawn slice), and left that list. The threshold figures above predate those legs; with them, the thresholds bench's ten samples at ss (`signoff sim`) put threshold 7 at -0.266 to +0.312 LSB and met every threshold and stretch threshold row there, and tt and ff were not run with samples. The real-number model's thresholds lie within one 0.023 LSB bin of the transistor column's at code 8 at every corner (datasheet, section 7).
 
+The column also runs at 40 MS/s with CLK high for 7.5 ns (datasheet, section 3). The project rows step_40msps (the code step sequence of `bench/step.sp` in test mode, 14 of 14), pattern_40msps_long (the 64-cycle pattern, 64 of 64) and resolve_40msps (Y and YB apart before CKC falls, 0.01 LSB from the trip point, at ss) hold it, with the slice's mirror nodes resized to settle in the 17.5 ns low phase and COL's time constant brought to 3.5 to 4.4 ns (design notes, sections 1.13 and 1.14). The planted fault slice_recovery_undone gives the mirror nodes their earlier sizes, and the step row must catch it. With the 50 % clock, the locked stretch row pattern_40msps reads 62 of 64 at tt and stays in `signoff/pending`.
+
 The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. In the CI run of section 7 it ended SIGNOFF PASS: DRC found no error, LVS matched, the planted layout fault was caught, resolve_slice read 3.53 ns at ss, the decision came 1.00, 1.28 and 0.84 ns before CKL fell at tt, ss and ff, sinkp and sinkn differed by 0.0718 fF, and LU.b and the wide-metal spacing rules found no violation. The slice measures 14,562 um2.
 
 ## 3 Setting up and running
