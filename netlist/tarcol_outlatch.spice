@@ -5,17 +5,21 @@
 
 .subckt tarcol_outlatch Y YB T VDD VSS
 
+* The devices are 0.26 um long, as in the slice's SR latch. The latch has a
+* whole phase to settle, and at minimum length it regenerated within one time
+* step, where a Newton attempt across a decision could run away.
+
 * T = !(Y & TB)
-xmpt1  T   Y   VDD VDD sg13_lv_pmos w=1u   l=0.13u
-xmpt2  T   TB  VDD VDD sg13_lv_pmos w=1u   l=0.13u
-xmnt1  T   Y   nt  VSS sg13_lv_nmos w=1u   l=0.13u
-xmnt2  nt  TB  VSS VSS sg13_lv_nmos w=1u   l=0.13u
+xmpt1  T   Y   VDD VDD sg13_lv_pmos w=1u   l=0.26u
+xmpt2  T   TB  VDD VDD sg13_lv_pmos w=1u   l=0.26u
+xmnt1  T   Y   nt  VSS sg13_lv_nmos w=1u   l=0.26u
+xmnt2  nt  TB  VSS VSS sg13_lv_nmos w=1u   l=0.26u
 
 * TB = !(YB & T)
-xmptb1 TB  YB  VDD VDD sg13_lv_pmos w=1u   l=0.13u
-xmptb2 TB  T   VDD VDD sg13_lv_pmos w=1u   l=0.13u
-xmntb1 TB  YB  ntb VSS sg13_lv_nmos w=1u   l=0.13u
-xmntb2 ntb T   VSS VSS sg13_lv_nmos w=1u   l=0.13u
+xmptb1 TB  YB  VDD VDD sg13_lv_pmos w=1u   l=0.26u
+xmptb2 TB  T   VDD VDD sg13_lv_pmos w=1u   l=0.26u
+xmntb1 TB  YB  ntb VSS sg13_lv_nmos w=1u   l=0.26u
+xmntb2 ntb T   VSS VSS sg13_lv_nmos w=1u   l=0.26u
 
 * wire load estimate
 * Taken from the extraction of the slice's own SR latch, a NAND pair of the
