@@ -5,9 +5,10 @@
 
 .subckt tarcol_outlatch Y YB T VDD VSS
 
-* The devices are 0.26 um long, as in the slice's SR latch. The latch has a
-* whole phase to settle, and at minimum length it regenerated within one time
-* step, where a Newton attempt across a decision could run away.
+* The devices are 0.26 um long, as in the cross-coupled pair of the slice's
+* SR latch. The latch has a whole phase to settle, and at minimum length it
+* regenerated within one time step, where a Newton attempt across a decision
+* could run away.
 
 * T = !(Y & TB)
 xmpt1  T   Y   VDD VDD sg13_lv_pmos w=1u   l=0.26u
@@ -22,8 +23,8 @@ xmntb1 TB  YB  ntb VSS sg13_lv_nmos w=1u   l=0.26u
 xmntb2 ntb T   VSS VSS sg13_lv_nmos w=1u   l=0.26u
 
 * wire load estimate
-* Taken from the extraction of the slice's own SR latch, a NAND pair of the
-* same shape: 4.7 fF on its gate outputs and 1.7 fF on its stack nodes. The
+* Taken from the extraction of the slice's own SR latch, built of the same
+* NAND gates: 4.7 fF on X and XB and 1.7 fF on each stack node. The
 * stack nodes float whenever both of their devices are off, and without
 * their share a Newton attempt across a decision left the rails by kilovolts.
 cwt    T   VSS 5f
