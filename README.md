@@ -126,7 +126,7 @@ Five more patterns, seeds 1 to 5 of the pattern generator, were run at 20 MS/s b
 | 4 | 64 of 64 (311 CPU-s) | 64 of 64 (315 CPU-s) | 64 of 64 (308 CPU-s) |
 | 5 | 64 of 64 (326 CPU-s) | 64 of 64 (324 CPU-s) | 64 of 64 (285 CPU-s) |
 
-Every run that finished read every code right. Seed 3 stopped at tt and at ff, so it is a listed miss. Its tt run stopped 3 ns after a rising clock edge, during slice 7's decision, and a copy of that deck showed the same runaway Newton attempt in slice 7's SR latch and output latch 7 that the design notes describe (section 1.13). The same seed at tt on the design before the wiring estimate stopped as well, at 2697.4 ns. Before the wiring estimate, seed 1 at ss and seed 2 at ss and ff read 64 of 64 as well. The other runs were not made on that design.
+Every run that finished read every code right. Seed 3 stopped at tt and at ff, so it is a listed miss. Its tt run stopped 3 ns after a rising clock edge, during slice 7's decision, and a copy of that deck showed the same runaway Newton attempt in slice 7's SR latch and output latch 7 that the design notes describe (section 1.15). The same seed at tt on the design before the wiring estimate stopped as well, at 2697.4 ns. Before the wiring estimate, seed 1 at ss and seed 2 at ss and ff read 64 of 64 as well. The other runs were not made on that design.
 
 ## 3 Setting up and running
 
