@@ -1157,6 +1157,15 @@ Attempts
    1.26 V, -40 C, one bisection bin past the row, and -0.043 LSB at ff,
    1.14 V, 85 C (-0.074 LSB before). All of these are ``signoff sim`` runs.
 
+Row b outgrew its substrate ties
+   xmk at 12u/16u in two fingers took row b 15 um past the row of sink
+   mirrors above it, whose outer dummy ended the two VSS tie rails around
+   row b. The kit's DRC then found one N+ area at the row's right end, at x = 125.4 um, more
+   than 20 um from a tie (LU.b), and so did the project's rule script
+   (rules_lub 2); the first whole run on this slice failed on both. Both
+   rails now end at xmdf's outer edge, and both checks read zero
+   violations. COL's wiring capacitance moved by 0.08 fF.
+
 Threshold spread after the mend
    With ten mismatch samples at each corner (``signoff sim``, thresholds
    bench, the slice drawn for 40 MS/s) every binding threshold row is met,
