@@ -808,19 +808,45 @@ Wiring on the output latch's nodes
    As committed before                                NaN (stop at 690.5 ns)
    1 fF on nt and ntb only                            221 V, output latch 6
    1 fF more on T and TB only, nt and ntb bare        79 V, output latch 6
-   Wiring as now (5 fF on T, TB, 1.7 fF on nt, ntb)   37 V, output latch 6
-   As now, with every latch device at l = 0.26 um     19 V, ntb of latch 7
+   Wiring (5 fF on T and TB, 1.7 fF on nt and ntb)    37 V, output latch 6
+   Wiring, every latch device at l = 0.26 um (now)    19 V, ntb of latch 7
    =================================================  ======================
 
    Both partial changes finished too, which is the time-grid effect above.
-   Longer devices halve the largest iterate again but slow the latch for no
-   gain in function, so they are not taken. With the fix, the committed
-   pattern reads 64 of 64 codes at tt and 20 MS/s with 1.2387 mW, and 17 of
-   64 at 40 MS/s as before (``signoff sim signoff/tarcol.toml pattern
-   --corner tt_27C_1v20``). A copy of seed 1's pattern deck at ss,
-   1.14 V, -40 C read 64 of 64 with the fix, but its iterates still reached
+   With the wiring alone, the committed pattern read 64 of 64 codes at tt
+   and 20 MS/s with 1.2387 mW, and 17 of 64 at 40 MS/s as before
+   (``signoff sim signoff/tarcol.toml pattern --corner tt_27C_1v20``). A
+   copy of seed 1's pattern deck at ss, 1.14 V, -40 C read 64 of 64 with
+   the wiring, but its iterates still reached
    205 V on the stack node xsr_ny of slice 5's SR latch, which carries
    1.7 fF of extracted wiring, and 160 V in output latch 1. The NAND
    latches of the column still take Newton steps of a few hundred volts
    under PSP. The wiring brings the one that reached NaN back into that
    range but does not make a stop impossible.
+
+Seed 3 still stopped with the wiring alone
+   ``make -k -j2 pattern_seeds`` on the wiring alone finished 13 of 15 runs with 64 of 64 codes. Seed 3 stopped at tt at
+   798.0 ns, 3 ns after a rising clock edge, and at ff at 3196.4 ns, and
+   ngspice named xbclk.net1 and ibias. The logged copy of the tt deck showed
+   the same attempt as above: slice 7 deciding, output latch 7's TB at
+   1.5e4 V, ntb at 1.2e4 V and T at -1.3e4 V in one iteration. Seed 3 at tt
+   had stopped on the design before the wiring as well, at 2697.4 ns
+   (``signoff sim`` of that commit's copy).
+
+Output latch devices at the SR latch's length (second attempt)
+   At minimum length the output latch's loop regenerates in an estimated
+   10 ps (a few femtofarads over the transconductance of a 1u/0.13u
+   device), well inside the 0.1 to 0.3 ns steps taken across a decision,
+   so an attempt that starts from a far prediction meets the latch's
+   negative resistance and no capacitance that can hold it. Its devices are
+   now 0.26 um long, as in the cross-coupled pair of the slice's SR latch,
+   with the wiring kept. The latch has a whole phase to settle, and T is read
+   shortly before the next falling edge. Copies of seed 3's decks with the
+   wrapper then finished at tt (64 of 64, largest iterate 10.9 V, in slice
+   3's SR latch) and at ff (64 of 64, largest iterate 114 V, in output
+   latch 7). The step deck's largest iterate fell from 37 V to 19 V. The
+   ff figure shows that the margin is wider, not unlimited. The committed
+   pattern reads 64 of 64 codes at tt and 20 MS/s with 1.2393 mW, and 17 of
+   64 at 40 MS/s (``signoff sim signoff/tarcol.toml pattern --corner
+   tt_27C_1v20``). The five seeds at the three corners are in the README,
+   section 2.
