@@ -114,17 +114,17 @@ Every threshold row and every stretch threshold row is met at every corner, with
 
 The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. In the CI run of section 7 it ended SIGNOFF PASS: DRC found no error, LVS matched, the planted layout fault was caught, resolve_slice read 3.53 ns at ss, the decision came 1.00, 1.28 and 0.84 ns before CKL fell at tt, ss and ff, sinkp and sinkn differed by 0.0718 fF, and LU.b and the wide-metal spacing rules found no violation. The slice measures 14,562 um2.
 
-Five more patterns, seeds 1 to 5 of the pattern generator, were run at 20 MS/s by `make -k -j2 pattern_seeds` on the commit that gives the output latch its wiring estimate ("Give the output latch's nodes the wiring of the slice's extracted SR latch, stack nodes included"), two runs at a time on this machine. The table below gives the codes right of 64 in each run, or where it stopped, with the run's user CPU time.
+Five more patterns, seeds 1 to 5 of the pattern generator, were run at 20 MS/s by `make -k -j2 pattern_seeds` on the commit "Say where the output latch's length and wiring come from, and record the seeds' table on the wiring alone", two runs at a time on this machine. The table below gives the codes right of 64 in each run with its user CPU time.
 
 | Seed | tt_27C_1v20 | ss_n40C_1v14 | ff_85C_1v26 |
 |---|---|---|---|
-| 1 | 64 of 64 (289 CPU-s) | 64 of 64 (280 CPU-s) | 64 of 64 (254 CPU-s) |
-| 2 | 64 of 64 (270 CPU-s) | 64 of 64 (273 CPU-s) | 64 of 64 (281 CPU-s) |
-| 3 | stopped at 798.0 ns, time step too small (66 CPU-s) | 64 of 64 (276 CPU-s) | stopped at 3196.4 ns, time step too small (253 CPU-s) |
-| 4 | 64 of 64 (311 CPU-s) | 64 of 64 (315 CPU-s) | 64 of 64 (308 CPU-s) |
-| 5 | 64 of 64 (326 CPU-s) | 64 of 64 (324 CPU-s) | 64 of 64 (285 CPU-s) |
+| 1 | 64 of 64 (266 CPU-s) | 64 of 64 (269 CPU-s) | 64 of 64 (267 CPU-s) |
+| 2 | 64 of 64 (261 CPU-s) | 64 of 64 (291 CPU-s) | 64 of 64 (279 CPU-s) |
+| 3 | 64 of 64 (246 CPU-s) | 64 of 64 (250 CPU-s) | 64 of 64 (228 CPU-s) |
+| 4 | 64 of 64 (247 CPU-s) | 64 of 64 (262 CPU-s) | 64 of 64 (265 CPU-s) |
+| 5 | 64 of 64 (319 CPU-s) | 64 of 64 (323 CPU-s) | 64 of 64 (248 CPU-s) |
 
-Every run that finished read every code right. Seed 3 stopped at tt and at ff, so it is a listed miss. Its tt run stopped 3 ns after a rising clock edge, during slice 7's decision, and a copy of that deck showed the same runaway Newton attempt in slice 7's SR latch and output latch 7 that the design notes describe (section 1.13). The same seed at tt on the design before the wiring estimate stopped as well, at 2697.4 ns. Before the wiring estimate, seed 1 at ss and seed 2 at ss and ff read 64 of 64 as well. The other runs were not made on that design.
+Every run finished and read every code right. On the commit before the output latch's longer devices, with its wiring estimate alone, seed 3 stopped on a time step too small at tt (798.0 ns) and at ff (3196.4 ns) and the other 13 runs read 64 of 64. The cause and both attempts are in the design notes, section 1.13.
 
 ## 3 Setting up and running
 
