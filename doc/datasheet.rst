@@ -126,7 +126,7 @@ Step sequence codes right, 40 MS/s, high 7.5 ns     14 of 14   14 of 14   14 of 
 Pattern codes right, 40 MS/s, 50 % clock (stretch)  62 of 64   64 of 64   58 of 64
 Power, 20 MS/s                                      1.48 mW    1.32 mW    1.65 mW
 Power, 40 MS/s, CLK high 7.5 ns                     1.61 mW    1.44 mW    1.81 mW
-Y and YB apart before CKC falls, 0.01 LSB, 40 MS/s             3.27 ns
+Y and YB apart before CKC falls, 0.01 LSB, 40 MS/s             4.60 ns
 ==================================================  =========  =========  =========
 
 The least times are the ones run, not bounds found by a search. COL and

@@ -1157,6 +1157,15 @@ Attempts
    1.26 V, -40 C, one bisection bin past the row, and -0.043 LSB at ff,
    1.14 V, 85 C (-0.074 LSB before). All of these are ``signoff sim`` runs.
 
+The decision after the mend
+   The resolve bench at ss with a 25 ns period and CLK high for 7.5 ns read
+   time_ns 2.26 ns and slack_ns 2.55 ns on the slice drawn for 40 MS/s,
+   against 3.49 and 1.31 ns on the first drawn slice, and Y and YB stood
+   VDD/2 apart 4.60 ns before CKC fell, 0.01 LSB from the trip point
+   (3.27 ns before). The shorter PMOS mirror and the larger keep-alive
+   currents carry the input difference to the sinks faster. These are
+   ``signoff sim`` runs with the output latch of section 1.15.
+
 Row b outgrew its substrate ties
    xmk at 12u/16u in two fingers took row b 15 um past the row of sink
    mirrors above it, whose outer dummy ended the two VSS tie rails around

@@ -301,8 +301,9 @@ of that reading, numbered S1 to S6 as in it.
      - A 40 MS/s clock high for 7.5 ns.
      - row resolve_40msps (resolve bench at ss with a 25 ns period and
        7.5 ns high, 0.01 LSB either side of the trip point), met: Y and YB
-       VDD/2 apart 3.27 ns before CKC falls, 2.03 ns with 6.25 ns high
-       (``signoff sim``; design notes, section 1.4).
+       VDD/2 apart 3.27 ns before CKC falls on the first drawn slice, 2.03 ns
+       with 6.25 ns high, and 4.60 ns on the slice drawn for 40 MS/s
+       (``signoff sim``; design notes, sections 1.4 and 1.14).
    * - S2 (COL)
      - A 17.5 ns settle phase needs COL's time constant at 2 units at most
        4.9 ns at every corner and at ff, 85 C, 1.14 V (7.44 ns there with
