@@ -1163,8 +1163,9 @@ The decision after the mend
    against 3.49 and 1.31 ns on the first drawn slice, and Y and YB stood
    VDD/2 apart 4.60 ns before CKC fell, 0.01 LSB from the trip point
    (3.27 ns before). The shorter PMOS mirror and the larger keep-alive
-   currents carry the input difference to the sinks faster. These are
-   ``signoff sim`` runs with the output latch of section 1.15.
+   currents lie on the path from S to the sinks, but no run separated
+   their shares. These are ``signoff sim`` runs with the output latch of
+   section 1.15.
 
 Row b outgrew its substrate ties
    xmk at 12u/16u in two fingers took row b 15 um past the row of sink
