@@ -775,6 +775,20 @@ It stayed over the 12,000 CPU-s that a 2-core machine allows in both CI
 runs, which came before the step cap and trapezoidal integration, and is
 listed as ci_cpu in signoff/pending until a whole run shows it met.
 
+A sweep that stopped before its first read kept a restarted run's trips
+   In the first whole run on the slice drawn for 40 MS/s, the sweep deck of
+   the ss sample of seed 1 stopped on a time step too small at 74.7 ns,
+   before its first read at 85 ns. The stop guard only compares the last
+   time point with the read time, and the next resume started the
+   transient again from the altered pad sources, so the run went on and
+   printed all seven trips at the window's edge. The retry kept them as
+   finished and swept nothing, and the sample read +0.727 LSB at every
+   threshold, which took every threshold row at ss past +/-0.5 LSB. A
+   stopped sweep now keeps no trip printed after a second start of the
+   transient (ngspice's "Initial Transient Solution" banner), so that
+   sample's retry sweeps all seven again. tests/test_thresholds.py holds a
+   log with the restart before the trips and one with it between them.
+
 1.10 Real-number model
 ----------------------
 

@@ -415,6 +415,21 @@ class StoppedSweep(unittest.TestCase):
         kept = thresholds.finished_trips(log, thresholds.sweep_order())
         self.assertEqual(kept, ["trip1 = 3.35E-06"])
 
+    def test_trips_after_a_second_transient_start_are_not_kept(self):
+        # as a deck that stopped before its first read leaves it: the next
+        # resume started the transient again and printed trips at the
+        # window's edge
+        start = thresholds.TRANSIENT_START + "\n"
+        log = start + "bias_vbn = 0.45\n" + start + self.LOG.replace("bias_vbn = 0.45\n", "")
+        self.assertEqual(thresholds.finished_trips(log, thresholds.sweep_order()), [])
+
+    def test_trips_before_a_second_transient_start_are_kept(self):
+        start = thresholds.TRANSIENT_START + "\n"
+        log = (start + "trip1 = 3.35E-06\ntrip2 = 1.11E-05\n" + start
+               + "trip3 = 1.89E-05\ntrip4 = 2.71E-05\n")
+        self.assertEqual(thresholds.finished_trips(log, thresholds.sweep_order()),
+                         ["trip1 = 3.35E-06", "trip2 = 1.11E-05"])
+
     def test_garbled_log_keeps_nothing(self):
         self.assertEqual(thresholds.finished_trips("trip1 = 3.3.5\n",
                                                    thresholds.sweep_order()), [])

@@ -381,15 +381,27 @@ def sweep_script(lsb_a, steps, hold_factor, only=None):
     return lines
 
 
+# ngspice prints this once when a transient starts from its operating point
+TRANSIENT_START = "Initial Transient Solution"
+
+
 def finished_trips(log, order):
     """Figure lines of the trips that a stopped sweep printed, in order, up to
-    the first one that it did not finish or the stop guard's line; the trips
-    after a stop are not kept, because the run that printed them had lost
-    its operating point."""
+    the first one that it did not finish, the stop guard's line or a second
+    start of the transient; the trips after a stop are not kept, because the
+    run that printed them had lost its operating point."""
     printed = {}
+    starts = 0
     for line in log.splitlines():
         if line.strip().startswith("sweep_stopped_at"):
             break
+        # A resume after a stop before the first read starts the transient
+        # again from the altered sources, and its clock no longer matches
+        # the read times, so nothing printed after it counts.
+        if line.strip() == TRANSIENT_START:
+            starts += 1
+            if starts > 1:
+                break
         match = re.match(r"^(trip\d) = (.*)$", line.strip())
         if match and match.group(1) not in printed:
             printed[match.group(1)] = match.group(2).strip()
