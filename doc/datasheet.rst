@@ -92,15 +92,15 @@ decision slack from the slice's own configuration (signoff/slice.toml).
 ==================================================  =======  =======  =======
 Figure                                              tt       ss       ff
 ==================================================  =======  =======  =======
-CKL falls after CLK rises (model bench)             4.39 ns  5.03 ns  4.13 ns
+CKL falls after CLK rises (model bench)             4.39 ns  5.05 ns  4.13 ns
 CKL falls after CKC rises, column (clkgen bench)    4.22 ns  4.82 ns  4.00 ns
-Decision after CLK rises, 1 LSB overdrive           2.56 ns  2.72 ns  2.46 ns
-Decision after CLK rises, 0.1 LSB overdrive         3.35 ns  3.71 ns  3.27 ns
-Regeneration time constant                          0.35 ns  0.43 ns  0.35 ns
-Decision to T                                       0.11 ns  0.15 ns  0.07 ns
-0.1 LSB resolved after CKC rises (extracted slice)  3.22 ns  3.53 ns  3.15 ns
-Decision ahead of CKL falling, 0.1 LSB (extracted)  1.00 ns  1.28 ns  0.84 ns
-CKC and CKL skew, slice 7 against slice 1           9.9 ps   8.8 ps   10.6 ps
+Decision after CLK rises, 1 LSB overdrive           1.76 ns  1.92 ns  1.72 ns
+Decision after CLK rises, 0.1 LSB overdrive         2.23 ns  2.47 ns  2.22 ns
+Regeneration time constant                          0.20 ns  0.24 ns  0.22 ns
+Decision to T                                       0.21 ns  0.23 ns  0.19 ns
+0.1 LSB resolved after CKC rises (extracted slice)  2.09 ns  2.28 ns  2.10 ns
+Decision ahead of CKL falling, 0.1 LSB (extracted)  2.12 ns  2.53 ns  1.89 ns
+CKC and CKL skew, slice 7 against slice 1           10.1 ps  8.8 ps   10.6 ps
 ==================================================  =======  =======  =======
 
 The skew comes from the clock skew bench, which wires the seven slices to
@@ -319,10 +319,10 @@ bounding box.
 ==============================================  ============  =============
 Figure                                          Limit         Worst
 ==============================================  ============  =============
-Area                                                          14562 um2
-Resolve 0.1 LSB from CKC rising                 at most 8 ns  3.53 ns, ss
-Decision ahead of CKL falling                   at least 0.5  0.84 ns, ff
-sinkp less sinkn capacitance                    +/-0.2 fF     0.0718 fF
+Area                                                          16308 um2
+Resolve 0.1 LSB from CKC rising                 at most 8 ns  2.28 ns, ss
+Decision ahead of CKL falling                   at least 0.5  1.89 ns, ff
+sinkp less sinkn capacitance                    +/-0.2 fF     0.0216 fF
 LU.b and wide-metal spacing violations          0             0
 ==============================================  ============  =============
 
@@ -335,11 +335,6 @@ listed in signoff/pending, which CI prints.
 =====================  ========================================================
 Item                   Figure and reason
 =====================  ========================================================
-threshold_nominal      -0.053 LSB at ff against +/-0.05 LSB. Comparator four's
-                       code-8 threshold lies 0.007 LSB from the search's
-                       target at ff, so the search ends on code 7 with HALF,
-                       and half a DAC step is 0.057 LSB at threshold 7. One
-                       attempt is recorded (design notes, section 1.12).
 stretch_40msps         62, 64 and 58 of 64 codes right at 40 MS/s with the
                        50 % clock at tt, ss and ff (stretch). A 12.5 ns
                        settle phase needs COL's time constant at most 3.5 ns.
@@ -350,7 +345,8 @@ slice_rails            The slice's own rail ports, their resistance in the
 model_settling         The model has no COL settling or slice recovery yet.
 release_15row_budget   The 15-row release's budget table is not built.
 release_15row_range    The 15-row slice's input range is not built.
-ci_cpu                 The whole signoff run took 13,407 and 12,463 CPU-s in
-                       two CI runs against the aim of about 12,000 CPU-s
-                       (README, section 6).
+stretch_thresholds     threshold6_stretch -0.407, -0.462 and -0.383 LSB at tt,
+                       ss and ff, threshold2_stretch +0.364 LSB at ss
+                       (stretch, +/-0.35 LSB).
+pattern_seeds          Seed 3 at ss stopped on a time step too small.
 =====================  ========================================================

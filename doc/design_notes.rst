@@ -772,8 +772,9 @@ Solver options not taken
 
 The CPU time of the whole signoff run is given in the README, section 6.
 It stayed over the 12,000 CPU-s that a 2-core machine allows in both CI
-runs, which came before the step cap and trapezoidal integration, and is
-listed as ci_cpu in signoff/pending until a whole run shows it met.
+runs before the step cap and trapezoidal integration. With both, the CI
+run of README section 7 took 11,530 CPU-s, the thresholds runs 6,103 of
+them against 9,111, with the step bench and six more pattern runs added.
 
 A sweep that stopped before its first read kept a restarted run's trips
    In the first whole run on the slice drawn for 40 MS/s, the sweep deck of
@@ -1314,8 +1315,18 @@ Output latch devices at the SR latch's length (second attempt)
    wrapper then finished at tt (64 of 64, largest iterate 10.9 V, in slice
    3's SR latch) and at ff (64 of 64, largest iterate 114 V, in output
    latch 7). The step deck's largest iterate fell from 37 V to 19 V. The
-   ff figure shows that the margin is wider, not unlimited. The committed
-   pattern reads 64 of 64 codes at tt and 20 MS/s with 1.2393 mW, and 17 of
-   64 at 40 MS/s (``signoff sim signoff/tarcol.toml pattern --corner
-   tt_27C_1v20``). The five seeds at the three corners are in the README,
-   section 2.
+   ff figure shows that the margin is wider, not unlimited. On the first
+   drawn slice the committed pattern read 64 of 64 codes at tt and 20 MS/s
+   with 1.2393 mW, and 17 of 64 at 40 MS/s (``signoff sim
+   signoff/tarcol.toml pattern --corner tt_27C_1v20``), and all 15 seed
+   runs read 64 of 64.
+
+Seed 3 stopped at ss on the slice drawn for 40 MS/s
+   ``make -k -j8 pattern_seeds`` on the slice drawn for 40 MS/s (sections
+   1.13 and 1.14) finished 14 of 15 runs with 64 of 64. Seed 3 at ss
+   stopped at 1649.4 ns, 4.4 ns after a rising clock edge, while the
+   comparators decide, and ngspice named node in1. Its iterates have not
+   been logged yet, so whether the runaway lies in an output latch or in a
+   slice's SR latch is not known. The NAND latches' Newton steps of a few
+   hundred volts under PSP remain the suspected cause. The run stands as a
+   listed miss in signoff/pending (pattern_seeds).

@@ -249,10 +249,10 @@ below, numbered R1 to R7 as in that review.
        12,463 CPU-s (1,928 and 1,763 s on 8 cores) in the two CI runs of the
        README, section 7, with a thresholds
        sample at 254 to 373 CPU-s after the sweeps moved to 10 MS/s (design
-       notes, sections 1.6 and 1.9), so ci_cpu stays in signoff/pending.
-       The sweeps' 10 ns step cap and trapezoidal integration, which came
-       after those runs, are measured in ``signoff sim`` runs only (design
-       notes, section 1.9).
+       notes, sections 1.6 and 1.9). With the sweeps' 10 ns step cap and
+       trapezoidal integration (design notes, section 1.9), the CI run of
+       the README, section 7, took 11,530 CPU-s, and ci_cpu has left
+       signoff/pending.
    * - R7
      - xmcg in slice 7 has about 60 mV of VDS at ss with code 0; the
        bisection's 0.047 LSB bins are too coarse for a 0.05 LSB row.
@@ -349,5 +349,5 @@ of that reading, numbered S1 to S6 as in it.
        deck integrates with the trapezoidal rule (design notes, section
        1.9). The step and pattern benches launch the host's lines 0.2 ns
        after the falling edge and judge each code at the next rising edge.
-     - ci_cpu in signoff/pending until a whole run is within 12,000 CPU-s;
-       .ci/run prints the signoff runs' CPU time.
+     - .ci/run prints the signoff runs' CPU time, 11,530 CPU-s in the CI
+       run of the README, section 7, against about 12,000.

@@ -21,9 +21,9 @@ WHERE = re.compile(r"^(?P<corner>[^\s,]+)(?P<at>(?: [A-Za-z_]\w*=\S+)*)"
 LIMIT_TEXT = re.compile(r"\(((?:at least|at most) [^()]*)\)")
 
 GROUPS = (
-    ("Main function", {"pattern"},
-     "The main function is judged on the 64-cycle write-and-MAC pattern, as given in the "
-     "following table."),
+    ("Main function", {"pattern", "step"},
+     "The main function is judged on the 64-cycle write-and-MAC pattern and, at 40 MS/s, on "
+     "the code step sequence, as given in the following table."),
     ("Thresholds and trim", {"thresholds"},
      "The thresholds, swept through the pad, and the trim search are given in the following "
      "table."),

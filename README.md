@@ -33,53 +33,57 @@ Main function:
 |---|---|---|---|---|---|---|---|
 | 64-cycle write-and-MAC pattern, codes right, extracted slice, 20 MS/s | 64 | 64 |  |  |  | schematic with tarcol_slice extracted | met |
 | 64-cycle write-and-MAC pattern, codes right at every corner, 20 MS/s | 64 | 64 | 64 | 64 |  | schematic with tarcol_slice extracted | met |
-| power averaged over the pattern | at most 2.4 | 1.238 |  |  | mW | schematic with tarcol_slice extracted | met |
+| power averaged over the pattern | at most 2.4 | 1.476 |  |  | mW | schematic with tarcol_slice extracted | met |
+| code step sequence in test mode, codes right, CLK high 7.5 ns | 14 | 14 | 14 | 14 |  | schematic with tarcol_slice extracted | met |
+| 64-cycle write-and-MAC pattern at 40 MS/s, CLK high 7.5 ns, extracted slice | 64 | 64 | 64 | 64 |  | schematic with tarcol_slice extracted | met |
 
 Thresholds and trim:
 
 | Parameter | Limit | tt | ss | ff | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
 | trim search converges (1) at every corner | at least 1 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
-| comparator-four threshold after trim | +/-0.15 | -0.0293 | -0.005861 | -0.05273 | LSB | schematic with tarcol_slice extracted | met |
-| threshold 1 (2.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.0094 +/- 0.0679 | 0.0234 +/- 0.0938 | -0.0281 +/- 0.0798 | LSB | schematic with tarcol_slice extracted | met |
-| threshold 2 (3.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.028 +/- 0.140 | 0.037 +/- 0.199 | 0.000 +/- 0.120 | LSB | schematic with tarcol_slice extracted | met |
-| threshold 3 (4.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.028 +/- 0.224 | 0.028 +/- 0.234 | 0.009 +/- 0.188 | LSB | schematic with tarcol_slice extracted | met |
-| threshold 4 (5.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.0094 +/- 0.0949 | 0.000 +/- 0.120 | -0.0187 +/- 0.0798 | LSB | schematic with tarcol_slice extracted | met |
-| threshold 5 (6.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.042 +/- 0.165 | 0.042 +/- 0.212 | 0.023 +/- 0.187 | LSB | schematic with tarcol_slice extracted | met |
-| threshold 6 (7.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.037 +/- 0.266 | 0.023 +/- 0.311 | 0.019 +/- 0.204 | LSB | schematic with tarcol_slice extracted | met |
-| threshold 7 (8.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.052 +/- 0.250 | 0.028 +/- 0.224 | 0.028 +/- 0.204 | LSB | schematic with tarcol_slice extracted | met |
-| trim codes of the mismatch samples, mean +/- 3 sigma inside the DAC's span | 1 to 14 | 7.40 +/- 2.10 | 7.10 +/- 2.63 | 7.40 +/- 2.10 |  | schematic with tarcol_slice extracted | met |
-| largest threshold error after trim with no mismatch, 0.012 LSB bisection bins | +/-0.05 | -0.0293 | -0.01758 | -0.05274 | LSB | schematic with tarcol_slice extracted | missed |
+| comparator-four threshold after trim | +/-0.15 | -0.01758 | -0.005862 | 0.005858 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 1 (2.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | -0.0094 +/- 0.0949 | 0.014 +/- 0.129 | -0.0094 +/- 0.0949 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 2 (3.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | 0.000 +/- 0.267 | 0.014 +/- 0.350 | 0.000 +/- 0.250 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 3 (4.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | -0.052 +/- 0.222 | -0.052 +/- 0.241 | -0.052 +/- 0.178 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 4 (5.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | -0.0094 +/- 0.0679 | 0.0094 +/- 0.0679 | 0.0000 +/- 0.0994 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 5 (6.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | -0.009 +/- 0.257 | -0.005 +/- 0.326 | -0.009 +/- 0.220 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 6 (7.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | -0.033 +/- 0.374 | -0.037 +/- 0.425 | -0.038 +/- 0.345 | LSB | schematic with tarcol_slice extracted | met |
+| threshold 7 (8.5 units) error after trim, mean +/- 3 sigma | +/-0.5 | -0.009 +/- 0.257 | -0.005 +/- 0.305 | -0.005 +/- 0.212 | LSB | schematic with tarcol_slice extracted | met |
+| trim codes of the mismatch samples, mean +/- 3 sigma inside the DAC's span | 1 to 14 | 6.70 +/- 2.85 | 6.70 +/- 3.75 | 6.50 +/- 2.92 |  | schematic with tarcol_slice extracted | met |
+| largest threshold error after trim with no mismatch, 0.012 LSB bisection bins | +/-0.05 | -0.0293 | 0.005865 | 0.02929 | LSB | schematic with tarcol_slice extracted | met |
 
 Comparator and blocks:
 
 | Parameter | Limit | tt | ss | ff | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
-| 0.1 LSB overdrive resolved after the end of reset, both polarities | at most 8 |  | 3.494 |  | ns | schematic with tarcol_slice extracted | met |
+| 0.1 LSB overdrive resolved after the end of reset, both polarities | at most 8 |  | 2.257 |  | ns | schematic with tarcol_slice extracted | met |
 | X and XB at the end of reset, share of VDD | at most 0.1 | 1.675e-07 | 1.956e-08 | 2.157e-06 |  | schematic | met |
 | Y and YB at the end of reset, share of VDD | at least 0.9 | 1 | 1 | 1 |  | schematic | met |
-| CKC and CKL edges, slice 7 against slice 1, on the wire estimate | at most 50 | 9.9 | 8.8 | 10.6 | ps | schematic with tarcol_slice extracted | met |
-| unit cell current at the trim point | 7.76 to 8.24 | 8.019 |  |  | uA | schematic with tarcol_slice extracted | met |
-| sink VDS - VDSAT with 9 units in the column | at least 50 | 288.3 | 230.6 | 364.1 | mV | schematic with tarcol_slice extracted | met |
+| CKC and CKL edges, slice 7 against slice 1, on the wire estimate | at most 50 | 10.1 | 8.8 | 10.6 | ps | schematic with tarcol_slice extracted | met |
+| unit cell current at the trim point | 7.76 to 8.24 | 7.974 |  |  | uA | schematic with tarcol_slice extracted | met |
+| sink VDS - VDSAT with 9 units in the column | at least 50 | 246.3 | 194.9 | 317.9 | mV | schematic with tarcol_slice extracted | met |
 | weight written and read back | at least 1 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
-| COL time constant at 2 units | at most 7 | 6.785 | 6.019 | 7.353 | ns | schematic with tarcol_slice extracted | missed |
-| COL residue 23 ns after a 9 to 2 unit step | +/-0.2 | 0.1148 | 0.07743 | 0.1465 | LSB | schematic with tarcol_slice extracted | met |
+| COL time constant at 2 units | at most 7 | 3.847 | 3.404 | 4.183 | ns | schematic with tarcol_slice extracted | met |
+| COL residue 23 ns after a 9 to 2 unit step | +/-0.2 | -0.004017 | -0.002822 | -0.003908 | LSB | schematic with tarcol_slice extracted | met |
+| COL residue 17.5 ns after a 9 to 2 unit step, the 40 MS/s settle phase | +/-0.2 | -0.0002923 | -0.008929 | 0.01153 | LSB | schematic with tarcol_slice extracted | met |
 | reference current rises with every trim code | at least 1 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
-| largest DAC step | at most 1.8 | 1.423 | 1.42 | 1.421 | % | schematic with tarcol_slice extracted | met |
-| VBR 200 ns after an MSB trim step | +/-0.02 | 0.006329 | 0.003557 | 0.01246 | LSB | schematic with tarcol_slice extracted | met |
-| VBR at the evaluation after a 0 to 7 code step | +/-0.03 | 0.01839 | 0.0228 | 0.01392 | LSB | schematic with tarcol_slice extracted | met |
-| VBR at the evaluation after a 7 to 0 code step | +/-0.03 | -0.01954 | -0.02352 | -0.01545 | LSB | schematic with tarcol_slice extracted | met |
-| slice X at the end of reset, share of VDD | at most 0.1 | 2.877e-07 | 1.666e-07 | 3.643e-06 |  | schematic with tarcol_slice extracted | met |
-| slice XB at the end of reset, share of VDD | at most 0.1 | 5.592e-07 | 4.342e-07 | 3.285e-06 |  | schematic with tarcol_slice extracted | met |
+| largest DAC step | at most 1.8 | 1.422 | 1.42 | 1.421 | % | schematic with tarcol_slice extracted | met |
+| VBR 200 ns after an MSB trim step | +/-0.02 | 0.005795 | 0.003177 | 0.01177 | LSB | schematic with tarcol_slice extracted | met |
+| VBR at the evaluation after a 0 to 7 code step | +/-0.03 | 0.003951 | 0.005621 | 0.001592 | LSB | schematic with tarcol_slice extracted | met |
+| VBR at the evaluation after a 7 to 0 code step | +/-0.03 | -0.005594 | -0.0078 | -0.002851 | LSB | schematic with tarcol_slice extracted | met |
+| slice X at the end of reset, share of VDD | at most 0.1 | 2.071e-07 | 1.735e-08 | 4.384e-06 |  | schematic with tarcol_slice extracted | met |
+| slice XB at the end of reset, share of VDD | at most 0.1 | 2.301e-07 | 2.578e-08 | 4.981e-06 |  | schematic with tarcol_slice extracted | met |
 | slice Y at the end of reset, share of VDD | at least 0.9 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
 | slice YB at the end of reset, share of VDD | at least 0.9 | 1 | 1 | 1 |  | schematic with tarcol_slice extracted | met |
 | wrong decisions of one slice over column codes 0 to 7 | at most 0 | 0 | 0 | 0 |  | schematic with tarcol_slice extracted | met |
-| largest abs(S - COL) over column codes 0 to 7 | at most 200 | 153.1 | 175.2 | 155.3 | mV | schematic with tarcol_slice extracted | met |
-| abs(S - COL) at the slice's own trip current | at most 30 | 16.95 | 21.15 | 4.116 | mV | schematic with tarcol_slice extracted | met |
-| slice trip point against its reference, systematic | +/-0.05 | 0.003913 | 0.04297 | -0.04296 | LSB | schematic with tarcol_slice extracted | met |
-| slice trip point spread, copy leg and comparator | at most 0.09 | 0.05755 (sigma) |  |  | LSB | schematic with tarcol_slice extracted | met |
-| CKL falls t_d after CKC rises, budget 4 ns | 3 to 5 | 4.223 | 4.817 | 3.996 | ns | schematic with tarcol_slice extracted | met |
-| CKL rises within 1 ns of CKC falling | at most 1 | 0.2811 | 0.3727 | 0.2163 | ns | schematic with tarcol_slice extracted | met |
+| largest abs(S - COL) over column codes 0 to 7 | at most 200 | 161.4 | 191.3 | 144.1 | mV | schematic with tarcol_slice extracted | met |
+| abs(S - COL) at the slice's own trip current | at most 30 | 17.22 | 19.7 | 1.53 | mV | schematic with tarcol_slice extracted | met |
+| slice trip point against its reference, systematic | +/-0.05 | 0.003903 | 0.01954 | -0.003903 | LSB | schematic with tarcol_slice extracted | met |
+| slice trip point spread, copy leg and comparator | at most 0.09 | 0.08179 (sigma) |  |  | LSB | schematic with tarcol_slice extracted | met |
+| CKL falls t_d after CKC rises, budget 4 ns | 3 to 5 | 4.224 | 4.818 | 3.997 | ns | schematic with tarcol_slice extracted | met |
+| CKL rises within 1 ns of CKC falling | at most 1 | 0.2812 | 0.373 | 0.2163 | ns | schematic with tarcol_slice extracted | met |
+| Y and YB VDD/2 apart before CKC falls, 0.01 LSB from the trip, 40 MS/s with 7.5 ns high | at least 0 |  | 4.605 |  | ns | schematic with tarcol_slice extracted | met |
 
 Model, logic and flow:
 
@@ -100,33 +104,35 @@ Stretch:
 
 | Parameter | Limit | tt | ss | ff | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
-| 64-cycle pattern at 40 MS/s, extracted slice | 64 | 17 |  |  |  | schematic with tarcol_slice extracted | missed |
-| threshold1_stretch | +/-0.35 | 0.0094 +/- 0.0679 | 0.0234 +/- 0.0938 | -0.0281 +/- 0.0798 | LSB | schematic with tarcol_slice extracted | met |
-| threshold2_stretch | +/-0.35 | 0.028 +/- 0.140 | 0.037 +/- 0.199 | 0.000 +/- 0.120 | LSB | schematic with tarcol_slice extracted | met |
-| threshold3_stretch | +/-0.35 | 0.028 +/- 0.224 | 0.028 +/- 0.234 | 0.009 +/- 0.188 | LSB | schematic with tarcol_slice extracted | met |
-| threshold4_stretch | +/-0.35 | 0.0094 +/- 0.0949 | 0.000 +/- 0.120 | -0.0187 +/- 0.0798 | LSB | schematic with tarcol_slice extracted | met |
-| threshold5_stretch | +/-0.35 | 0.042 +/- 0.165 | 0.042 +/- 0.212 | 0.023 +/- 0.187 | LSB | schematic with tarcol_slice extracted | met |
-| threshold6_stretch | +/-0.35 | 0.037 +/- 0.266 | 0.023 +/- 0.311 | 0.019 +/- 0.204 | LSB | schematic with tarcol_slice extracted | met |
-| threshold7_stretch | +/-0.35 | 0.052 +/- 0.250 | 0.028 +/- 0.224 | 0.028 +/- 0.204 | LSB | schematic with tarcol_slice extracted | met |
+| 64-cycle pattern at 40 MS/s, extracted slice | 64 | 62 |  |  |  | schematic with tarcol_slice extracted | missed |
+| threshold1_stretch | +/-0.35 | -0.0094 +/- 0.0949 | 0.014 +/- 0.129 | -0.0094 +/- 0.0949 | LSB | schematic with tarcol_slice extracted | met |
+| threshold2_stretch | +/-0.35 | 0.000 +/- 0.267 | 0.014 +/- 0.350 | 0.000 +/- 0.250 | LSB | schematic with tarcol_slice extracted | missed |
+| threshold3_stretch | +/-0.35 | -0.052 +/- 0.222 | -0.052 +/- 0.241 | -0.052 +/- 0.178 | LSB | schematic with tarcol_slice extracted | met |
+| threshold4_stretch | +/-0.35 | -0.0094 +/- 0.0679 | 0.0094 +/- 0.0679 | 0.0000 +/- 0.0994 | LSB | schematic with tarcol_slice extracted | met |
+| threshold5_stretch | +/-0.35 | -0.009 +/- 0.257 | -0.005 +/- 0.326 | -0.009 +/- 0.220 | LSB | schematic with tarcol_slice extracted | met |
+| threshold6_stretch | +/-0.35 | -0.033 +/- 0.374 | -0.037 +/- 0.425 | -0.038 +/- 0.345 | LSB | schematic with tarcol_slice extracted | missed |
+| threshold7_stretch | +/-0.35 | -0.009 +/- 0.257 | -0.005 +/- 0.305 | -0.005 +/- 0.212 | LSB | schematic with tarcol_slice extracted | met |
+| code step sequence in test mode, codes right, 50 % clock | 14 | 14 |  |  |  | schematic with tarcol_slice extracted | met |
+| power averaged over the pattern at 40 MS/s, CLK high 7.5 ns | at most 2.4 | 1.615 |  |  | mW | schematic with tarcol_slice extracted | met |
 <!-- results: end -->
 
-Every threshold row and every stretch threshold row is met at every corner, with the same mismatch samples as the CI runs before the sweeps moved to 10 MS/s and to the same digits. The rows still missed in that run, threshold_nominal and mirror_tau at ff, were in `signoff/pending` with their reasons. mirror_tau has since been met by the copy legs and followers of the design notes, section 1.13 (3.99, 3.53 and 4.32 ns at tt, ss and ff in `signoff sim` of the mirror bench on the drawn slice), and left that list. The threshold figures above predate those legs; with them, the thresholds bench's ten samples at ss (`signoff sim`) put threshold 7 at -0.266 to +0.312 LSB and met every threshold and stretch threshold row there, and tt and ff were not run with samples. The real-number model's thresholds lie within one 0.023 LSB bin of the transistor column's at code 8 at every corner (datasheet, section 7).
+Every binding row is met at every corner in the CI run of section 7, on the slice drawn for 40 MS/s (design notes, sections 1.13 and 1.14), and mirror_tau and threshold_nominal, missed at ff before, are met too. Two stretch threshold rows are missed: threshold6_stretch at every corner (-0.407, -0.462 and -0.383 LSB at tt, ss and ff) and threshold2_stretch at ss (+0.364 LSB). They were met before the slice was redrawn, with other mismatch draws, and stand in `signoff/pending` (stretch_thresholds; design notes, section 1.14). slice_offset reads 0.082 LSB sigma against 0.09. The real-number model's thresholds lie within one 0.023 LSB bin of the transistor column's at code 8 at every corner (datasheet, section 7).
 
 The column also runs at 40 MS/s with CLK high for 7.5 ns (datasheet, section 3). The project rows step_40msps (the code step sequence of `bench/step.sp` in test mode, 14 of 14), pattern_40msps_long (the 64-cycle pattern, 64 of 64) and resolve_40msps (Y and YB apart before CKC falls, 0.01 LSB from the trip point, at ss) hold it, with the slice's mirror nodes resized to settle in the 17.5 ns low phase and COL's time constant brought to 3.5 to 4.4 ns (design notes, sections 1.13 and 1.14). The planted fault slice_recovery_undone gives the mirror nodes their earlier sizes, and the step row must catch it. With the 50 % clock, the locked stretch row pattern_40msps reads 62 of 64 at tt and stays in `signoff/pending`.
 
-The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. In the CI run of section 7 it ended SIGNOFF PASS: DRC found no error, LVS matched, the planted layout fault was caught, resolve_slice read 3.53 ns at ss, the decision came 1.00, 1.28 and 0.84 ns before CKL fell at tt, ss and ff, sinkp and sinkn differed by 0.0718 fF, and LU.b and the wide-metal spacing rules found no violation. The slice measures 14,562 um2.
+The drawn slice is judged alone in `signoff/slice.toml`, extracted with its capacitances, with the output latch and the other blocks of the resolve bench as schematics around it. In the CI run of section 7 it ended SIGNOFF PASS: DRC found no error, LVS matched, the planted layout fault was caught, resolve_slice read 2.28 ns at ss, the decision came 2.12, 2.53 and 1.89 ns before CKL fell at tt, ss and ff, sinkp and sinkn differed by 0.0216 fF, and LU.b and the wide-metal spacing rules found no violation. The slice measures 16,308 um2 (135.45 by 120.40 um), 12 % more than before, because xmk's two 16 um fingers lengthen row b.
 
-Five more patterns, seeds 1 to 5 of the pattern generator, were run at 20 MS/s by `make -k -j2 pattern_seeds` on the commit "Say where the output latch's length and wiring come from, and record the seeds' table on the wiring alone", two runs at a time on this machine. The table below gives the codes right of 64 in each run with its user CPU time.
+Five more patterns, seeds 1 to 5 of the pattern generator, were run at 20 MS/s by `make -k -j8 pattern_seeds` on the commit of the CI run of section 7, eight runs at a time on this machine. The table below gives the codes right of 64 in each run, or where it stopped, with the run's user CPU time.
 
 | Seed | tt_27C_1v20 | ss_n40C_1v14 | ff_85C_1v26 |
 |---|---|---|---|
-| 1 | 64 of 64 (266 CPU-s) | 64 of 64 (269 CPU-s) | 64 of 64 (267 CPU-s) |
-| 2 | 64 of 64 (261 CPU-s) | 64 of 64 (291 CPU-s) | 64 of 64 (279 CPU-s) |
-| 3 | 64 of 64 (246 CPU-s) | 64 of 64 (250 CPU-s) | 64 of 64 (228 CPU-s) |
-| 4 | 64 of 64 (247 CPU-s) | 64 of 64 (262 CPU-s) | 64 of 64 (265 CPU-s) |
-| 5 | 64 of 64 (319 CPU-s) | 64 of 64 (323 CPU-s) | 64 of 64 (248 CPU-s) |
+| 1 | 64 of 64 (253 CPU-s) | 64 of 64 (265 CPU-s) | 64 of 64 (265 CPU-s) |
+| 2 | 64 of 64 (254 CPU-s) | 64 of 64 (251 CPU-s) | 64 of 64 (270 CPU-s) |
+| 3 | 64 of 64 (259 CPU-s) | stopped at 1649.4 ns, time step too small (130 CPU-s) | 64 of 64 (288 CPU-s) |
+| 4 | 64 of 64 (314 CPU-s) | 64 of 64 (304 CPU-s) | 64 of 64 (311 CPU-s) |
+| 5 | 64 of 64 (312 CPU-s) | 64 of 64 (320 CPU-s) | 64 of 64 (311 CPU-s) |
 
-Every run finished and read every code right. On the commit before the output latch's longer devices, with its wiring estimate alone, seed 3 stopped on a time step too small at tt (798.0 ns) and at ff (3196.4 ns) and the other 13 runs read 64 of 64. The cause and both attempts are in the design notes, section 1.15.
+Every run that finished read every code right. Seed 3 at ss stopped 4.4 ns after a rising clock edge, while the comparators decide, so it is a listed miss (`signoff/pending`, pattern_seeds); ngspice named node in1, which, as in the design notes, section 1.15, is only the first node of the NaN report. On the earlier slice with the output latch's longer devices all 15 runs had read 64 of 64, and with its wiring estimate alone seed 3 had stopped at tt (798.0 ns) and at ff (3196.4 ns).
 
 ## 3 Setting up and running
 
@@ -143,7 +149,7 @@ make pattern SEED=3 CORNER=ss_n40C_1v14
 make pattern VECTORS=my_pattern.vec
 ```
 
-A vector file has the format of `bench/pattern.vec`, one line a cycle: cycle number, the row written, the bit written, 1 if the cycle is scored, the expected code, then IN1 to IN7. `tools/pattern.py` refuses a file with an unparsed line or a wrong field count, a row outside 1 to 7, a level other than 0 or 1, no scored cycle, a scored cycle that reads a row before it is written, or an expected code that the written rows do not give. It writes the vectors, the deck and a signoff configuration (bench `user_pattern`) into `build/pattern/NAME` (`seed_N`, or the vector file's name), and the run goes into a folder of the corner's name beside them. The committed bench is left as it is. `make -k -j2 pattern_seeds` runs seeds 1 to 5 at tt, ss and ff, two runs at a time, and prints the table of section 2.
+A vector file has the format of `bench/pattern.vec`, one line a cycle: cycle number, the row written, the bit written, 1 if the cycle is scored, the expected code, then IN1 to IN7. `tools/pattern.py` refuses a file with an unparsed line or a wrong field count, a row outside 1 to 7, a level other than 0 or 1, no scored cycle, a scored cycle that reads a row before it is written, or an expected code that the written rows do not give. It writes the vectors, the deck and a signoff configuration (bench `user_pattern`) into `build/pattern/NAME` (`seed_N`, or the vector file's name), and the run goes into a folder of the corner's name beside them. The committed bench is left as it is. `make -k -j2 pattern_seeds` runs seeds 1 to 5 at tt, ss and ff, two runs at a time (`-j8` on an idle 8-core machine), and prints the table of section 2.
 
 The tests of the project's own code (pattern generator and checker, threshold and LSB measurement, kit rule script, column model, trim controller testbench):
 
@@ -165,7 +171,7 @@ The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus 
 
 ## 5 Measurement methods
 
-The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected over +/-0.75 LSB about its nominal value with 2 pF on PAD, into 0.047 LSB bins in mismatch samples, 0.012 LSB bins after trim in nominal runs, and 0.023 LSB bins at code 8 in the model bench. The bisection starts in the middle half of the window and goes on into an outer quarter only when every answer pointed there, so a threshold within 0.375 LSB of nominal takes one step fewer than a bisection of the whole window, in the same bins. The sweeps run CLK at 10 MS/s. T is read and the pad set 15 ns after the rising clock edge, once the output latches hold the decision, and each step is judged on the next conversion, so COL has 93 ns to settle before the decision it is judged by, as with two conversions at 20 MS/s (design notes, section 1.9). The sweep waits two conversions after enabling the pad, which shares its charge with COL. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. The decks integrate with the trapezoidal rule at reltol 1e-3, and the sweeps cap the time step at 10 ns while the co-simulated search keeps 1 ns (design notes, section 1.9). A deck that stops with "timestep too small" (one Newton attempt gone to NaN in a long step across the CKL edge) is run again with gear, then with gear at trtol 2.5, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run. A sweep that stops keeps the trips it finished, and its retries sweep only the rest. Every trip is printed behind a guard that ends the deck, with a sweep_stopped_at line, when the last time point falls short of the read time, because a stopped ngspice deck goes on printing figures from stale vectors (design notes, section 1.4).
+The LSB is the mean of the seven sink devices' drain currents, read directly at the column's operating point with three groups of cells selected (1 to 3, 4 to 6, then 7 with 1 and 2), each with the replica, so that COL sits at comparator four's trip current in every reading. PAD's voltage is never forced. A threshold is the PAD current at which its comparator toggles, bisected over +/-0.75 LSB about its nominal value with 2 pF on PAD, into 0.047 LSB bins in mismatch samples, 0.012 LSB bins after trim in nominal runs, and 0.023 LSB bins at code 8 in the model bench. The bisection starts in the middle half of the window and goes on into an outer quarter only when every answer pointed there, so a threshold within 0.375 LSB of nominal takes one step fewer than a bisection of the whole window, in the same bins. The sweeps run CLK at 10 MS/s. T is read and the pad set 15 ns after the rising clock edge, once the output latches hold the decision, and each step is judged on the next conversion, so COL has 93 ns to settle before the decision it is judged by, as with two conversions at 20 MS/s (design notes, section 1.9). The sweep waits two conversions after enabling the pad, which shares its charge with COL. Its error is that current over the LSB less (j - 0.5). The pad current follows its set value through a 2 ns RC, as a source meter's output slews. The decks integrate with the trapezoidal rule at reltol 1e-3, and the sweeps cap the time step at 10 ns while the co-simulated search keeps 1 ns (design notes, section 1.9). A deck that stops with "timestep too small" (one Newton attempt gone to NaN in a long step across the CKL edge) is run again with gear, then with gear at trtol 2.5, and the run prints a note naming the retry; any other simulator failure, or a stop in every retry, fails the run. A sweep that stops keeps the trips it finished before the stop, and its retries sweep only the rest; a trip printed after the transient started again (a resume after a stop before the first read does that) is not kept (design notes, section 1.9). Every trip is printed behind a guard that ends the deck, with a sweep_stopped_at line, when the last time point falls short of the read time, because a stopped ngspice deck goes on printing figures from stale vectors (design notes, section 1.4).
 
 The three decks of a run (LSB, search, sweep) are separate ngspice processes with one seed, and the kit draws mismatch per device in netlist order, so the column is the first instance of each. Each deck prints VBN, VBP and the seven sink currents at the operating point with every IN low, and the run fails when they differ by more than 20 uV or 0.01 %; the run's note gives the largest difference. `make thresholds_double_hold CORNER=...` runs a nominal run that also sweeps the trimmed thresholds twice in nine steps (0.003 LSB bins), with one conversion a step and with two, and fails when they differ by more than 0.01 LSB.
 
@@ -184,34 +190,30 @@ Given the slice's netlist as extracted by signoff (`--netlist`), the script fail
 
 ## 6 Run times
 
-CPU times are user CPU on this machine, one ngspice process to a core (`set num_threads=1`). The table below gives each bench's CPU time in the CI run of section 7: the thresholds and model benches from their runs' own notes, the deck benches from the wall time of each run's deck with one process to a core, and the flow from its log's wall time.
+CPU times are user CPU on this machine, one ngspice process to a core (`set num_threads=1`). The table below gives each bench's CPU time in the CI run of section 7: the thresholds and model benches from their runs' own notes, the deck benches from the wall time of each run's folder, with up to eight runs side by side, so those figures are upper bounds.
 
 | Bench | Runs | CPU time | Per run |
 |---|---|---|---|
-| thresholds | 30 samples and 3 nominal runs | 9,111 CPU-s | 254 to 373 CPU-s a sample (one sample's search retried), 315 to 323 CPU-s a nominal run |
-| pattern | 4 (20 MS/s at each corner, 40 MS/s at tt) | about 1,200 CPU-s | about 300 CPU-s |
-| slice | 3 corners and 10 samples at tt | about 1,050 CPU-s | about 80 CPU-s |
-| model | 3 | 542 CPU-s | 177 to 184 CPU-s (block decks, the model in Icarus, the column sweep at code 8) |
+| thresholds | 30 samples and 3 nominal runs | 6,103 CPU-s | 160 to 442 CPU-s (one sample's sweep retried) |
+| pattern | 7 (20 MS/s at each corner, 40 MS/s with CLK high 7.5 ns at each corner, 40 MS/s with the 50 % clock at tt) | about 1,710 CPU-s | about 245 CPU-s |
+| slice | 3 corners and 10 samples at tt | about 1,010 CPU-s | about 78 CPU-s |
+| step | 4 (CLK high 7.5 ns at each corner, 50 % clock at tt) | about 410 CPU-s | about 100 CPU-s |
+| model | 3 | 353 CPU-s | 108 to 123 CPU-s (block decks, the model in Icarus, the column sweep at code 8) |
 | ladder | 3 | about 360 CPU-s | about 120 CPU-s |
-| mirror | 3 | about 290 CPU-s | about 95 CPU-s |
-| clkgen | 3 | about 160 CPU-s | about 55 CPU-s |
-| clkskew | 3 | about 130 CPU-s | about 40 CPU-s |
-| cell, srlatch, resolve | 7 | about 140 CPU-s | |
-| flow | 1 | 93 s of wall time | ORFS with NUM_CORES = 2 |
-| planted faults of the column | 3 | 171 s of wall time | the model bench again at tt for the ladder fault |
-| `signoff run signoff/slice.toml` | 1 | about 70 s of wall time | |
+| mirror | 3 | about 290 CPU-s | about 97 CPU-s |
+| clkgen | 3 | about 160 CPU-s | about 52 CPU-s |
+| clkskew | 3 | about 130 CPU-s | about 42 CPU-s |
+| cell, srlatch, resolve | 8 | about 190 CPU-s | resolve at ss twice (20 and 40 MS/s) |
+| planted faults of the column | 4 | 192 s of wall time | the model bench again at tt for the ladder fault, the slice rebuilt and the step bench at each corner for slice_recovery_undone |
+| `signoff run signoff/slice.toml` | 1 | about 100 s of wall time | |
 
-Every thresholds run found its code in 39 polls. The search deck of the ss sample of seed 10 stopped on a time step too small and was finished by its trapezoidal retry (design notes, section 1.9). The whole signoff run took 13,407 CPU-s and 1,928 s of wall time on 8 cores in that run, and 12,463 CPU-s and 1,763 s in the confirming run of section 7, against about 12,000 CPU-s (what a 2-core machine allows in CI's 120 minutes) and the 30 minutes aimed at; the aim is met in one run and missed by 12 % in the other, so it stays listed in `signoff/pending` (ci_cpu). The cuts made and tried are in the design notes, sections 1.6 and 1.9. `make trim_yield` took 47 CPU-s and `make model_spreads` about 700 CPU-s outside CI.
+The thresholds runs took a third less than in the CI runs before, from the sweeps' 10 ns step cap and the trapezoidal rule (design notes, section 1.9), which paid for the step bench, the six more pattern runs at 40 MS/s and the new fault. The whole signoff run took 11,530 CPU-s and 1,739 s of wall time on 8 cores, within the 12,000 CPU-s that a 2-core machine allows in CI's 120 minutes, so ci_cpu has left `signoff/pending`. The earlier CI runs took 13,407 and 12,463 CPU-s; the cuts made and tried are in the design notes, sections 1.6 and 1.9. `make trim_yield` took 47 CPU-s and `make model_spreads` about 700 CPU-s outside CI, both on the design before the slice was drawn for 40 MS/s.
 
 ## 7 CI
 
-The whole of `.ci/run` was run on a clean clone of the committed design (commit "Guard every poll of the co-simulated search") with an empty HOME on this machine's 8 cores. It exited 0 after 1,969 s of wall time and 13,453 CPU-s in all; the signoff runs took 1,928 s and 13,407 CPU-s (user and system time of the children, as `.ci/run` prints them). `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/tarcol.toml` SIGNOFF OPEN: 47 of 49 rows passed, and what failed was mirror_tau at ff (7.35 ns) and threshold_nominal at ff (-0.053 LSB), both on `signoff/pending`. The three planted faults of the column (the trim controller reading after one edge, the SR latch's pull-up gate, the wide ladder step device) and the layout fault of the slice were caught. The commits after it change only documents, the generated tables and plots of this run, the model's tt parameters written again by `make model_params` (their timing figures follow the clock wire estimate; the thresholds figures are unchanged), and one table group of `tools/datasheet_tables.py`.
+The whole of `.ci/run` was run on a clean clone of the committed design (commit "Write the model's tt parameters again from the slice drawn for 40 MS/s") with an empty HOME on this machine's 8 cores. It exited 0 after 1,791 s of wall time and 11,596 CPU-s in all; the signoff runs took 1,739 s and 11,530 CPU-s (user and system time of the children, as `.ci/run` prints them). `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/tarcol.toml` SIGNOFF PASS: all 53 rows passed, and the stretch rows missed (pattern_40msps, threshold2_stretch, threshold6_stretch) gate nothing and stand in `signoff/pending`. The four planted faults of the column (the trim controller reading after one edge, the SR latch's pull-up gate, the wide ladder step device, the slice's mirror nodes at their earlier sizes) and the layout fault of the slice were caught. The sweep deck of the ss sample of seed 1 stopped on a time step too small and was finished by its gear retry. The commits after it change only documents, the generated tables and plots of this run and one table group of `tools/datasheet_tables.py`.
 
-A second whole `.ci/run` on a clean clone of the next commit ("Write the datasheet as numbered sections"), which changed only what the previous paragraph names, exited 0 after 1,800 s of wall time and 12,505 CPU-s in all (signoff runs 1,763 s and 12,463 CPU-s), with the same verdicts, the same two failed rows on `signoff/pending` and every planted fault caught; the same ss sample's search was finished by its trapezoidal retry. The two runs differ by 7 % in CPU time on the same benches.
-
-The commit after that run makes the model bench take its supply from SIGNOFF_VDD or fail, where it wrote NaN before, and lets its test share one parameters parser; it changes no figure.
-
-Two earlier whole runs are not the final figures. One, on the commit before the clock wire estimate of 110 fF, exited 0 in 2,687 s and 17,422 CPU-s with the same verdicts, while other simulations shared the machine. The next, on the commit with the estimate, failed: the search deck of the ss sample of seed 10 stopped on a time step too small and then waited on the co-simulated controller until signoff's 40-minute limit, which the search's stop guard now prevents (design notes, section 1.9).
+One earlier whole run on this slice, on the commit before the tie rails of row b were extended, failed: DRC and rules_lub found the N+ area beyond 20 um of a tie, so the slice's layout fault could not be told apart, and the ss thresholds rows read up to 0.87 LSB because a stopped sweep kept a restarted run's trips (design notes, sections 1.9 and 1.14). Its signoff runs took 12,241 CPU-s while other simulations shared the machine.
 
 ## 8 Crossings
 
