@@ -1325,8 +1325,25 @@ Seed 3 stopped at ss on the slice drawn for 40 MS/s
    ``make -k -j8 pattern_seeds`` on the slice drawn for 40 MS/s (sections
    1.13 and 1.14) finished 14 of 15 runs with 64 of 64. Seed 3 at ss
    stopped at 1649.4 ns, 4.4 ns after a rising clock edge, while the
-   comparators decide, and ngspice named node in1. Its iterates have not
-   been logged yet, so whether the runaway lies in an output latch or in a
-   slice's SR latch is not known. The NAND latches' Newton steps of a few
-   hundred volts under PSP remain the suspected cause. The run stands as a
+   comparators decide, and ngspice named node in1. The run stands as a
    listed miss in signoff/pending (pattern_seeds).
+
+   The runaway lies in output latch 1 (xcol.xout1), on its stack node nt.
+   A copy of the deck made by ``make pattern SEED=3 CORNER=ss_n40C_1v14``
+   was run with a small wrapper around the kit's PSP library, again kept
+   outside the project, that logged the terminal voltages of every device
+   evaluation. Nodes without a PSP device are not seen by it. The copy
+   stopped at the same time with the same message. The point at 1649.406
+   ns was accepted, and the failing attempt was the next one, a 0.863 ns
+   step to 1650.269 ns. Before it, slice 1's Y was low and YB high, and
+   the latch held T high and TB low, so both devices on nt were off and nt
+   sat at 0.63 V. The first 61 iterations wandered through the clock
+   generator (ckln down to -8.4 V), the slices and the output latches, at
+   most 121 V (TB of output latch 1), and came back near the rails. The
+   62nd put nt at -3.4e4 V (1.37 V before), with the latch's TB at +3.8e3
+   V, slice 1's Y at +3.6e3 V and YB at -1.2e3 V, and xsr_ny of slice 1's
+   SR latch at 485 V. The following iterations reached 1.7e11 V on T and nt
+   of the same latch, and the 70th read NaN. Every shorter attempt after
+   it, down to the 1.25e-21 s step, started from that NaN, so in1 is only
+   the first node the NaN report meets. This is the floating stack node of
+   the first entry of this section, in another latch and corner.
