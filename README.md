@@ -132,7 +132,7 @@ Five more patterns, seeds 1 to 5 of the pattern generator, were run at 20 MS/s b
 | 4 | 64 of 64 (314 CPU-s) | 64 of 64 (304 CPU-s) | 64 of 64 (311 CPU-s) |
 | 5 | 64 of 64 (312 CPU-s) | 64 of 64 (320 CPU-s) | 64 of 64 (311 CPU-s) |
 
-Every run that finished read every code right. Seed 3 at ss stopped 4.4 ns after a rising clock edge, while the comparators decide, so it is a listed miss (`signoff/pending`, pattern_seeds); ngspice named node in1, which, as in the design notes, section 1.15, is only the first node of the NaN report. On the earlier slice with the output latch's longer devices all 15 runs had read 64 of 64, and with its wiring estimate alone seed 3 had stopped at tt (798.0 ns) and at ff (3196.4 ns).
+Every run that finished read every code right. Seed 3 at ss stopped 4.4 ns after a rising clock edge, while the comparators decide, so it is a listed miss (`signoff/pending`, pattern_seeds); ngspice named node in1, only the first node of the NaN report; the failing attempt ran away on output latch 1's stack node nt while both its devices were off (design notes, section 1.15). On the earlier slice with the output latch's longer devices all 15 runs had read 64 of 64, and with its wiring estimate alone seed 3 had stopped at tt (798.0 ns) and at ff (3196.4 ns).
 
 ## 3 Setting up and running
 
