@@ -53,12 +53,15 @@ class CopiedRun(unittest.TestCase):
         self.assertIn(old, text)
         path.write_text(text.replace(old, new, 1))
 
+    # A run folder without report.json needs its name on the command line.
+    run_option = []
+
     def plots_fail(self, *names):
         """Runs plots.py on the copy and returns its message, which must be an error."""
         error = io.StringIO()
         with contextlib.redirect_stderr(error), contextlib.redirect_stdout(io.StringIO()):
             status = plots.main(["plots.py", str(self.run), "--config", str(CONFIG),
-                                 "--out", self.folder.name,
+                                 "--out", self.folder.name, *self.run_option,
                                  *[f"--leave-out={name}" for name in plots.PLOTS
                                    if names and name not in names]])
         self.assertEqual(status, 1)
@@ -320,24 +323,19 @@ class StepReader(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout, (STEP_FOLDER / "post.log").read_text())
 
-    def test_folder_without_report_named_by_its_values(self):
+    def test_folder_without_report_needs_a_run_name(self):
         with tempfile.TemporaryDirectory() as folder:
             run = Path(folder) / "m1_step"
             shutil.copytree(STEP_RUN, run)
-            stamp = datetime.datetime(2031, 3, 4, 12, tzinfo=datetime.timezone.utc).timestamp()
-            os.utime(run / "spec" / "values.csv", (stamp, stamp))
-            self.assertEqual(plots.caption_name(run),
-                             "run folder m1_step of 2031-03-04 (no report.json, no verdict)")
-            self.assertEqual(plots.caption_name(run, "CI run of README section 7"),
-                             "CI run of README section 7")
-            (run / "spec" / "values.csv").unlink()
+            self.assertEqual(plots.run_name(run, "run m1_step"), "run m1_step")
             with self.assertRaisesRegex(RunError, "report.json: no such file"):
-                plots.caption_name(run)
+                plots.run_name(run)
 
 
 class StepRefusals(CopiedRun):
 
     case = STEP_RUN
+    run_option = ["--run", "step case"]
 
     def waves(self):
         return self.spec("step", "tt_27C_1v20_thigh_7.5e-09", "step.out")

@@ -3,7 +3,6 @@
 # plots.py : datasheet plots from a signoff run
 # ----------------------------------------------------------------------------
 import argparse
-import datetime
 import re
 import statistics
 import sys
@@ -501,16 +500,6 @@ PLOTS = {
 }
 
 
-def caption_name(folder, given=None):
-    """A signoff sim writes no report.json, so such a folder is named by its values.csv."""
-    values = Path(folder) / "spec" / "values.csv"
-    if given or (Path(folder) / "report.json").exists() or not values.is_file():
-        return run_name(folder, given)
-    stamp = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc)
-    return (f"run folder {Path(folder).resolve().name} of {stamp:%Y-%m-%d} "
-            "(no report.json, no verdict)")
-
-
 def read_inputs(run, config, names):
     values = read_values(Path(run) / "spec" / "values.csv")
     return {name: PLOTS[name][0](run, values, config) for name in names}
@@ -521,8 +510,7 @@ def main(argv):
     parser.add_argument("run_folder", nargs="?", default=ROOT / "build" / "signoff" / "tarcol",
                         help="folder of a signoff run (default build/signoff/tarcol)")
     parser.add_argument("--run", help="name of the run for the plots' captions "
-                        "(default: signoff run of the date of its report.json, or the "
-                        "folder and the date of its values.csv where there is no report)")
+                        "(default: signoff run of the date of its report.json)")
     parser.add_argument("--config", default=ROOT / "signoff" / "tarcol.toml",
                         help="configuration that the run judged, for the limits")
     parser.add_argument("--out", default=ROOT / "doc", help="folder for the PNGs")
@@ -532,7 +520,7 @@ def main(argv):
 
     names = [name for name in PLOTS if name not in arguments.leave_out]
     try:
-        title = caption_name(arguments.run_folder, arguments.run)
+        title = run_name(arguments.run_folder, arguments.run)
         config = read_config(arguments.config)
         inputs = read_inputs(arguments.run_folder, config, names)
     except (RunError, OSError) as error:
