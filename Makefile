@@ -34,7 +34,7 @@ PATTERN_CORNERS := $(TT) $(SS) $(FF)
 PATTERN_RUNS    := $(foreach seed,$(PATTERN_SEEDS),$(addprefix pattern_seed_$(seed)_,$(PATTERN_CORNERS)))
 
 .PHONY: all build layout pex plots datasheet_tables generated flow test rules signoff pending \
-        $(BENCHES) pattern pattern_seeds pattern_seed_decks $(PATTERN_RUNS) \
+        $(BENCHES) pattern pattern_seeds pattern_seed_decks $(PATTERN_RUNS) wakeup \
         thresholds_double_hold crossings $(CROSSING_RUNS) trim_yield model_params \
         model_spreads clean
 
@@ -143,6 +143,16 @@ $(PATTERN_RUNS): pattern_seed_%: build pattern_seed_decks
 	TIMEFORMAT=%U; { time signoff sim $$folder/pattern.toml user_pattern --corner $$corner \
 	    --out $$folder/$$corner > $$folder/$$corner.log 2>&1; } 2> $$folder/$$corner.cpu; \
 	cat $$folder/$$corner.log
+
+# The committed pattern twice over from a 10 ns ramp of VDD, the host's
+# supply and IBIAS, with no initial condition, into build/wakeup/CORNER; it
+# prints the time from VDD up to the first conversion of the last run of
+# right codes.
+WAKEUP_DIR := $(BUILD)/wakeup
+
+wakeup: build
+	$(PYTHON) tools/pattern.py --wakeup --out $(WAKEUP_DIR)
+	signoff sim $(WAKEUP_DIR)/pattern.toml wakeup --corner $(CORNER) --out $(WAKEUP_DIR)/$(CORNER)
 
 # Nominal thresholds run that also sweeps the trimmed thresholds with single
 # and double holds in 0.003 LSB bins; it fails when they differ by 0.01 LSB.

@@ -83,6 +83,13 @@ overdrive must come at least 0.5 ns before CKL falls. The host captures T on
 the next falling edge of CLK, as the pattern bench does. A weight written in
 a cycle takes part in that cycle's conversion.
 
+After power-up the codes are valid from 2.24 us at tt and 2.54 us at ss
+after VDD reaches 90 % of its level, from the 45th and the 51st conversion
+at 20 MS/s, and codes before that are not valid (``make wakeup`` at tt and
+ss on the design of the CI run of the README, section 7, with VDD, the
+host's supply and IBIAS ramped together in 10 ns and no initial condition;
+ff was not run).
+
 The timing is given in the following table, from the CI run of the README,
 section 7. The clock delay and the decision times come from the model
 bench's slice decks (schematic clock generator, extracted slice), the
@@ -183,7 +190,7 @@ ok             0      the last search converged and passed both checks
 The tester runs the following steps.
 
 1. Apply VDD, IBIAS and CLK at 20 MHz, and release rst_n with start, load
-   and the host lines low.
+   and the host lines low. Wait until the codes are valid (section 3).
 2. Pulse start. The controller selects cells 1 to 3 and the replica in test
    mode (5.5 units, comparator four's threshold), clears HALF and sets the
    DAC bits from the MSB down, keeping a bit while T[4] stays high. After
@@ -200,11 +207,11 @@ The tester runs the following steps.
    reset or power-up the host restores them with host_trim, host_half and a
    load pulse while the controller is idle.
 
-The ladder settles after a code change with a time constant of 33 to 38 ns
-(model bench, CI run), so the 200 ns wait leaves under 0.02 LSB of the
-largest step of the search (four codes) at comparator four. The
-controller's flow figures (100 MHz, 5 % derate, slow and fast Liberty) are
-in section 4.
+The 200 ns wait leaves at most 0.012 LSB of an MSB step at comparator four
+at every corner (section 4, VBR 200 ns after an MSB trim step). That row
+judges only the 200 ns of SETTLE = 20, so a shorter SETTLE is not
+characterised. The controller's flow figures (100 MHz, 5 % derate, slow and
+fast Liberty) are in section 4.
 
 6 Threshold sweeps through PAD
 ==============================
@@ -269,13 +276,14 @@ The figures are in LSB, in the 0.023 LSB bins of both sweeps, so a gap of
 committed as model/params_tt_27C_1v20.txt (``make model_params``).
 
 The trim procedure was run on the model over 1,000 seeded mismatch draws
-(``make trim_yield``, 47 CPU-s) with the tt parameters (``make
-model_params``) and spreads from ten mismatch samples of the model bench's
-block simulations at tt (``make model_spreads``). The spreads are 1.0 % for
-a cell, 0.89 % for the replica, 1.0 % for the always-on sink and 1.3 % for
-the ladder's half-unit, and 0.30 uA for a slice's trip referred to its copy
-leg, which carries the copy leg's gain mismatch. The results are given in
-the following table.
+(``make trim_yield``, 47 CPU-s) with the tt parameters that ``make
+model_params`` wrote before the slice was redrawn for 40 MS/s
+(model/params_tt_27C_1v20.txt of commit ebc3cd2) and spreads from ten
+mismatch samples of the model bench's block simulations at tt (``make
+model_spreads``). The spreads are 1.0 % for a cell, 0.89 % for the
+replica, 1.0 % for the always-on sink and 1.3 % for the ladder's half-unit,
+and 0.30 uA for a slice's trip referred to its copy leg, which carries the
+copy leg's gain mismatch. The results are given in the following table.
 
 =====================================  ====================================
 Figure                                 Result
@@ -292,8 +300,21 @@ Sigma after trim                       0.026 (threshold 4) to 0.078 LSB
 Worst error after trim                 -0.265 LSB (threshold 7)
 =====================================  ====================================
 
-No draw failed. The transistor column's mismatch samples of the CI run
-landed on codes 6 to 8, each with HALF, inside the model's histogram.
+No draw failed. The model's spread after trim is smaller than that of
+the transistor column's ten mismatch samples in section 4 at thresholds 2,
+3, 5 and 6 at every corner and at threshold 7 at tt and ss. At threshold 6
+the model gives a sigma of 0.073 LSB and the samples give 0.125, 0.142 and
+0.115 LSB at tt, ss and ff, and at threshold 7 the model gives 0.078 LSB
+and the samples 0.086, 0.102 and 0.071 LSB. The yield within +/-0.35 LSB
+is therefore the model's and not the column's, whose samples miss
+threshold6_stretch at every corner. The transistor column's mismatch
+samples of the CI run landed on codes 6 to 8, each with HALF, inside the
+model's histogram.
+
+On the present tt parameters, written from the slice drawn for 40 MS/s,
+``make trim_yield`` stops on its own sweep check, because its sweep at
+code 8 begins while the model's VBR still settles from the reset. It is
+listed in signoff/pending as trim_yield.
 
 8 Comparator slice layout
 =========================
@@ -349,4 +370,6 @@ stretch_thresholds     threshold6_stretch -0.407, -0.462 and -0.383 LSB at tt,
                        ss and ff, threshold2_stretch +0.364 LSB at ss
                        (stretch, +/-0.35 LSB).
 pattern_seeds          Seed 3 at ss stopped on a time step too small.
+trim_yield             ``make trim_yield`` stops on its sweep check with the
+                       present tt parameters (section 7).
 =====================  ========================================================

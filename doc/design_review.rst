@@ -351,3 +351,23 @@ of that reading, numbered S1 to S6 as in it.
        after the falling edge and judge each code at the next rising edge.
      - .ci/run prints the signoff runs' CPU time, 11,530 CPU-s in the CI
        run of the README, section 7, against about 12,000.
+
+A reading of the datasheet against the project's own runs found the case in
+the following table.
+
+.. list-table:: Findings of the reading of the datasheet
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The datasheet gave an outdated ladder time constant, no wake-up time
+       and the model's yield as the column's.
+     - minor
+     - Wait rests on row ladder_settle, wake-up time added, yield labelled
+       the model's.
+     - ``make wakeup`` at tt and ss.

@@ -10,21 +10,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import pattern  # noqa: E402
 import pattern_check  # noqa: E402
+from tool_figures import run_tool  # noqa: E402
 
 
 def run_check(waves, vectors="pattern_small.vec"):
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "pattern_check.py"),
-                             str(CASES / waves), str(CASES / vectors)],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures
+    status, figures, _ = run_tool("pattern_check.py", CASES / waves, CASES / vectors)
+    return status, figures
 
 
 class Generator(unittest.TestCase):

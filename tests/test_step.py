@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_step.py : step sequence generator and checker
 # ----------------------------------------------------------------------------
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -9,21 +8,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import pattern  # noqa: E402
 import step  # noqa: E402
+from tool_figures import run_tool  # noqa: E402
 
 
 def run_check(waves, vectors="step_small.vec"):
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "step_check.py"),
-                             str(CASES / waves), str(CASES / vectors)],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout
+    return run_tool("step_check.py", CASES / waves, CASES / vectors)
 
 
 class Generator(unittest.TestCase):

@@ -22,8 +22,10 @@ WWL_OFF_NS = 4.5
 EDGE_NS = 0.1
 START_NS = 20.0
 
-# bench name of another pattern's configuration
+# bench names of another pattern's configuration and of the wake-up run
 USER_BENCH = "user_pattern"
+WAKEUP_BENCH = "wakeup"
+RAMP_NS = 10.0
 
 
 def expected_code(weights, inputs):
@@ -195,8 +197,28 @@ def static_lines(static=STATIC):
     return "".join(static_line(name, level) for name, level in static).rstrip("\n")
 
 
+SUPPLIES = """* supplies, the column's and the host drivers'
+vdd   vdd  0 {vdd}
+vdrv  vdrv 0 {vdd}
+
+* bias current through 10 MOhm of source resistance, drawn from the column supply
+ibias vdd ibias 8u
+ribias vdd ibias 10meg"""
+
+# VDD, the host's supply and IBIAS rise together from zero, and no node is
+# given a start, so the bias filters and the weights start where power-up
+# leaves them.
+RAMPED_SUPPLIES = f"""* supplies, the column's and the host drivers', ramped from zero in {RAMP_NS:g} ns
+vdd   vdd  0 pwl(0 0 {RAMP_NS:g}n {{vdd}})
+vdrv  vdrv 0 pwl(0 0 {RAMP_NS:g}n {{vdd}})
+
+* bias current through 10 MOhm of source resistance, ramped with VDD
+ibias vdd ibias pwl(0 0 {RAMP_NS:g}n 8u)
+ribias vdd ibias 10meg"""
+
+
 def deck(cycles, title=None, fclk=20e6, static=STATIC, seed=SEED, source=None,
-         probes=(), output="pattern.out", note="", script="tools/pattern.py"):
+         probes=(), output="pattern.out", note="", script="tools/pattern.py", wakeup=False):
     total = len(cycles)
     title = title or f"pattern.sp : {SCORED_CYCLES}-cycle write-and-MAC pattern on the whole column"
     source = source or f"from seed {seed}"
@@ -213,13 +235,7 @@ def deck(cycles, title=None, fclk=20e6, static=STATIC, seed=SEED, source=None,
 .param tstart={START_NS}n
 .param tstop={{tstart+{total}*tper}}
 
-* supplies, the column's and the host drivers'
-vdd   vdd  0 {{vdd}}
-vdrv  vdrv 0 {{vdd}}
-
-* bias current through 10 MOhm of source resistance, drawn from the column supply
-ibias vdd ibias 8u
-ribias vdd ibias 10meg
+{RAMPED_SUPPLIES if wakeup else SUPPLIES}
 
 * conversion clock, low for settle and reset, high for evaluation
 * A cycle starts on the falling edge, where the host launches its lines.
@@ -246,6 +262,8 @@ xbclk clk clk_src vdrv 0 sg13g2_buf_4
         unused.append("wd")
     if unused:
         text.append("\n* write lines unused\n" + held_low(unused).rstrip("\n"))
+    start = ("* no initial condition" if wakeup else
+             f"* defined start for the storage and output latches\n.ic {initial_conditions()}")
     text.append(f"""
 * {static_comment(static)}
 {static_lines(static)}
@@ -253,8 +271,7 @@ xbclk clk clk_src vdrv 0 sg13g2_buf_4
 cpad  pad 0 2p
 
 {column_instance()}
-* defined start for the storage and output latches
-.ic {initial_conditions()}
+{start}
 
 * reference levels for the checker
 vfref fref 0 {{fclk/1e6}}
@@ -281,7 +298,7 @@ wrdata {output} {saves}
     return "\n".join(text)
 
 
-def config(folder):
+def config(folder, bench=USER_BENCH, check="tools/pattern_check.py"):
     """signoff configuration that runs the deck in folder with the column's own."""
     folder = Path(folder).as_posix()
     if "'" in folder or '"' in folder:
@@ -292,9 +309,9 @@ def config(folder):
 include = "signoff/tarcol.toml"
 
 [[bench]]
-name = "{USER_BENCH}"
+name = "{bench}"
 deck = "{folder}/pattern.sp"
-post = 'python3 tools/pattern_check.py "$SIGNOFF_DIR/pattern.out" {folder}/pattern.vec'
+post = 'python3 {check} "$SIGNOFF_DIR/pattern.out" {folder}/pattern.vec'
 """
 
 
@@ -308,6 +325,20 @@ def write_user_pattern(cycles, folder, source):
     (folder / "pattern.toml").write_text(config(folder))
 
 
+def write_wakeup(folder):
+    """The committed pattern twice over, from a supply ramp with no initial condition."""
+    cycles = generate() + generate()
+    check_codes(cycles)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_vectors(cycles, folder / "pattern.vec")
+    title = (f"pattern.sp : committed pattern twice over from a {RAMP_NS:g} ns supply ramp, "
+             "whole column")
+    (folder / "pattern.sp").write_text(deck(cycles, title=title, wakeup=True,
+                                            source=f"from seed {SEED}, twice over"))
+    (folder / "pattern.toml").write_text(config(folder, WAKEUP_BENCH, "tools/wakeup_check.py"))
+
+
 def main(argv):
     parser = argparse.ArgumentParser(
         description="Write the committed pattern bench, or another pattern into a folder.")
@@ -315,11 +346,13 @@ def main(argv):
     source = parser.add_mutually_exclusive_group()
     source.add_argument("--seed", type=int, help="another seed of the generator")
     source.add_argument("--vectors", help="a vector file in the format of bench/pattern.vec")
+    source.add_argument("--wakeup", action="store_true",
+                        help="the committed pattern twice over from a supply ramp")
     parser.add_argument("--out", help="folder for another pattern's vectors, deck and configuration")
     args = parser.parse_args(argv[1:])
 
     # committed bench
-    if args.seed is None and args.vectors is None:
+    if args.seed is None and args.vectors is None and not args.wakeup:
         cycles = generate()
         check_properties(cycles)
         root = Path(args.root)
@@ -329,9 +362,11 @@ def main(argv):
 
     # another pattern, kept out of bench/
     if not args.out:
-        parser.error("--seed and --vectors need --out")
+        parser.error("--seed, --vectors and --wakeup need --out")
     try:
-        if args.seed is not None:
+        if args.wakeup:
+            write_wakeup(args.out)
+        elif args.seed is not None:
             cycles = generate(args.seed)
             check_properties(cycles)
             write_user_pattern(cycles, args.out, f"from seed {args.seed}")

@@ -54,6 +54,19 @@ def level(value, supply):
     return None
 
 
+def captured(waves, when, supply):
+    """T1 to T7 at time when, 1, 0 or None between the levels."""
+    return [level(np.interp(when, waves["time"], waves[f"v(t{j})"]), supply) for j in range(1, 8)]
+
+
+def thermometer(code):
+    return [1 if j <= code else 0 for j in range(1, 8)]
+
+
+def shown(bits):
+    return "".join("x" if b is None else str(b) for b in bits)
+
+
 def score(waves, cycles):
     time = waves["time"]
     period = 1.0 / (waves["v(fref)"][0] * 1e6)
@@ -65,13 +78,11 @@ def score(waves, cycles):
         when = start + (index + 1) * period - SAMPLE_BEFORE_NS * 1e-9
         if when > time[-1]:
             raise CheckError(f"the run ends before cycle {index} is captured")
-        bits = [level(np.interp(when, time, waves[f"v(t{j})"]), supply) for j in range(1, 8)]
-        expected = [1 if j <= cycles[index]["code"] else 0 for j in range(1, 8)]
-        if bits == expected:
+        bits = captured(waves, when, supply)
+        if bits == thermometer(cycles[index]["code"]):
             right += 1
         else:
-            shown = "".join("x" if b is None else str(b) for b in bits)
-            misses.append(f"cycle {index}: code {cycles[index]['code']}, T1..T7 read {shown}")
+            misses.append(f"cycle {index}: code {cycles[index]['code']}, T1..T7 read {shown(bits)}")
 
     begin = start + scored[0] * period
     end = start + (scored[-1] + 1) * period

@@ -157,7 +157,7 @@ The tests of the project's own code (pattern generator and checker, threshold an
 make test
 ```
 
-`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. `make layout` draws the slice into `build/layout/tarcol_slice.gds` with KLayout and the kit's PCells (`make build` does so too), and `make plots` renders `doc/tarcol_slice.png` from it. `make pex` (part of `make build`) runs `signoff extract signoff/slice.toml tarcol_slice`, which matches the drawn slice against its schematic and writes Magic's extracted netlist, then `tools/merge_parallel.py`, which leaves out the dummies and merges each device's parallel fingers back into one device with every wiring capacitor kept, into `build/pex/tarcol_slice.spice`; the column benches simulate that netlist (design notes, section 1.6). Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`. `make rules` measures LU.b and the wide-metal spacing rules on the drawn slice (`build/layout/tarcol_slice.gds`) with `$PYTHON_EXE`, which has the klayout module.
+`.ci/run` installs what it uses, builds the controller from source, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. `make layout` draws the slice into `build/layout/tarcol_slice.gds` with KLayout and the kit's PCells (`make build` does so too), and `make plots` renders `doc/tarcol_slice.png` from it. `make pex` (part of `make build`) runs `signoff extract signoff/slice.toml tarcol_slice`, which matches the drawn slice against its schematic and writes Magic's extracted netlist, then `tools/merge_parallel.py`, which leaves out the dummies and merges each device's parallel fingers back into one device with every wiring capacitor kept, into `build/pex/tarcol_slice.spice`; the column benches simulate that netlist (design notes, section 1.6). Each bench also has its own make target (`make srlatch`, `make cell`, `make mirror`, `make ladder`, `make slice`, `make clkgen`, `make resolve`, `make pattern`, `make thresholds`), run at `CORNER`, and `make wakeup` runs the pattern from a supply ramp (datasheet, section 3). `make rules` measures LU.b and the wide-metal spacing rules on the drawn slice (`build/layout/tarcol_slice.gds`) with `$PYTHON_EXE`, which has the klayout module.
 
 The real-number model of the column (`model/tarcol_column.sv`, Icarus) reads its currents, gains, offsets and times from a parameters file given with `+params=FILE`. The model bench (`tools/model_bench.py`, a command bench of `signoff/tarcol.toml`) simulates the blocks at its corner (cells, replica and always-on sink into the input mirror; the ladder at all 32 codes and its settling after an MSB step; each slice alone on the mirror and ladder at code 8, bisected through the pad), writes the parameters, sweeps the model in Icarus through the pad as the thresholds bench does, sweeps the transistor column at code 8 in the same run, and prints the largest gap in LSB (datasheet, section 7). `make model_params` runs it at tt and writes `model/params_tt_27C_1v20.txt`, which the trim controller's testbench reads; `make model_spreads` runs its block simulations on ten mismatch samples and writes `model/spreads_tt_27C_1v20.txt` (about 700 CPU-s). `make trim_yield` runs the controller's search and a pad sweep in 0.01 LSB bins on 1,000 seeded mismatch draws of the model with those two files, and writes `build/yield/trim_yield.txt` and one row a draw in `build/yield/trim_yield_draws.csv`; `make trim_yield YIELD_FIRST=N YIELD_DRAWS=1` runs draw N again alone.
 
