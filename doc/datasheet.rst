@@ -86,9 +86,9 @@ a cycle takes part in that cycle's conversion.
 After power-up the codes are valid from 2.24 us at tt and 2.54 us at ss
 after VDD reaches 90 % of its level, from the 45th and the 51st conversion
 at 20 MS/s, and codes before that are not valid (``make wakeup`` at tt and
-ss on the design of the CI run of the README, section 7, with VDD, the
-host's supply and IBIAS ramped together in 10 ns and no initial condition;
-ff was not run).
+ss on the design of the CI run of the README, section 7, schematic with
+tarcol_slice extracted, with VDD, the host's supply and IBIAS ramped
+together in 10 ns and no initial condition; ff was not run).
 
 The timing is given in the following table, from the CI run of the README,
 section 7. The clock delay and the decision times come from the model
@@ -208,7 +208,8 @@ The tester runs the following steps.
    load pulse while the controller is idle.
 
 The 200 ns wait leaves at most 0.012 LSB of an MSB step at comparator four
-at every corner (section 4, VBR 200 ns after an MSB trim step). That row
+at every corner (section 4, VBR 200 ns after an MSB trim step, CI run,
+extracted slice). That row
 judges only the 200 ns of SETTLE = 20, so a shorter SETTLE is not
 characterised. The controller's flow figures (100 MHz, 5 % derate, slow and
 fast Liberty) are in section 4.
@@ -301,7 +302,8 @@ Worst error after trim                 -0.265 LSB (threshold 7)
 =====================================  ====================================
 
 No draw failed. The model's spread after trim is smaller than that of
-the transistor column's ten mismatch samples in section 4 at thresholds 2,
+the transistor column's ten mismatch samples in section 4 (CI run,
+schematic with tarcol_slice extracted) at thresholds 2,
 3, 5 and 6 at every corner and at threshold 7 at tt and ss. At threshold 6
 the model gives a sigma of 0.073 LSB and the samples give 0.125, 0.142 and
 0.115 LSB at tt, ss and ff, and at threshold 7 the model gives 0.078 LSB

@@ -126,6 +126,11 @@ class Checker(unittest.TestCase):
         with self.assertRaisesRegex(pattern_check.CheckError, "last conversion"):
             wakeup_check.wakeup(waves(wrong=(4, 9)), cycles())
 
+    def test_no_scored_cycle_fails(self):
+        unscored = [dict(cycle, scored=False) for cycle in cycles()]
+        with self.assertRaisesRegex(pattern_check.CheckError, "no scored cycle"):
+            wakeup_check.wakeup(waves(), unscored)
+
     def test_supply_never_up_fails(self):
         columns = waves()
         columns["v(vdd)"] = np.zeros(columns["time"].size)

@@ -315,28 +315,16 @@ post = 'python3 {check} "$SIGNOFF_DIR/pattern.out" {folder}/pattern.vec'
 """
 
 
-def write_user_pattern(cycles, folder, source):
+def write_user_pattern(cycles, folder, source, wakeup=False):
     scored = sum(1 for c in cycles if c["scored"])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_vectors(cycles, folder / "pattern.vec")
-    title = f"pattern.sp : {scored}-cycle write-and-MAC pattern {source}, whole column"
-    (folder / "pattern.sp").write_text(deck(cycles, title=title, source=source))
-    (folder / "pattern.toml").write_text(config(folder))
-
-
-def write_wakeup(folder):
-    """The committed pattern twice over, from a supply ramp with no initial condition."""
-    cycles = generate() + generate()
-    check_codes(cycles)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    write_vectors(cycles, folder / "pattern.vec")
-    title = (f"pattern.sp : committed pattern twice over from a {RAMP_NS:g} ns supply ramp, "
-             "whole column")
-    (folder / "pattern.sp").write_text(deck(cycles, title=title, wakeup=True,
-                                            source=f"from seed {SEED}, twice over"))
-    (folder / "pattern.toml").write_text(config(folder, WAKEUP_BENCH, "tools/wakeup_check.py"))
+    ramp = f" from a {RAMP_NS:g} ns supply ramp" if wakeup else ""
+    title = f"pattern.sp : {scored}-cycle write-and-MAC pattern {source}{ramp}, whole column"
+    (folder / "pattern.sp").write_text(deck(cycles, title=title, source=source, wakeup=wakeup))
+    (folder / "pattern.toml").write_text(
+        config(folder, WAKEUP_BENCH, "tools/wakeup_check.py") if wakeup else config(folder))
 
 
 def main(argv):
@@ -365,7 +353,10 @@ def main(argv):
         parser.error("--seed, --vectors and --wakeup need --out")
     try:
         if args.wakeup:
-            write_wakeup(args.out)
+            # the committed pattern twice over, so a slow wake-up still ends in right codes
+            cycles = generate() + generate()
+            check_codes(cycles)
+            write_user_pattern(cycles, args.out, f"from seed {SEED}, twice over", wakeup=True)
         elif args.seed is not None:
             cycles = generate(args.seed)
             check_properties(cycles)

@@ -67,22 +67,34 @@ def shown(bits):
     return "".join("x" if b is None else str(b) for b in bits)
 
 
+def judge(waves, cycles, supply):
+    """(index, miss) for each scored cycle, miss None where T reads the cycle's code."""
+    period = 1.0 / (waves["v(fref)"][0] * 1e6)
+    start = waves["v(tref)"][0] * 1e-9
+    results = []
+    for index, cycle in enumerate(cycles):
+        if not cycle["scored"]:
+            continue
+        when = start + (index + 1) * period - SAMPLE_BEFORE_NS * 1e-9
+        if when > waves["time"][-1]:
+            raise CheckError(f"the run ends before cycle {index} is captured")
+        bits = captured(waves, when, supply)
+        miss = None if bits == thermometer(cycle["code"]) else \
+            f"cycle {index}: code {cycle['code']}, T1..T7 read {shown(bits)}"
+        results.append((index, miss))
+    return results
+
+
 def score(waves, cycles):
     time = waves["time"]
     period = 1.0 / (waves["v(fref)"][0] * 1e6)
     start = waves["v(tref)"][0] * 1e-9
-    supply = waves["v(vdd)"][0]
-    right, misses = 0, []
-    scored = [index for index, c in enumerate(cycles) if c["scored"]]
-    for index in scored:
-        when = start + (index + 1) * period - SAMPLE_BEFORE_NS * 1e-9
-        if when > time[-1]:
-            raise CheckError(f"the run ends before cycle {index} is captured")
-        bits = captured(waves, when, supply)
-        if bits == thermometer(cycles[index]["code"]):
-            right += 1
-        else:
-            misses.append(f"cycle {index}: code {cycles[index]['code']}, T1..T7 read {shown(bits)}")
+    results = judge(waves, cycles, waves["v(vdd)"][0])
+    if not results:
+        raise CheckError("no scored cycle")
+    misses = [miss for _, miss in results if miss]
+    right = len(results) - len(misses)
+    scored = [index for index, _ in results]
 
     begin = start + scored[0] * period
     end = start + (scored[-1] + 1) * period

@@ -31,34 +31,22 @@ def wakeup(waves, cycles):
     """The conversion that opens the unbroken run of right codes to the end of the pattern."""
     if "v(thighref)" not in waves:
         raise CheckError("missing column v(thighref)")
-    period = 1.0 / (waves["v(fref)"][0] * 1e6)
-    start = waves["v(tref)"][0] * 1e-9
     up, supply = vdd_up(waves)
-    scored = [index for index, c in enumerate(cycles) if c["scored"]]
-    if not scored:
+    results = pattern_check.judge(waves, cycles, supply)
+    if not results:
         raise CheckError("no scored cycle")
-
-    right, misses = [], []
-    for index in scored:
-        when = start + (index + 1) * period - pattern_check.SAMPLE_BEFORE_NS * 1e-9
-        if when > waves["time"][-1]:
-            raise CheckError(f"the run ends before cycle {index} is captured")
-        bits = pattern_check.captured(waves, when, supply)
-        code = cycles[index]["code"]
-        right.append(bits == pattern_check.thermometer(code))
-        if not right[-1]:
-            misses.append(f"cycle {index}: code {code}, T1..T7 read {pattern_check.shown(bits)}")
-    if not right[-1]:
-        raise CheckError(f"the last conversion (cycle {scored[-1]}) is wrong, "
+    if results[-1][1]:
+        raise CheckError(f"the last conversion (cycle {results[-1][0]}) is wrong, "
                          "so no run of right codes reaches the end")
 
-    first = len(right)
-    while first > 0 and right[first - 1]:
+    first = len(results)
+    while first > 0 and not results[first - 1][1]:
         first -= 1
-    index = scored[first]
+    misses = [miss for _, miss in results if miss]
+    index = results[first][0]
     return {"wakeup_us": (rising_edge(waves, index) - up) * 1e6,
             "first_cycle": index,
-            "codes_right_after": len(right) - first,
+            "codes_right_after": len(results) - first,
             "codes_wrong": len(misses),
             "every_code_right": first == 0,
             "misses": misses}

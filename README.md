@@ -207,7 +207,7 @@ CPU times are user CPU on this machine, one ngspice process to a core (`set num_
 | planted faults of the column | 4 | 192 s of wall time | the model bench again at tt for the ladder fault, the slice rebuilt and the step bench at each corner for slice_recovery_undone |
 | `signoff run signoff/slice.toml` | 1 | about 100 s of wall time | |
 
-The thresholds runs took a third less than in the CI runs before, from the sweeps' 10 ns step cap and the trapezoidal rule (design notes, section 1.9), which paid for the step bench, the six more pattern runs at 40 MS/s and the new fault. The whole signoff run took 11,530 CPU-s and 1,739 s of wall time on 8 cores, within the 12,000 CPU-s that a 2-core machine allows in CI's 120 minutes, so ci_cpu has left `signoff/pending`. The earlier CI runs took 13,407 and 12,463 CPU-s; the cuts made and tried are in the design notes, sections 1.6 and 1.9. `make trim_yield` took 47 CPU-s and `make model_spreads` about 700 CPU-s outside CI, both on the design before the slice was drawn for 40 MS/s.
+The thresholds runs took a third less than in the CI runs before, from the sweeps' 10 ns step cap and the trapezoidal rule (design notes, section 1.9), which paid for the step bench, the six more pattern runs at 40 MS/s and the new fault. The whole signoff run took 11,530 CPU-s and 1,739 s of wall time on 8 cores, within the 12,000 CPU-s that a 2-core machine allows in CI's 120 minutes, so ci_cpu left `signoff/pending` then. The same benches took 17,991 CPU-s in the later run of section 7 on slower cores, and ci_cpu stands there again. The earlier CI runs took 13,407 and 12,463 CPU-s; the cuts made and tried are in the design notes, sections 1.6 and 1.9. `make trim_yield` took 47 CPU-s and `make model_spreads` about 700 CPU-s outside CI, both on the design before the slice was drawn for 40 MS/s.
 
 ## 7 CI
 
