@@ -374,6 +374,6 @@ stretch_thresholds     threshold6_stretch -0.407, -0.462 and -0.383 LSB at tt,
 pattern_seeds          Seed 3 at ss stopped on a time step too small.
 trim_yield             ``make trim_yield`` stops on its sweep check with the
                        present tt parameters (section 7).
-ci_cpu                 The whole signoff run took 17,991 CPU-s on the
-                       machine of the latest CI run, against about 12,000.
+ci_cpu                 The whole signoff run took 16,986 CPU-s in the last
+                       CI run, on slower cores, against about 12,000.
 =====================  ========================================================

@@ -252,8 +252,8 @@ below, numbered R1 to R7 as in that review.
        notes, sections 1.6 and 1.9). With the sweeps' 10 ns step cap and
        trapezoidal integration (design notes, section 1.9), the CI run of
        the README, section 7, took 11,530 CPU-s. The same benches took
-       17,991 CPU-s in the later CI run there, on slower cores, so ci_cpu
-       is listed in signoff/pending again.
+       17,991 and 16,986 CPU-s in the two later CI runs there, on slower
+       cores, so ci_cpu is listed in signoff/pending again.
    * - R7
      - xmcg in slice 7 has about 60 mV of VDS at ss with code 0; the
        bisection's 0.047 LSB bins are too coarse for a 0.05 LSB row.

@@ -207,13 +207,13 @@ CPU times are user CPU on this machine, one ngspice process to a core (`set num_
 | planted faults of the column | 4 | 192 s of wall time | the model bench again at tt for the ladder fault, the slice rebuilt and the step bench at each corner for slice_recovery_undone |
 | `signoff run signoff/slice.toml` | 1 | about 100 s of wall time | |
 
-The thresholds runs took a third less than in the CI runs before, from the sweeps' 10 ns step cap and the trapezoidal rule (design notes, section 1.9), which paid for the step bench, the six more pattern runs at 40 MS/s and the new fault. The whole signoff run took 11,530 CPU-s and 1,739 s of wall time on 8 cores, within the 12,000 CPU-s that a 2-core machine allows in CI's 120 minutes, so ci_cpu left `signoff/pending` then. The same benches took 17,991 CPU-s in the later run of section 7 on slower cores, and ci_cpu stands there again. The earlier CI runs took 13,407 and 12,463 CPU-s; the cuts made and tried are in the design notes, sections 1.6 and 1.9. `make trim_yield` took 47 CPU-s and `make model_spreads` about 700 CPU-s outside CI, both on the design before the slice was drawn for 40 MS/s.
+The thresholds runs took a third less than in the CI runs before, from the sweeps' 10 ns step cap and the trapezoidal rule (design notes, section 1.9), which paid for the step bench, the six more pattern runs at 40 MS/s and the new fault. The whole signoff run took 11,530 CPU-s and 1,739 s of wall time on 8 cores, within the 12,000 CPU-s that a 2-core machine allows in CI's 120 minutes, so ci_cpu left `signoff/pending` then. The same benches took 17,991 and 16,986 CPU-s in the two later runs of section 7 on slower cores, and ci_cpu stands there again. The earlier CI runs took 13,407 and 12,463 CPU-s; the cuts made and tried are in the design notes, sections 1.6 and 1.9. `make trim_yield` took 47 CPU-s and `make model_spreads` about 700 CPU-s outside CI, both on the design before the slice was drawn for 40 MS/s.
 
 ## 7 CI
 
 The whole of `.ci/run` was run on a clean clone of the committed design (commit "Write the model's tt parameters again from the slice drawn for 40 MS/s") with an empty HOME on this machine's 8 cores. It exited 0 after 1,791 s of wall time and 11,596 CPU-s in all; the signoff runs took 1,739 s and 11,530 CPU-s (user and system time of the children, as `.ci/run` prints them). `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/tarcol.toml` SIGNOFF PASS: all 53 rows passed, and the stretch rows missed (pattern_40msps, threshold2_stretch, threshold6_stretch) gate nothing and stand in `signoff/pending`. The four planted faults of the column (the trim controller reading after one edge, the SR latch's pull-up gate, the wide ladder step device, the slice's mirror nodes at their earlier sizes) and the layout fault of the slice were caught. The sweep deck of the ss sample of seed 1 stopped on a time step too small and was finished by its gear retry. The commits after it change only documents, `signoff/pending`'s reasons, the generated tables and plots of this run, one table group of `tools/datasheet_tables.py`, and `tools/plots.py`, which now needs `--run` for a folder without report.json; `make test` passed on the last of them.
 
-A later whole run of `.ci/run`, on a clean clone of the commit "Correct the datasheet's ladder settling, wake-up time and model trim yield" with an empty HOME on this machine's 8 cores and nothing else running, exited 0 after 2,782 s of wall time. Both configurations ended SIGNOFF PASS, every row read the same value as in the tables of section 2, and the same faults were caught. Its signoff runs took 2,725 s and 17,991 CPU-s, against about 12,000, although that commit adds no bench to them. On the same machine, quiet, the tt runs of the pattern bench (`signoff sim signoff/tarcol.toml pattern --corner tt_27C_1v20`, three runs side by side) took 981 CPU-s, about 327 CPU-s a run against about 244 in the run above, so the machine's cores are slower. ci_cpu stands in `signoff/pending` again.
+A later whole run of `.ci/run`, on a clean clone of the commit "Correct the datasheet's ladder settling, wake-up time and model trim yield" with an empty HOME on this machine's 8 cores and nothing else running, exited 0 after 2,782 s of wall time. Both configurations ended SIGNOFF PASS, every row read the same value as in the tables of section 2, and the same faults were caught. Its signoff runs took 2,725 s and 17,991 CPU-s, against about 12,000, although that commit adds no bench to them. On the same machine, quiet, the tt runs of the pattern bench (`signoff sim signoff/tarcol.toml pattern --corner tt_27C_1v20`, three runs side by side) took 981 CPU-s, about 327 CPU-s a run against about 244 in the run above, so the machine's cores are slower. The last whole run, on a clean clone of the commit "Score each pattern cycle in one place and write the wake-up run as another user pattern" under the same conditions, exited 0 after 2,640 s with the same verdicts, row values and faults caught; its signoff runs took 2,577 s and 16,986 CPU-s, of which the 33 thresholds runs took about 9,100 s and the 7 pattern runs about 2,600 s (each run's first to last file time, one thread a run on 8 busy cores; longest run a thresholds sample at 633 s). ci_cpu stands in `signoff/pending` again.
 
 One earlier whole run on this slice, on the commit before the tie rails of row b were extended, failed: DRC and rules_lub found the N+ area beyond 20 um of a tie, so the slice's layout fault could not be told apart, and the ss thresholds rows read up to 0.87 LSB because a stopped sweep kept a restarted run's trips (design notes, sections 1.9 and 1.14). Its signoff runs took 12,241 CPU-s while other simulations shared the machine.
 
